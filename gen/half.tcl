@@ -1,0 +1,367 @@
+# ======================================================================
+# half.tcl               One output half: pre-driver and output stage
+# ======================================================================
+
+namespace eval bdrv {
+    # pre-driver inverters, left to right: name, P width, N width, fingers
+    variable predriver {
+        A1 0.5 1   1
+        A2 12  3.9 3
+        B1 1   0.5 1
+        B2 4   8   2
+    }
+    variable predriver_l 0.45
+
+    # half floorplan, um
+    variable spine_width   2.0
+    variable spine_inset   0.3
+    variable core_left     2.8
+    variable input_offset  1.4
+    variable d_x           1.1
+    variable strap_height  3.0
+    variable track_width   0.3
+    variable gap           3.0
+    variable pad_strap     4.0
+    variable rail_width    1.0
+}
+
+# ----------------------------------------------------------------------
+# Tile pitch
+# ----------------------------------------------------------------------
+
+# Every style uses the pitch of the ballasted output, rounded up to the
+# Metal2 track grid of 0.48 um.
+proc bdrv::pitch {params} {
+    variable core_left
+    variable spine_width
+    variable spine_inset
+    set l [dict get $params l]
+    set nf [dict get $params nf_n]
+    set pairs_nf [expr {$nf + ($nf % 2)}]
+    set output [ballasted_width $l [dict get $params s] $pairs_nf]
+    set cascode_row [expr {$core_left + $output + 1.5}]
+    set mp_width [expr {[dict get $params nf_p] * ($l + 0.38) + 0.30}]
+    set pmos_row [expr {[predriver_end] + 0.2 + $mp_width + 0.6}]
+    set width [expr {max($cascode_row, $pmos_row) + $spine_width + $spine_inset}]
+    return [format %.2f [expr {ceil($width / 0.48 - 1e-9) * 0.48}]]
+}
+
+# Right end of the pre-driver, as draw_half places it
+proc bdrv::predriver_end {} {
+    variable predriver
+    variable predriver_l
+    variable core_left
+    set x $core_left
+    foreach {name wp wn nf} $predriver {
+        set x [expr {$x + 1.15 + $nf * ($predriver_l + 0.38) + 0.75}]
+    }
+    return $x
+}
+
+# ----------------------------------------------------------------------
+# Half
+# ----------------------------------------------------------------------
+
+# Draws the PADP half with its inner edge at y = 0, growing upwards, in
+# the current cell. Returns the points the slice joins to: the VBIAS
+# stub, the input and the half height.
+proc bdrv::draw_half {params width} {
+    variable predriver
+    variable predriver_l
+    variable spine_width
+    variable spine_inset
+    variable core_left
+    variable strap_height
+    variable track_width
+    variable gap
+    variable pad_strap
+    variable rail_width
+    variable input_offset
+
+    set style [dict get $params style]
+    set wf [dict get $params wf]
+    set l [dict get $params l]
+    set nf_n [dict get $params nf_n]
+    set nf_p [dict get $params nf_p]
+
+    set spine_left [list $spine_inset [expr {$spine_inset + $spine_width}]]
+    set spine_right [list [expr {$width - $spine_inset - $spine_width}] [expr {$width - $spine_inset}]]
+    set input_x [expr {$core_left + $input_offset}]
+
+    # ------------------------------------------------------------------
+    # Cascode MNC
+    # ------------------------------------------------------------------
+
+    set mnc_y 0.9
+    if {[dict get $params ballasted]} {
+        set mnc [fingers_ballasted $wf $l $nf_n [dict get $params s] $core_left $mnc_y]
+    } else {
+        set mnc [fingers_plain sg13_hv_nmos $wf $l $nf_n $core_left $mnc_y]
+    }
+    set mnc_top_edge [expr {[dict get $mnc top] + 0.37}]
+    lassign [dict get $mnc span] mnc_x0 mnc_x1
+    set mnc_bottom [dict get $mnc bottom]
+    set mnc_top [dict get $mnc top]
+
+    set strap [expr {min($strap_height, ($wf - 2.0) / 2.0)}]
+    set pad_strap_mnc [list [expr {$mnc_bottom + 0.8}] [expr {$mnc_bottom + 0.8 + $strap}]]
+    set mid_strap_mnc [list [expr {$mnc_top - 0.8 - $strap}] [expr {$mnc_top - 0.8}]]
+    strap_columns [dict get $mnc drains] {*}$pad_strap_mnc [dict get $mnc span]
+    strap_columns [dict get $mnc sources] {*}$mid_strap_mnc [dict get $mnc span]
+
+    # VBIAS pad right of the fingers, on the bottom gate bar
+    lassign [dict get $mnc gate_bottom] gate_y0 gate_y1
+    set vbias_x [expr {$mnc_x1 + 0.9}]
+    rect metal1 $mnc_x1 $gate_y0 [expr {$vbias_x + 0.25}] $gate_y1
+    stack 1 4 [expr {$vbias_x - 0.25}] [expr {$gate_y1 - 0.5}] [expr {$vbias_x + 0.25}] $gate_y1
+    set vbias_stub [list [expr {$vbias_x - $rail_width / 2.0}] [expr {$vbias_x + $rail_width / 2.0}]]
+    rect metal4 {*}[lindex $vbias_stub 0] 0 [lindex $vbias_stub 1] $gate_y1
+
+    # ------------------------------------------------------------------
+    # Tie row between the cascode and the switch
+    # ------------------------------------------------------------------
+
+    set tie1 [list [expr {$mnc_top_edge + 0.3}] [expr {$mnc_top_edge + 0.78}]]
+    ptap_row [expr {$core_left - 0.2}] [expr {$width - $spine_width - $spine_inset - 0.5}] {*}$tie1
+    rect metal1 [lindex $spine_left 0] {*}[lindex $tie1 0] [expr {$core_left - 0.2}] [lindex $tie1 1]
+    stack 1 2 [lindex $spine_left 0] [lindex $tie1 0] [lindex $spine_left 1] [lindex $tie1 1]
+
+    # ------------------------------------------------------------------
+    # Switch MNS and pre-driver NMOS
+    # ------------------------------------------------------------------
+
+    set row2 [expr {[lindex $tie1 1] + 0.3}]
+    set row2_top [expr {$row2 + $wf + 0.74}]
+    set mns_width [expr {$nf_n * ($l + 0.38) + 0.30}]
+    set mns_x [expr {[lindex $spine_right 0] - 0.6 - $mns_width}]
+    set mns [fingers_plain sg13_hv_nmos $wf $l $nf_n $mns_x $row2]
+    set mns_bottom [dict get $mns bottom]
+    set mns_top [dict get $mns top]
+    set mid_strap_mns [list [expr {$mns_bottom + 0.8}] [expr {$mns_bottom + 0.8 + $strap}]]
+    set vss_strap_mns [list [expr {$mns_top - 0.8 - $strap}] [expr {$mns_top - 0.8}]]
+    strap_columns [dict get $mns drains] {*}$mid_strap_mns
+    strap_columns [dict get $mns sources] {*}$vss_strap_mns
+
+    # MID: the cascode source strap reaches over the switch span, then
+    # joins the switch drain strap across the tie row
+    lassign [dict get $mns span] mns_x0 mns_x1
+    rect metal3 [expr {min($mnc_x0, $mns_x0) - 0.15}] [lindex $mid_strap_mnc 0] \
+        [expr {max($mnc_x1, $mns_x1) + 0.15}] [lindex $mid_strap_mnc 1]
+    rect metal3 [expr {$mns_x0 - 0.15}] [lindex $mid_strap_mnc 0] [expr {$mns_x1 + 0.15}] [lindex $mid_strap_mns 1]
+
+    # switch sources to the IOVSS spine
+    rect metal3 [lindex $spine_left 0] {*}[lindex $vss_strap_mns 0] [expr {$mns_x1 + 0.15}] [lindex $vss_strap_mns 1]
+    stack 2 3 {*}[lindex $spine_left 0] [lindex $vss_strap_mns 0] [lindex $spine_left 1] [lindex $vss_strap_mns 1]
+
+    # pre-driver NMOS, tops aligned with the switch
+    set x $core_left
+    set inverters {}
+    foreach {name wp wn nf} $predriver {
+        set x_in $x
+        set x_device [expr {$x + 1.0}]
+        set finger [expr {double($wn) / $nf}]
+        set n [device sg13_hv_nmos $finger $predriver_l $nf $x_device [expr {$row2_top - $finger - 0.74}]]
+        dict set inverters $name [dict create n $n x_in $x_in]
+        set x [expr {[lindex [dict get $n columns] end] + 0.15 + 0.6}]
+    }
+    set predriver_x1 $x
+
+    # pre-driver tie row below the NMOS, joined to the spine
+    set n_bottom $row2_top
+    foreach {name wp wn nf} $predriver {
+        set n_bottom [expr {min($n_bottom, [dict get $inverters $name n bottom])}]
+    }
+    set tie2 [list [expr {$n_bottom - 0.37 - 0.3 - 0.48}] [expr {$n_bottom - 0.37 - 0.3}]]
+    ptap_row $core_left [expr {$predriver_x1 - 0.3}] {*}$tie2
+    rect metal1 [lindex $spine_left 0] {*}[lindex $tie2 0] $core_left [lindex $tie2 1]
+    stack 1 2 [lindex $spine_left 0] [lindex $tie2 0] [lindex $spine_left 1] [lindex $tie2 1]
+
+    # ------------------------------------------------------------------
+    # PMOS row: pre-driver PMOS and MP in one IOVDD well
+    # ------------------------------------------------------------------
+
+    set row3 [expr {$row2_top + $gap}]
+    foreach {name wp wn nf} $predriver {
+        set n [dict get $inverters $name n]
+        set x_p [expr {[lindex [dict get $n columns] 0] - 0.77}]
+        set p [device sg13_hv_pmos [expr {double($wp) / $nf}] $predriver_l $nf $x_p $row3]
+        dict set inverters $name p $p
+    }
+    set mp_width [expr {$nf_p * ($l + 0.38) + 0.30}]
+    set mp_x [expr {[lindex $spine_right 0] - 0.6 - $mp_width - 0.62}]
+    set mp_x [expr {max($mp_x, $predriver_x1 + 0.2 - 0.62)}]
+    set mp [fingers_plain sg13_hv_pmos $wf $l $nf_p $mp_x $row3]
+    set mp_bottom [dict get $mp bottom]
+    set mp_top [dict get $mp top]
+    set pad_strap_mp [list [expr {$mp_bottom + 0.8}] [expr {$mp_bottom + 0.8 + $strap}]]
+    set vdd_strap_mp [list [expr {$mp_top - 0.8 - $strap}] [expr {$mp_top - 0.8}]]
+    strap_columns [dict get $mp drains] {*}$pad_strap_mp [dict get $mp span]
+    strap_columns [dict get $mp sources] {*}$vdd_strap_mp [dict get $mp span]
+    lassign [dict get $mp span] mp_x0 mp_x1
+
+    set row3_top [expr {$mp_top + 0.62}]
+    set tie3 [list [expr {$row3_top + 0.1}] [expr {$row3_top + 0.58}]]
+    ntap_row [expr {$core_left - 0.2}] [expr {$width - $spine_width - $spine_inset - 0.5}] {*}$tie3
+    rect nwell 0 $row3 $width [expr {[lindex $tie3 1] + 0.62}]
+
+    # ------------------------------------------------------------------
+    # Edge straps
+    # ------------------------------------------------------------------
+
+    set vdd_edge [list [expr {[lindex $tie3 1] + 0.3}] [expr {[lindex $tie3 1] + 0.3 + 2.0}]]
+    set vss_edge [list [expr {[lindex $vdd_edge 1] + 0.4}] [expr {[lindex $vdd_edge 1] + 0.4 + 2.0}]]
+    # the outer 1 um stays clear of metal2 and metal3 for the D pin
+    set height [expr {[lindex $vss_edge 1] + 1.0}]
+    rect metal3 0 {*}[lindex $vdd_edge 0] $width [lindex $vdd_edge 1]
+    rect metal3 0 {*}[lindex $vss_edge 0] $width [lindex $vss_edge 1]
+
+    # MP sources up into the IOVDD strap
+    rect metal3 [expr {$mp_x0 - 0.15}] [lindex $vdd_strap_mp 0] [expr {$mp_x1 + 0.15}] [lindex $vdd_edge 0]
+
+    # n+ ties up into the MP source metal3
+    for {set xt [expr {$mp_x0 + 0.3}]} {$xt + 0.5 < $mp_x1} {set xt [expr {$xt + 2.0}]} {
+        stack 1 3 $xt [lindex $tie3 0] [expr {$xt + 0.5}] [lindex $tie3 1]
+    }
+
+    # spines
+    rect metal2 {*}[lindex $spine_left 0] 0 [lindex $spine_left 1] [lindex $vss_edge 1]
+    stack 2 3 [lindex $spine_left 0] [lindex $vss_edge 0] [lindex $spine_left 1] [lindex $vss_edge 1]
+    rect metal2 {*}[lindex $spine_right 0] 0 [lindex $spine_right 1] [lindex $vdd_edge 1]
+    stack 2 3 [lindex $spine_right 0] [lindex $vdd_edge 0] [lindex $spine_right 1] [lindex $vdd_edge 1]
+
+    # pad strap and drops to the output drains
+    set pad_y0 [expr {$height - $pad_strap}]
+    rect metal5 0 $pad_y0 $width $height
+    # Drops on one grid of x, so that the stripes of both devices line
+    # up wherever their spans overlap
+    foreach xd [drop_positions $mp_x0 $mp_x1 $input_x] {
+        stack 3 5 $xd [lindex $pad_strap_mp 0] [expr {$xd + 1.5}] [lindex $pad_strap_mp 1]
+        rect metal5 $xd [lindex $pad_strap_mp 0] [expr {$xd + 1.5}] $pad_y0
+    }
+    foreach xd [drop_positions $mnc_x0 $mnc_x1 $input_x] {
+        stack 3 5 $xd [lindex $pad_strap_mnc 0] [expr {$xd + 1.5}] [lindex $pad_strap_mnc 1]
+        rect metal5 $xd [lindex $pad_strap_mnc 0] [expr {$xd + 1.5}] $pad_y0
+    }
+
+    # ------------------------------------------------------------------
+    # Pre-driver wiring in the gap
+    # ------------------------------------------------------------------
+
+    set t1 [expr {$row2_top + 0.45}]
+    set t2 [expr {$row2_top + 1.15}]
+    set t3 [expr {$row2_top + 1.85}]
+    set t4 [expr {$row2_top + 2.55}]
+    set iovdd_y [lindex $vdd_edge 0]
+
+    foreach {name wp wn nf} $predriver {
+        set inv [dict get $inverters $name]
+        set n [dict get $inv n]
+        set p [dict get $inv p]
+        set x_in [dict get $inv x_in]
+        set columns [dict get $n columns]
+
+        # gate: one metal1 plate across the gap
+        rect metal1 [expr {$x_in + 0.15}] [lindex [dict get $n gate_top] 0] \
+            [lindex $columns end] [lindex [dict get $p gate_bottom] 1]
+
+        # drains across the gap
+        foreach xc [columns $n 1] {
+            column_metal2 $xc [expr {[dict get $n top] - 0.03}] [expr {[dict get $p bottom] + 0.03}]
+        }
+
+        # sources to the tie rows
+        foreach xc [columns $n 0] {
+            column_metal2 $xc [lindex $tie2 0] [expr {[dict get $n bottom] + 0.03}]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $tie2 0] [expr {$xc + 0.2}] [lindex $tie2 1]
+        }
+        foreach xc [columns $p 0] {
+            column_metal2 $xc [expr {[dict get $p top] - 0.03}] [expr {$iovdd_y + 0.5}]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $tie3 0] [expr {$xc + 0.2}] [lindex $tie3 1]
+            stack 2 3 [expr {$xc - 0.2}] $iovdd_y [expr {$xc + 0.2}] [expr {$iovdd_y + 0.5}]
+        }
+        dict set inverters $name drains [columns $n 1]
+    }
+
+    # input LSB on metal4 to both first stages
+    foreach name {A1 B1} {
+        set x_in [dict get $inverters $name x_in]
+        stack 1 4 [expr {$x_in + 0.15}] [expr {$t4 - 0.2}] [expr {$x_in + 0.55}] [expr {$t4 + 0.2}]
+    }
+    set b1_in [dict get $inverters B1 x_in]
+    set a1_in [dict get $inverters A1 x_in]
+    rect metal4 [expr {$a1_in + 0.15}] [expr {$t4 - 0.2}] [expr {$b1_in + 0.55}] [expr {$t4 + 0.2}]
+    rect metal4 [expr {$input_x - $rail_width / 2.0}] 0 [expr {$input_x + $rail_width / 2.0}] [expr {$t4 + 0.2}]
+
+    # first stage to final stage
+    foreach {from to} {A1 A2 B1 B2} {
+        track $t1 [dict get $inverters $from drains] [expr {[dict get $inverters $to x_in] + 0.35}]
+        set x_in [dict get $inverters $to x_in]
+        stack 1 3 [expr {$x_in + 0.15}] [expr {$t1 - 0.2}] [expr {$x_in + 0.55}] [expr {$t1 + 0.2}]
+    }
+
+    # chain B to the switch gate
+    set targets {}
+    lassign [dict get $mns gate_top] gy0 gy1
+    foreach fraction {0.25 0.75} {
+        set xg [snap [expr {$mns_x0 + $fraction * ($mns_x1 - $mns_x0)}]]
+        lappend targets $xg
+        rect metal1 [expr {$xg - 0.2}] $gy0 [expr {$xg + 0.2}] $t2
+        stack 1 3 [expr {$xg - 0.2}] [expr {$t2 - 0.2}] [expr {$xg + 0.2}] [expr {$t2 + 0.2}]
+    }
+    track $t2 [dict get $inverters B2 drains] [lindex $targets end]
+
+    # chain A to the MP gate
+    set targets {}
+    lassign [dict get $mp gate_bottom] gy0 gy1
+    foreach fraction {0.25 0.75} {
+        set xg [snap [expr {$mp_x0 + $fraction * ($mp_x1 - $mp_x0)}]]
+        lappend targets $xg
+        rect metal1 [expr {$xg - 0.2}] $t3 [expr {$xg + 0.2}] $gy1
+        stack 1 3 [expr {$xg - 0.2}] [expr {$t3 - 0.2}] [expr {$xg + 0.2}] [expr {$t3 + 0.2}]
+    }
+    track $t3 [dict get $inverters A2 drains] [lindex $targets end]
+
+    return [dict create height $height vbias $vbias_stub \
+        vdd_edge $vdd_edge vss_edge $vss_edge pad [list $pad_y0 $height] \
+        input [list [expr {$input_x - $rail_width / 2.0}] [expr {$input_x + $rail_width / 2.0}]] \
+        spine_left $spine_left spine_right $spine_right \
+        mnc $mnc mns $mns mp $mp]
+}
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+# Metal3 strap over device columns with a via2 on each column
+proc bdrv::strap_columns {columns y0 y1 {span {}}} {
+    if {$span eq ""} { set span [list [lindex $columns 0] [lindex $columns end]] }
+    set x0 [expr {[lindex $span 0] - 0.15}]
+    set x1 [expr {[lindex $span 1] + 0.15}]
+    rect metal3 $x0 $y0 $x1 $y1
+    foreach x $columns {
+        column_via2 $x $y0 $y1
+    }
+}
+
+# Horizontal metal3 track from a set of drain columns to x_end
+proc bdrv::track {y columns x_end} {
+    variable track_width
+    set x0 [expr {min([lindex $columns 0] - 0.15, $x_end)}]
+    set x1 [expr {max([lindex $columns end] + 0.15, $x_end)}]
+    rect metal3 $x0 [expr {$y - $track_width / 2.0}] $x1 [expr {$y + $track_width / 2.0}]
+    foreach x $columns {
+        column_via2 $x [expr {$y - $track_width / 2.0}] [expr {$y + $track_width / 2.0}]
+    }
+}
+
+# Drop positions over a strap from x0 to x1 on a 2.5 um grid, clear of
+# the metal4 input rail
+proc bdrv::drop_positions {x0 x1 input_x} {
+    set result {}
+    set first [expr {ceil(($x0 + 0.3) / 2.5) * 2.5}]
+    for {set xd $first} {$xd + 1.5 <= $x1 - 0.3} {set xd [expr {$xd + 2.5}]} {
+        if {abs($xd + 0.75 - $input_x) < 1.5} continue
+        lappend result $xd
+    }
+    return $result
+}

@@ -1,0 +1,223 @@
+# ======================================================================
+# levelup.tcl            Level-up stage in the centre band
+# ======================================================================
+
+namespace eval bdrv {
+    # level-up devices: model, total width, length, fingers
+    variable levelup {
+        XLI_N sg13_lv_nmos 2.75 0.13 2
+        XLI_P sg13_lv_pmos 4.75 0.13 2
+        XLN_P sg13_hv_nmos 3    0.45 1
+        XLN_N sg13_hv_nmos 3    0.45 1
+        XLP_P sg13_hv_pmos 0.45 0.45 1
+        XLP_N sg13_hv_pmos 0.45 0.45 1
+    }
+
+    # distance of both device rows from the axis, um
+    variable band_row  2.3
+}
+
+# Half height of the band: the taller side, from the axis over a row of
+# devices, its tie row, its supply strap and the spine vias
+proc bdrv::band_half {} {
+    variable band_row
+    set below 0
+    foreach name {XLI_N XLN_P XLN_N} {
+        lassign [levelup_size $name] model w
+        set below [expr {max($below, $w + 0.74)}]
+    }
+    lassign [levelup_size XLI_P] model w
+    set above [expr {$w + 0.37 + 1.03}]
+    set side [expr {$band_row + max($below + 0.3 + 0.48, $above) + 0.3 + 0.8 + 0.3 + 1.0}]
+    return [format %.2f [expr {ceil($side * 20 - 1e-9) / 20.0}]]
+}
+
+proc bdrv::levelup_size {name} {
+    variable levelup
+    foreach {inst model w l nf} $levelup {
+        if {$inst eq $name} { return [list $model [expr {double($w) / $nf}] $l $nf] }
+    }
+    error "no level-up device $name"
+}
+
+# ----------------------------------------------------------------------
+# Band
+# ----------------------------------------------------------------------
+
+# Draws the band centred on y = 0: NMOS below the axis, PMOS above, the
+# four signal tracks between them, VSS and VDD straps at its edges and
+# the IOVSS and IOVDD spines through it on metal3. D arrives on metal4
+# from below at d_x, LS leaves downwards and LSB upwards at input_x.
+proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
+    variable band_row
+    variable rail_width
+
+    set hb [band_half]
+    set rail [expr {$rail_width / 2.0}]
+
+    # track rows
+    set y_d   -1.75
+    set y_ls  -0.95
+    set y_lsb  0.95
+    set y_db   1.75
+    set half_track 0.15
+
+    # ------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------
+
+    set x_a 5.0
+    set x_b 9.5
+    set x_c 12.5
+    set devices {}
+    foreach {name x} [list XLI_N $x_a XLN_P $x_b XLN_N $x_c] {
+        lassign [levelup_size $name] model w l nf
+        dict set devices $name [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
+    }
+    foreach {name partner} {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N} {
+        lassign [levelup_size $name] model w l nf
+        set x0 [lindex [dict get $devices $partner columns] 0]
+        set offset [expr {$model eq "sg13_lv_pmos" ? 0.46 : 0.77}]
+        dict set devices $name [device $model $w $l $nf [expr {$x0 - $offset}] $band_row]
+    }
+
+    # wells: VDD well of the thin PMOS, IOVDD well of the cross pair
+    set p_lv [dict get $devices XLI_P]
+    lassign [dict get $p_lv columns] c0
+    set c_end [lindex [dict get $p_lv columns] end]
+    set lv_tap [list [expr {[dict get $p_lv top] + 0.55}] [expr {[dict get $p_lv top] + 1.03}]]
+    rect nwell [expr {$c0 - 0.46}] $band_row [expr {$c_end + 0.46}] [expr {[lindex $lv_tap 1] + 0.24}]
+    rect nsubdiff [expr {$c0 - 0.15}] {*}[lindex $lv_tap 0] [expr {$c_end + 0.15}] [lindex $lv_tap 1]
+    rect nsubdiffcont [expr {$c0 - 0.08}] [expr {[lindex $lv_tap 0] + 0.07}] \
+        [expr {$c_end + 0.08}] [expr {[lindex $lv_tap 1] - 0.07}]
+    rect metal1 [expr {$c0 - 0.15}] [lindex $lv_tap 0] [expr {$c_end + 0.15}] [lindex $lv_tap 1]
+
+    set p_left [lindex [dict get $devices XLP_P columns] 0]
+    set p_right [lindex [dict get $devices XLP_N columns] end]
+    set hv_top [dict get $devices XLP_P top]
+    set hv_tap [list [expr {$hv_top + 0.72}] [expr {$hv_top + 1.2}]]
+    rect nwell [expr {$p_left - 0.77}] $band_row [expr {$p_right + 0.77}] [expr {[lindex $hv_tap 1] + 0.62}]
+    ntap_row [expr {$p_left - 0.15}] [expr {$p_right + 0.15}] {*}$hv_tap
+    rect metal1 [expr {$p_right + 0.15}] [lindex $hv_tap 0] [lindex $spine_right 1] [lindex $hv_tap 1]
+    stack 1 3 [lindex $spine_right 0] [lindex $hv_tap 0] [lindex $spine_right 1] [lindex $hv_tap 1]
+
+    # substrate ties below the NMOS
+    set n_bottom 0
+    foreach name {XLI_N XLN_P XLN_N} {
+        set n_bottom [expr {min($n_bottom, [dict get $devices $name bottom])}]
+    }
+    set ptap [list [expr {$n_bottom - 0.37 - 0.3 - 0.48}] [expr {$n_bottom - 0.37 - 0.3}]]
+    ptap_row [expr {[lindex $spine_left 1] + 0.5}] [expr {$p_right + 0.5}] {*}$ptap
+    rect metal1 [lindex $spine_left 0] [lindex $ptap 0] [expr {[lindex $spine_left 1] + 0.5}] [lindex $ptap 1]
+    stack 1 3 [lindex $spine_left 0] [lindex $ptap 0] [lindex $spine_left 1] [lindex $ptap 1]
+
+    # ------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------
+
+    set vss_strap [list [expr {-$hb + 1.3}] [expr {-$hb + 2.1}]]
+    set vdd_strap [list [expr {$hb - 2.1}] [expr {$hb - 1.3}]]
+    rect metal2 0 {*}[lindex $vss_strap 0] $width [lindex $vss_strap 1]
+    rect metal2 0 {*}[lindex $vdd_strap 0] $width [lindex $vdd_strap 1]
+
+    foreach spine [list $spine_left $spine_right] {
+        rect metal3 {*}[lindex $spine 0] -$hb [lindex $spine 1] $hb
+        stack 2 3 [lindex $spine 0] -$hb [lindex $spine 1] [expr {-$hb + 1.0}]
+        stack 2 3 [lindex $spine 0] [expr {$hb - 1.0}] [lindex $spine 1] $hb
+    }
+
+    set n_lv [dict get $devices XLI_N]
+    foreach xc [columns $n_lv 0] {
+        column_metal2 $xc [lindex $vss_strap 1] [expr {[dict get $n_lv bottom] + 0.03}]
+    }
+    foreach xc [columns $p_lv 0] {
+        column_metal2 $xc [expr {[dict get $p_lv top] - 0.03}] [lindex $vdd_strap 0]
+        stack 1 2 [expr {$xc - 0.2}] {*}[lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $lv_tap 1]
+        rect metal2 [expr {$xc - 0.2}] [lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $vdd_strap 0]
+    }
+    foreach name {XLN_P XLN_N} {
+        set n [dict get $devices $name]
+        set xc [lindex [dict get $n columns] 0]
+        column_metal2 $xc [lindex $ptap 0] [expr {[dict get $n bottom] + 0.03}]
+        stack 1 2 [expr {$xc - 0.2}] [lindex $ptap 0] [expr {$xc + 0.2}] [lindex $ptap 1]
+    }
+    foreach name {XLP_P XLP_N} {
+        set p [dict get $devices $name]
+        set xc [lindex [dict get $p columns] 0]
+        column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $hv_tap 1]
+        stack 1 2 [expr {$xc - 0.2}] [lindex $hv_tap 0] [expr {$xc + 0.2}] [lindex $hv_tap 1]
+    }
+
+    # ------------------------------------------------------------------
+    # Signals
+    # ------------------------------------------------------------------
+
+    # input inverter: one gate plate, drain DB across the middle
+    set columns [dict get $n_lv columns]
+    rect metal1 [expr {[lindex $columns 0] - 0.75}] [lindex [dict get $n_lv gate_top] 0] \
+        [lindex $columns end] [lindex [dict get $p_lv gate_bottom] 1]
+    foreach xc [columns $n_lv 1] {
+        column_metal2 $xc [expr {[dict get $n_lv top] - 0.03}] [expr {[dict get $p_lv bottom] + 0.03}]
+    }
+
+    # cross pair and pull-downs: drains across the middle, gates by drops
+    foreach {n p} {XLN_P XLP_P XLN_N XLP_N} {
+        set nd [dict get $devices $n]
+        set pd [dict get $devices $p]
+        lassign [dict get $nd columns] s0 d0
+        column_metal2 $d0 [expr {[dict get $nd top] - 0.03}] [expr {[dict get $pd bottom] + 0.03}]
+        lassign [dict get $nd gate_top] gy0 gy1
+        rect metal1 [expr {$s0 - 0.75}] $gy0 $s0 $gy1
+        lassign [dict get $pd gate_bottom] gy0 gy1
+        rect metal1 $d0 $gy0 [expr {$d0 + 0.75}] $gy1
+    }
+    set drop_n {}
+    set drop_p {}
+    foreach {n p} {XLN_P XLP_P XLN_N XLP_N} {
+        lassign [dict get $devices $n columns] s0 d0
+        dict set drop_n $n [expr {$s0 - 0.55}]
+        dict set drop_p $p [expr {$d0 + 0.55}]
+    }
+
+    # gate drops onto the tracks
+    foreach {name y} [list XLN_P $y_d XLN_N $y_db] {
+        set x [dict get $drop_n $name]
+        set gy [lindex [dict get $devices $name gate_top] 0]
+        rect metal1 [expr {$x - 0.2}] $gy [expr {$x + 0.2}] $y
+        cstack 1 3 $x $y 0.4 0.4
+    }
+    foreach {name y} [list XLP_P $y_ls XLP_N $y_lsb] {
+        set x [dict get $drop_p $name]
+        set gy [lindex [dict get $devices $name gate_bottom] 1]
+        rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $gy
+        cstack 1 3 $x $y 0.4 0.4
+    }
+    set x_inv [expr {[lindex $columns 0] - 0.55}]
+    cstack 1 3 $x_inv $y_d 0.4 0.4
+
+    # D: metal4 from below, over to its track
+    set d_land [expr {$input_x - $rail_width / 2.0 - 0.7}]
+    rect metal4 [expr {$d_x - $rail}] -$hb [expr {$d_x + $rail}] [expr {$y_d + 0.2}]
+    rect metal4 [expr {$d_x - $rail}] [expr {$y_d - 0.2}] $d_land [expr {$y_d + 0.2}]
+    stack 3 4 [expr {$d_land - 0.4}] [expr {$y_d - 0.2}] $d_land [expr {$y_d + 0.2}]
+    rect metal3 [expr {$d_land - 0.4}] [expr {$y_d - $half_track}] [dict get $drop_n XLN_P] [expr {$y_d + $half_track}]
+
+    # DB from the input inverter to the LS pull-down gate
+    set db_x [lindex [columns $n_lv 1] 0]
+    column_via2 $db_x [expr {$y_db - $half_track}] [expr {$y_db + $half_track}]
+    rect metal3 [expr {$db_x - 0.15}] [expr {$y_db - $half_track}] [dict get $drop_n XLN_N] [expr {$y_db + $half_track}]
+
+    # LSB up and LS down at input_x
+    set lsb_x [lindex [dict get $devices XLN_P columns] 1]
+    set ls_x [lindex [dict get $devices XLN_N columns] 1]
+    column_via2 $lsb_x [expr {$y_lsb - $half_track}] [expr {$y_lsb + $half_track}]
+    column_via2 $ls_x [expr {$y_ls - $half_track}] [expr {$y_ls + $half_track}]
+    rect metal3 [expr {$input_x - 0.2}] [expr {$y_lsb - $half_track}] [dict get $drop_p XLP_N] [expr {$y_lsb + $half_track}]
+    rect metal3 [expr {$input_x - 0.2}] [expr {$y_ls - $half_track}] [expr {$ls_x + 0.15}] [expr {$y_ls + $half_track}]
+    cstack 3 4 $input_x $y_lsb 0.4 0.4
+    cstack 3 4 $input_x $y_ls 0.4 0.4
+    rect metal4 [expr {$input_x - $rail}] [expr {$y_lsb - 0.2}] [expr {$input_x + $rail}] $hb
+    rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {$y_ls + 0.2}]
+
+    return [dict create vss $vss_strap vdd $vdd_strap]
+}

@@ -1,0 +1,72 @@
+# ======================================================================
+# slice.tcl              Slice assembly: two halves about the band
+# ======================================================================
+
+# Draws the slice of the given parameters into cell `name`, flattened,
+# with its ports. The lower left corner is at the origin.
+proc bdrv::draw_slice {name params} {
+    variable rail_width
+    variable d_x
+    variable core_left
+    variable input_offset
+
+    random seed 1
+    set width [pitch $params]
+    set input_x [expr {$core_left + $input_offset}]
+
+    # half and band as cells of their own, then flipped and stacked
+    cellname create ${name}_half
+    load ${name}_half
+    set half [draw_half $params $width]
+    set height [dict get $half height]
+
+    cellname create ${name}_band
+    load ${name}_band
+    set band [draw_levelup $width [dict get $half spine_left] [dict get $half spine_right] $input_x $d_x]
+
+    cellname create ${name}_stack
+    load ${name}_stack
+    set hb [band_half]
+    box values 0 0 0 0
+    getcell ${name}_half v
+    box values 0 $height 0 $height
+    getcell ${name}_band
+    box values 0 [expr {$height + 2 * $hb}] 0 [expr {$height + 2 * $hb}]
+    getcell ${name}_half
+    set axis [expr {$height + $hb}]
+    set top [expr {2 * ($height + $hb)}]
+
+    # VBIAS rail on the axis, and the VBIAS stubs through the band
+    set rail [expr {$rail_width / 2.0}]
+    rect metal4 0 [expr {$axis - $rail}] $width [expr {$axis + $rail}]
+    lassign [dict get $half vbias] vx0 vx1
+    rect metal4 $vx0 $height $vx1 [expr {$height + 2 * $hb}]
+
+    # D: pin on the bottom edge, metal4 up to the band
+    rect metal4 [expr {$d_x - $rail}] 0 [expr {$d_x + $rail}] $height
+    stack 2 4 [expr {$d_x - $rail}] 0 [expr {$d_x + $rail}] 0.6
+
+    flatten -nolabels $name
+    load $name
+
+    # ports
+    set strap_vdd [dict get $half vdd_edge]
+    set strap_vss [dict get $half vss_edge]
+    set pad [dict get $half pad]
+    set spot [expr {$width / 2.0}]
+    pin D metal2 [expr {$d_x - $rail}] 0 [expr {$d_x + $rail}] 0.6 input signal
+    pin VBIAS metal4 0 [expr {$axis - $rail}] $width [expr {$axis + $rail}] input signal
+    foreach {net strap} [list IOVDD $strap_vdd IOVSS $strap_vss] {
+        set use [expr {$net eq "IOVDD" ? "power" : "ground"}]
+        pin $net metal3 0 [expr {$height - [lindex $strap 1]}] $width [expr {$height - [lindex $strap 0]}] inout $use
+        pin $net metal3 0 [expr {$top - $height + [lindex $strap 0]}] $width [expr {$top - $height + [lindex $strap 1]}] inout $use
+    }
+    pin VDD metal2 0 [expr {$axis + [lindex [dict get $band vdd] 0]}] $width [expr {$axis + [lindex [dict get $band vdd] 1]}] inout power
+    pin VSS metal2 0 [expr {$axis + [lindex [dict get $band vss] 0]}] $width [expr {$axis + [lindex [dict get $band vss] 1]}] inout ground
+
+    # the pad straps cover the supply straps, so their ports are made
+    # last, from a spot in the clear outer margin
+    pin PADP metal5 0 [expr {$top - $height + [lindex $pad 0]}] $width $top output signal [list $spot [expr {$top - 0.4}]]
+    pin PADN metal5 0 0 $width [expr {$height - [lindex $pad 0]}] output signal [list $spot 0.3]
+    return [list $width $top]
+}

@@ -1,0 +1,113 @@
+# ======================================================================
+# params_unit.tcl        Unit tests of bdrv::check_params
+# ======================================================================
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo gen params.tcl]
+
+set defaults {style plain wp 100 wn 60 wf 10 l 0.6 s 1.75}
+
+proc report {name ok reason} {
+    if {$ok} {
+        puts "PASS unit/$name"
+    } else {
+        puts "FAIL unit/$name: $reason"
+    }
+}
+
+# Expect acceptance and the listed keys of the result.
+proc accepts {name changes expected} {
+    set raw [dict merge $::defaults $changes]
+    if {[catch {bdrv::check_params $raw} result]} {
+        report $name 0 "refused: $result"
+        return
+    }
+    foreach {key value} $expected {
+        if {![dict exists $result $key]} {
+            report $name 0 "no key $key in result"
+            return
+        }
+        set got [dict get $result $key]
+        if {[string is double -strict $value] ? $got != $value : $got ne $value} {
+            report $name 0 "$key is $got, expected $value"
+            return
+        }
+    }
+    report $name 1 ""
+}
+
+# Expect refusal with a message that starts with the parameter.
+proc refuses {name changes param {fragment ""} {absent ""}} {
+    set raw [dict remove [dict merge $::defaults $changes] {*}$absent]
+    if {![catch {bdrv::check_params $raw} result]} {
+        report $name 0 "accepted, expected a refusal naming $param"
+        return
+    }
+    if {![string match "$param: *" $result]} {
+        report $name 0 "message does not start with '$param:': $result"
+        return
+    }
+    if {$fragment ne "" && [string first $fragment $result] < 0} {
+        report $name 0 "message lacks '$fragment': $result"
+        return
+    }
+    report $name 1 ""
+}
+
+# ----------------------------------------------------------------------
+# Accepted sets
+# ----------------------------------------------------------------------
+
+accepts defaults {} \
+    {style plain wp 100 wn 60 wf 10 l 0.6 s 1.75 nf_p 10 nf_n 6 ballasted 0}
+accepts island_ballasted    {style island} {ballasted 1 nf_n 6}
+accepts typea_ballasted     {style typea}  {ballasted 1}
+accepts typeb_ballasted     {style typeb}  {ballasted 1}
+accepts grid_multiple_333   {wp 99.9 wn 0.6 wf 0.3} {nf_p 333 nf_n 2}
+accepts grid_multiple_float {wp 0.9 wn 0.6 wf 0.3} {nf_p 3 nf_n 2}
+accepts leading_zero        {wp 0100} {wp 100 nf_p 10}
+accepts trailing_zeros      {wp 100.0000} {wp 100}
+accepts wf_at_min           {wp 0.3 wn 0.3 wf 0.15} {nf_p 2 nf_n 2}
+accepts l_at_min            {l 0.45} {l 0.45}
+accepts s_at_min            {style island s 1.0} {s 1}
+accepts odd_wn_plain        {wn 70} {nf_n 7}
+accepts odd_wp_island       {style island wp 90} {nf_p 9 nf_n 6}
+
+# ----------------------------------------------------------------------
+# Refused sets
+# ----------------------------------------------------------------------
+
+refuses grid_no_multiple    {wp 100 wf 0.3}     WP "no whole multiple"
+refuses wp_no_multiple      {wp 100.005}        WP "no whole multiple"
+refuses wn_no_multiple      {wn 65}             WN "no whole multiple"
+refuses wf_under_min        {wf 0.145}          WF "0.15 um"
+refuses l_under_min         {l 0.445}           L  "sg13_hv_nmos"
+refuses s_under_min_plain   {s 0.995}           S  "1.0 um"
+refuses odd_wn_island       {style island wn 70} WN "odd"
+refuses odd_wn_typea        {style typea wn 70} WN "odd"
+refuses odd_wn_typeb        {style typeb wn 70} WN "odd"
+refuses style_unknown       {style plainx}      STYLE "plainx"
+refuses style_case          {style Plain}       STYLE
+refuses style_missing       {style ""}          STYLE "missing"
+refuses wp_missing          {wp ""}             WP "missing"
+refuses key_absent          {}                  S  "missing" s
+refuses exponent            {wp 1e2}            WP "plain decimal"
+refuses exponent_junk       {wf 1e1x}           WF "plain decimal"
+refuses unit_suffix         {wn 10um}           WN "plain decimal"
+refuses dash                {l -}               L  "plain decimal"
+refuses nan                 {l nan}             L  "plain decimal"
+refuses inf                 {s inf}             S  "plain decimal"
+refuses hex                 {wp 0x64}           WP "plain decimal"
+refuses blank_padding       {wp " 100"}         WP "plain decimal"
+refuses negative            {wp -100}           WP "not positive"
+refuses zero                {wn 0}              WN "not positive"
+refuses zero_decimal        {wf 0.000}          WF "not positive"
+refuses off_grid            {wf 10.001}         WF "grid"
+refuses off_grid_deep       {wf 10.0001}        WF "grid"
+
+# first failure in the order of checking
+refuses order_number_before_style {style plainx wp 10um} WP
+refuses order_style_before_wf     {style plainx wf 0.145} STYLE
+refuses order_wf_before_l         {wf 0.145 l 0.1}       WF
+refuses order_multiple_before_s   {wp 95 s 0.5}          WP
+refuses order_s_before_odd        {style island wn 70 s 0.5} S
