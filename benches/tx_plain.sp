@@ -41,9 +41,11 @@ CPADN   PADN   IOVSS  2p
 
 .tran 10p 42n
 
-* Each level is read at the end of its 20 ns half period.
+* Each level is read at the end of its 20 ns half period. Both keep their
+* sign, so a slice stuck at one level or with its pads swapped reads
+* negative.
 .meas tran swing_high find par('v(PADP)-v(PADN)') at=21.9n
 .meas tran swing_low  find par('v(PADP)-v(PADN)') at=41.9n
-.meas tran swing_v    param='min(abs(swing_high), abs(swing_low))'
+.meas tran swing_v    param='min(swing_high, -swing_low)'
 
 .end

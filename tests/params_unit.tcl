@@ -63,11 +63,12 @@ accepts defaults {} \
 accepts island_ballasted    {style island} {ballasted 1 nf_n 6}
 accepts typea_ballasted     {style typea}  {ballasted 1}
 accepts typeb_ballasted     {style typeb}  {ballasted 1}
-accepts grid_multiple_333   {wp 99.9 wn 0.6 wf 0.3} {nf_p 333 nf_n 2}
-accepts grid_multiple_float {wp 0.9 wn 0.6 wf 0.3} {nf_p 3 nf_n 2}
+accepts grid_multiple_24    {wp 98.4 wn 8.2 wf 4.1} {nf_p 24 nf_n 2}
+accepts grid_multiple_float {wp 12.3 wn 8.2 wf 4.1} {nf_p 3 nf_n 2}
 accepts leading_zero        {wp 0100} {wp 100 nf_p 10}
 accepts trailing_zeros      {wp 100.0000} {wp 100}
-accepts wf_at_min           {wp 0.3 wn 0.3 wf 0.15} {nf_p 2 nf_n 2}
+accepts wf_at_drawn_min     {wf 4} {nf_p 25 nf_n 15}
+accepts wf_at_drawn_max     {wp 96 wn 64 wf 16} {nf_p 6 nf_n 4}
 accepts l_at_min            {l 0.45} {l 0.45}
 accepts s_at_min            {style island s 1.0} {s 1}
 accepts odd_wn_plain        {wn 70} {nf_n 7}
@@ -77,10 +78,13 @@ accepts odd_wp_island       {style island wp 90} {nf_p 9 nf_n 6}
 # Refused sets
 # ----------------------------------------------------------------------
 
-refuses grid_no_multiple    {wp 100 wf 0.3}     WP "no whole multiple"
+refuses grid_no_multiple    {wp 100 wf 4.5}     WP "no whole multiple"
 refuses wp_no_multiple      {wp 100.005}        WP "no whole multiple"
 refuses wn_no_multiple      {wn 65}             WN "no whole multiple"
 refuses wf_under_min        {wf 0.145}          WF "0.15 um"
+refuses wf_at_kit_min       {wf 0.15}           WF "generator's minimum"
+refuses wf_under_drawn      {wf 3.995}          WF "generator's minimum"
+refuses wf_over_drawn       {wf 16.005}         WF "maximum"
 refuses l_under_min         {l 0.445}           L  "sg13_hv_nmos"
 refuses s_under_min_plain   {s 0.995}           S  "1.0 um"
 refuses odd_wn_island       {style island wn 70} WN "odd"

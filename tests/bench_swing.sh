@@ -1,0 +1,159 @@
+#!/bin/bash
+# ======================================================================
+# bench_swing.sh         Swing measurement of the tx benches
+# ======================================================================
+set -u
+
+repo=$(cd "$(dirname "$0")/.." && pwd)
+cases=$repo/tests/cases/bench
+work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-bench.XXXXXX")}
+mkdir -p "$work_root" || exit 1
+
+timeout_seconds=60
+tolerance=0.001
+
+# The stand-ins drive each pad through 1 ohm into the 50 ohm arms of
+# the standard load, so every level reaches the pads scaled by 100/102.
+load_ohms=100
+series_ohms=1
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+styles=(plain island)
+kinds=(high_larger low_larger stuck swapped missing_port no_cell)
+
+# Swing of the stand-in sources, or none where no figure may come out
+declare -A source_swing=(
+    [high_larger]=0.8
+    [low_larger]=0.8
+    [stuck]=-1.0
+    [swapped]=-1.0
+    [missing_port]=none
+    [no_cell]=none
+)
+
+number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
+
+# ----------------------------------------------------------------------
+# One case
+# ----------------------------------------------------------------------
+
+run_case() {
+    local style=$1 kind=$2
+    local name=bench/${style}_$kind
+    local deck=$repo/benches/tx_$style.sp
+    local standin=$cases/${style}_$kind.sp
+    local run=$work_root/${style}_$kind
+    local title status line value expected error values=()
+
+    [ -f "$standin" ] || { echo "FAIL $name: tests/cases/bench/${style}_$kind.sp is missing"; return; }
+    [ -f "$deck" ] || { echo "FAIL $name: benches/tx_$style.sp is missing"; return; }
+    command -v ngspice > /dev/null || { echo "FAIL $name: ngspice not found"; return; }
+    command -v timeout > /dev/null || { echo "FAIL $name: timeout not found"; return; }
+
+    # signoff drops a deck's own models and cells, which this test does not mimic
+    if grep -q -i -E '^[[:space:]]*([.](lib|inc|include|model)[[:space:]]|[.]subckt[[:space:]]+bdrv_)' "$deck"; then
+        echo "FAIL $name: benches/tx_$style.sp holds its own models or cells"
+        return
+    fi
+
+    # Test deck
+    rm -rf "$run"
+    mkdir -p "$run" || { echo "FAIL $name: cannot make $run"; return; }
+    title=$(head -n 1 "$deck")
+    {
+        printf '%s\n' "$title"
+        printf '.param vdd=1.2 iovdd=3.3\n'
+        cat "$standin"
+        tail -n +2 "$deck"
+    } > "$run/deck.sp"
+
+    # ngspice reads .spiceinit from HOME and the working folder, so both
+    # point at the empty run folder.
+    (cd "$run" && HOME=$run OMP_NUM_THREADS=1 \
+        timeout "$timeout_seconds" ngspice -b deck.sp > stdout 2> stderr < /dev/null)
+    status=$?
+    error=$(grep -m 1 -i 'error' "$run/stderr" || tail -n 1 "$run/stderr")
+    [ -n "$error" ] || error="stderr empty"
+
+    if [ "$status" -eq 124 ]; then
+        echo "FAIL $name: ngspice timed out after $timeout_seconds s"
+        return
+    fi
+    if [ "$status" -gt 1 ]; then
+        echo "FAIL $name: ngspice exited $status ($error)"
+        return
+    fi
+    if ! grep -q -x -F "Circuit: $title" "$run/stdout"; then
+        echo "FAIL $name: ngspice did not read the deck (exit $status, $error)"
+        return
+    fi
+
+    # Figures
+    while IFS= read -r line; do
+        value=${line#*=}
+        value=${value//[[:space:]]/}
+        values+=("$value")
+    done < <(grep -E '^[[:space:]]*swing_v[[:space:]]*=' "$run/stdout")
+
+    if [ "${source_swing[$kind]}" = none ]; then
+        for value in "${values[@]}"; do
+            if [[ $value =~ $number ]] || [[ ${value,,} =~ ^[+-]?(nan|inf) ]]; then
+                echo "FAIL $name: garbled input still gave swing_v = $value"
+                return
+            fi
+        done
+        echo "PASS $name"
+        return
+    fi
+
+    if [ "$status" -ne 0 ]; then
+        echo "FAIL $name: ngspice exited $status ($error)"
+        return
+    fi
+    if [ "${#values[@]}" -ne 1 ]; then
+        echo "FAIL $name: ${#values[@]} swing_v lines, exactly one expected"
+        return
+    fi
+    value=${values[0]}
+    if ! [[ $value =~ $number ]]; then
+        echo "FAIL $name: swing_v = $value is no number"
+        return
+    fi
+
+    expected=$(awk -v swing="${source_swing[$kind]}" -v load="$load_ohms" -v series="$series_ohms" \
+        'BEGIN { printf "%.6f", swing * load / (load + 2 * series) }')
+    if awk -v got="$value" -v want="$expected" -v tolerance="$tolerance" \
+        'BEGIN { difference = got - want; exit !(difference <= tolerance && -difference <= tolerance) }'; then
+        echo "PASS $name"
+    else
+        echo "FAIL $name: swing_v = $value, expected $expected within $tolerance V"
+    fi
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+for style in "${styles[@]}"; do
+    for kind in "${kinds[@]}"; do
+        run_case "$style" "$kind"
+    done
+done
+
+# A stand-in that no case reads would pass unnoticed
+for standin in "$cases"/*; do
+    [ -e "$standin" ] || continue
+    file=$(basename "$standin")
+    stem=${file%.sp}
+    known=no
+    for style in "${styles[@]}"; do
+        for kind in "${kinds[@]}"; do
+            [ "$file" = "${style}_$kind.sp" ] && known=yes
+        done
+    done
+    [ "$known" = yes ] || echo "FAIL bench/$stem: tests/cases/bench/$file belongs to no case"
+done
+exit 0

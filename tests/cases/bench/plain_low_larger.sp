@@ -1,0 +1,14 @@
+* ======================================================================
+* plain_low_larger.sp    Slice stand-in, larger level when D low
+* ======================================================================
+
+.subckt bdrv_slice_plain D PADP PADN VBIAS IOVDD IOVSS VDD VSS
+.param high=0.8 low=-1.0
+
+* Differential level follows D linearly, so no step reaches the solver
+BDIFF  DIFF   0      V = {low} + ({high} - {low})*v(D, VSS)/v(VDD, VSS)
+BP     SRCP   IOVSS  V = 0.5*v(IOVDD, IOVSS) + 0.5*v(DIFF)
+BN     SRCN   IOVSS  V = 0.5*v(IOVDD, IOVSS) - 0.5*v(DIFF)
+RP     SRCP   PADP   1
+RN     SRCN   PADN   1
+.ends
