@@ -8,6 +8,7 @@ Design review
 The first-release plan was reviewed before design work began, and the
 findings R1 to R7 are those of "Design review of the first-release plan".
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
+findings B1 to B4 were found while the first slices were built. The
 table below gives, for every finding, the case that fails, its severity,
 the fix now in the plan and the test or run that covers it. A part that
 is not built yet is named as the one that will carry the check.
@@ -38,8 +39,10 @@ is not built yet is named as the one that will carry the check.
      - high
      - MP 100 um, MNC and MNS 60 um each, sized at ss 125 C, with the area
        limit raised to 6,000 um2.
-     - Slice swing row at every corner, and for typeb at tt -40, 27 and
-       125 C (tx benches, not built yet).
+     - Rows swing_plain and swing_island at tt, ss and ff on the extracted
+       netlists (benches tx_plain and tx_island): 0.692 V and 0.693 V at
+       ss in the signoff run of 2026-12-19. The typeb rows at tt -40, 27
+       and 125 C wait for tx_typeb (not built yet).
    * - R3
      - Terminated pads settle near 33 and 67 percent of IOVDD, so the 10
        and 90 percent slew points are never crossed and the Liberty tables
@@ -90,8 +93,9 @@ is not built yet is named as the one that will carry the check.
      - Under 100 core-minutes for all simulation, current measured on 8
        bits of 1010, datasheet temperatures only at tt for typeb, bias
        and termination, and the kit comparison at tt only.
-     - CI time of every landing and the core-minute table of the README
-       (not measured yet).
+     - CI time of every landing and the core-minute table of the README:
+       3.4 core-minutes for a whole CI run on 2026-12-19, 2.2 of them
+       simulation.
    * - 8.1
      - The termination arm is rated for two slices while a row may hold
        eight. Eight slices drive about 32 mA through arms drawn for about
@@ -110,3 +114,43 @@ is not built yet is named as the one that will carry the check.
        each style also beside itself, with bdrv_term at both ends, held to
        drc and lvs.
      - Not built yet (row), on the pending list.
+   * - B1
+     - The tx benches took the magnitude of each polarity, so a slice
+       stuck at one level, or with PADP and PADN swapped, read a full
+       swing and passed the 0.6 V row.
+     - high
+     - Each polarity keeps its sign, so swing_v = min(swing_high,
+       -swing_low) reads negative for a stuck or swapped slice.
+     - tests/run group bench: unequal polarities in both orders, stuck,
+       swapped, a missing port and a missing cell, on both benches.
+   * - B2
+     - The generator drew broken layouts for fingers under 4 um (the
+       4 um pre-driver fingers share the output rows) and over 16 um
+       (finger ends more than 20 um from their tie row, LU.a).
+     - medium
+     - WF outside 4 um to 16 um is refused with a message.
+     - tests/run cases refuse/wf_under_drawn, refuse/wf_over_drawn,
+       accept/wf_at_drawn_min and accept/wf_at_drawn_max.
+   * - B3
+     - After extraction the delay grew from 1.11 ns to 1.70 ns at tt and
+       from 1.97 ns to 3.48 ns at ss (a probe deck run by signoff sim on
+       the plain slice, 2026-12-19, not committed), against 1.2 ns and
+       2.5 ns. The latch's rising output, pulled up by a 0.45 um PMOS,
+       drives the long metal4 runs to the pre-driver, and the first
+       pre-driver stage of the MP chain pulls up through 0.5 um.
+     - high
+     - Open. The latch outputs are to be buffered in the band and the
+       pre-driver resized before the tile pitch is fixed.
+     - Delay rows of every slice (tx benches print no delay yet), on the
+       pending list.
+   * - B4
+     - The DC current density of the output path is not checked. The
+       static output current, up to 16.5 mA per half at ff, flows through
+       the 2 um Metal2 IOVSS spine and the 3 um Metal3 switch source strap
+       (4 mA and 6 mA at the 2 mA/um of the kit's technology LEF) and the
+       0.2 um Metal2 device columns (0.4 mA).
+     - high
+     - Open. The supply path needs a plan decision (a power grid of the
+       upper metals dropped into every slice) before straps are widened.
+     - Nothing yet. signoff does not check current density.
+

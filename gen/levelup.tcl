@@ -13,23 +13,42 @@ namespace eval bdrv {
         XLP_N sg13_hv_pmos 0.45 0.45 1
     }
 
-    # distance of both device rows from the axis, um
-    variable band_row  2.3
 }
 
 # Half height of the band: the taller side, from the axis over a row of
 # devices, its tie row, its supply strap and the spine vias
 proc bdrv::band_half {} {
-    variable band_row
+    set band_row [band_row]
     set below 0
-    foreach name {XLI_N XLN_P XLN_N} {
+    foreach name [concat {XLI_N XLN_P XLN_N} [buffer_names N]] {
         lassign [levelup_size $name] model w
         set below [expr {max($below, $w + 0.74)}]
     }
     lassign [levelup_size XLI_P] model w
     set above [expr {$w + 0.37 + 1.03}]
+    foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
+        lassign [levelup_size $name] model w
+        set above [expr {max($above, $w + 0.62 + 1.2)}]
+    }
     set side [expr {$band_row + max($below + 0.3 + 0.48, $above) + 0.3 + 0.8 + 0.3 + 1.0}]
     return [format %.2f [expr {ceil($side * 20 - 1e-9) / 20.0}]]
+}
+
+# Buffers after the latch outputs, if the level-up list holds them:
+# XLB_P_* feeds the PADP half (input LS), XLB_N_* the PADN half
+proc bdrv::buffer_names {side} {
+    variable levelup
+    set names {}
+    foreach {inst model w l nf} $levelup {
+        if {[string match XLB_?_$side $inst]} { lappend names $inst }
+    }
+    return $names
+}
+
+# Distance of both device rows from the axis: the buffered band needs a
+# fifth track row on each side
+proc bdrv::band_row {} {
+    return [expr {[llength [buffer_names N]] == 2 ? 3.2 : 2.3}]
 }
 
 proc bdrv::levelup_size {name} {
@@ -49,8 +68,8 @@ proc bdrv::levelup_size {name} {
 # the IOVSS and IOVDD spines through it on metal3. D arrives on metal4
 # from below at d_x, LS leaves downwards and LSB upwards at input_x.
 proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
-    variable band_row
     variable rail_width
+    set band_row [band_row]
 
     set hb [band_half]
     set rail [expr {$rail_width / 2.0}]
@@ -60,7 +79,9 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set y_ls  -0.95
     set y_lsb  0.95
     set y_db   1.75
+    set y_buf  2.55
     set half_track 0.15
+    set buffered [expr {[llength [buffer_names N]] == 2}]
 
     # ------------------------------------------------------------------
     # Devices
@@ -70,11 +91,21 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set x_b 9.5
     set x_c 12.5
     set devices {}
-    foreach {name x} [list XLI_N $x_a XLN_P $x_b XLN_N $x_c] {
-        lassign [levelup_size $name] model w l nf
-        dict set devices $name [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
+    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N $x_c]
+    set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N}
+    if {$buffered} {
+        lappend n_row XLB_P_N "" XLB_N_N ""
+        lappend pairs XLB_P_P XLB_P_N XLB_N_P XLB_N_N
     }
-    foreach {name partner} {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N} {
+    set x_next 0
+    foreach {name x} $n_row {
+        if {$x eq ""} { set x $x_next }
+        lassign [levelup_size $name] model w l nf
+        set n [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
+        dict set devices $name $n
+        set x_next [expr {[lindex [dict get $n columns] end] + 2.2}]
+    }
+    foreach {name partner} $pairs {
         lassign [levelup_size $name] model w l nf
         set x0 [lindex [dict get $devices $partner columns] 0]
         set offset [expr {$model eq "sg13_lv_pmos" ? 0.46 : 0.77}]
@@ -93,8 +124,11 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     rect metal1 [expr {$c0 - 0.15}] [lindex $lv_tap 0] [expr {$c_end + 0.15}] [lindex $lv_tap 1]
 
     set p_left [lindex [dict get $devices XLP_P columns] 0]
-    set p_right [lindex [dict get $devices XLP_N columns] end]
-    set hv_top [dict get $devices XLP_P top]
+    set p_right [lindex [dict get $devices [lindex $pairs end-1] columns] end]
+    set hv_top 0
+    foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
+        set hv_top [expr {max($hv_top, [dict get $devices $name top])}]
+    }
     set hv_tap [list [expr {$hv_top + 0.72}] [expr {$hv_top + 1.2}]]
     rect nwell [expr {$p_left - 0.77}] $band_row [expr {$p_right + 0.77}] [expr {[lindex $hv_tap 1] + 0.62}]
     ntap_row [expr {$p_left - 0.15}] [expr {$p_right + 0.15}] {*}$hv_tap
@@ -135,17 +169,21 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
         stack 1 2 [expr {$xc - 0.2}] {*}[lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $lv_tap 1]
         rect metal2 [expr {$xc - 0.2}] [lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $vdd_strap 0]
     }
-    foreach name {XLN_P XLN_N} {
+    foreach name [concat {XLN_P XLN_N} [buffer_names N]] {
         set n [dict get $devices $name]
-        set xc [lindex [dict get $n columns] 0]
-        column_metal2 $xc [lindex $ptap 0] [expr {[dict get $n bottom] + 0.03}]
-        stack 1 2 [expr {$xc - 0.2}] [lindex $ptap 0] [expr {$xc + 0.2}] [lindex $ptap 1]
+        set sources [expr {[string match XLB_* $name] ? [columns $n 0] : [lindex [dict get $n columns] 0]}]
+        foreach xc $sources {
+            column_metal2 $xc [lindex $ptap 0] [expr {[dict get $n bottom] + 0.03}]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $ptap 0] [expr {$xc + 0.2}] [lindex $ptap 1]
+        }
     }
-    foreach name {XLP_P XLP_N} {
+    foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
         set p [dict get $devices $name]
-        set xc [lindex [dict get $p columns] 0]
-        column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $hv_tap 1]
-        stack 1 2 [expr {$xc - 0.2}] [lindex $hv_tap 0] [expr {$xc + 0.2}] [lindex $hv_tap 1]
+        set sources [expr {[string match XLB_* $name] ? [columns $p 0] : [lindex [dict get $p columns] 0]}]
+        foreach xc $sources {
+            column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $hv_tap 1]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $hv_tap 0] [expr {$xc + 0.2}] [lindex $hv_tap 1]
+        }
     }
 
     # ------------------------------------------------------------------
@@ -207,17 +245,49 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     column_via2 $db_x [expr {$y_db - $half_track}] [expr {$y_db + $half_track}]
     rect metal3 [expr {$db_x - 0.15}] [expr {$y_db - $half_track}] [dict get $drop_n XLN_N] [expr {$y_db + $half_track}]
 
-    # LSB up and LS down at input_x
+    # LSB and LS from the latch drains
     set lsb_x [lindex [dict get $devices XLN_P columns] 1]
     set ls_x [lindex [dict get $devices XLN_N columns] 1]
     column_via2 $lsb_x [expr {$y_lsb - $half_track}] [expr {$y_lsb + $half_track}]
     column_via2 $ls_x [expr {$y_ls - $half_track}] [expr {$y_ls + $half_track}]
-    rect metal3 [expr {$input_x - 0.2}] [expr {$y_lsb - $half_track}] [dict get $drop_p XLP_N] [expr {$y_lsb + $half_track}]
-    rect metal3 [expr {$input_x - 0.2}] [expr {$y_ls - $half_track}] [expr {$ls_x + 0.15}] [expr {$y_ls + $half_track}]
-    cstack 3 4 $input_x $y_lsb 0.4 0.4
-    cstack 3 4 $input_x $y_ls 0.4 0.4
-    rect metal4 [expr {$input_x - $rail}] [expr {$y_lsb - 0.2}] [expr {$input_x + $rail}] $hb
-    rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {$y_ls + 0.2}]
+
+    if {$buffered} {
+        # each latch output drives one buffer, whose output leaves the band
+        set buffers [dict create XLB_P [list XLB_P_N XLB_P_P $y_ls [expr {-$y_buf}] [expr {$y_buf}]] \
+                                 XLB_N [list XLB_N_N XLB_N_P $y_lsb $y_buf [expr {-$y_buf}]]]
+        set x_in {}
+        foreach buffer {XLB_P XLB_N} {
+            lassign [dict get $buffers $buffer] n p y_in y_unused y_out
+            set nd [dict get $devices $n]
+            set pd [dict get $devices $p]
+            set columns [dict get $nd columns]
+            rect metal1 [expr {[lindex $columns 0] - 0.75}] [lindex [dict get $nd gate_top] 0] \
+                [lindex $columns end] [lindex [dict get $pd gate_bottom] 1]
+            foreach xc [columns $nd 1] {
+                column_metal2 $xc [expr {[dict get $nd top] - 0.03}] [expr {[dict get $pd bottom] + 0.03}]
+                column_via2 $xc [expr {$y_out - $half_track}] [expr {$y_out + $half_track}]
+            }
+            dict set x_in $buffer [expr {[lindex $columns 0] - 0.55}]
+            cstack 1 3 [dict get $x_in $buffer] $y_in 0.4 0.4
+            rect metal3 [expr {$input_x - 0.2}] [expr {$y_out - $half_track}] \
+                [expr {[lindex [columns $nd 1] end] + 0.15}] [expr {$y_out + $half_track}]
+            cstack 3 4 $input_x $y_out 0.4 0.4
+        }
+        rect metal3 [expr {$lsb_x - 0.15}] [expr {$y_lsb - $half_track}] [dict get $x_in XLB_N] [expr {$y_lsb + $half_track}]
+        rect metal3 [dict get $drop_p XLP_P] [expr {$y_ls - $half_track}] [dict get $x_in XLB_P] [expr {$y_ls + $half_track}]
+        set up_y $y_buf
+        set down_y [expr {-$y_buf}]
+    } else {
+        # LSB up and LS down at input_x
+        rect metal3 [expr {$input_x - 0.2}] [expr {$y_lsb - $half_track}] [dict get $drop_p XLP_N] [expr {$y_lsb + $half_track}]
+        rect metal3 [expr {$input_x - 0.2}] [expr {$y_ls - $half_track}] [expr {$ls_x + 0.15}] [expr {$y_ls + $half_track}]
+        cstack 3 4 $input_x $y_lsb 0.4 0.4
+        cstack 3 4 $input_x $y_ls 0.4 0.4
+        set up_y $y_lsb
+        set down_y $y_ls
+    }
+    rect metal4 [expr {$input_x - $rail}] [expr {$up_y - 0.2}] [expr {$input_x + $rail}] $hb
+    rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {$down_y + 0.2}]
 
     return [dict create vss $vss_strap vdd $vdd_strap]
 }

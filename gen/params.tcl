@@ -5,6 +5,7 @@
 namespace eval bdrv {
     variable grid_nm    5
     variable wf_min     0.15
+    variable wf_drawn   {4 16}
     variable l_min      0.45
     variable l_min_pmos 0.4
     variable s_min      1.0
@@ -71,6 +72,7 @@ proc bdrv::raw_value {raw key} {
 
 proc bdrv::check_params {raw} {
     variable wf_min
+    variable wf_drawn
     variable l_min
     variable l_min_pmos
     variable s_min
@@ -97,6 +99,19 @@ proc bdrv::check_params {raw} {
     if {$nm(wf) < [bdrv::parse_length WF $wf_min]} {
         error "WF: finger width $text(wf) um is under the kit minimum\
                of $wf_min um"
+    }
+    # The pre-driver fingers (up to 4 um) share the rows of the output
+    # fingers, and the far end of a finger must stay within 20 um of its
+    # tie row (LU.a, LU.b).
+    lassign $wf_drawn wf_low wf_high
+    if {$nm(wf) < [bdrv::parse_length WF $wf_low]} {
+        error "WF: finger width $text(wf) um is under the generator's minimum\
+               of $wf_low um, the tallest pre-driver finger in the same row"
+    }
+    if {$nm(wf) > [bdrv::parse_length WF $wf_high]} {
+        error "WF: finger width $text(wf) um is over the generator's maximum\
+               of $wf_high um, beyond which a finger end lies more than\
+               20 um from its tie row"
     }
     if {$nm(l) < [bdrv::parse_length L $l_min]} {
         error "L: gate length $text(l) um is under the sg13_hv_nmos minimum\

@@ -18,7 +18,24 @@ The library holds the cells below.
 | bdrv_term         | 100 ohm differential termination with centre tap CT            | not built yet |
 | bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | not built yet |
 
-## 3. Use
+## 3. Slice layout
+
+A slice is 30.24 um wide (63 tracks of the 0.48 um Metal2 grid) and 106.46 um tall. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage fills a band of 18.5 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
+
+| Pin   | Layer  | Shape                         | Direction |
+|-------|--------|-------------------------------|-----------|
+| D     | Metal2 | x 0.6 to 1.6, y 0 to 0.6      | input     |
+| VBIAS | Metal4 | full width, y 52.73 to 53.73  | input     |
+| PADP  | Metal5 | full width, y 102.46 to 106.46 | output   |
+| PADN  | Metal5 | full width, y 0 to 4.0        | output    |
+| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 101.06 to 103.06 | power |
+| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 103.46 to 105.46 | ground |
+| VDD   | Metal2 | full width, y 60.38 to 61.18  | power     |
+| VSS   | Metal2 | full width, y 45.28 to 46.08  | ground    |
+
+All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction. The island style differs from the plain style only in the MNC fingers, which are drawn as one-finger devices in pairs around a ballasted drain island (hvndiffres under SalBlock, 1.75 um by default).
+
+## 4. Use
 
 The library is built with its default parameters by
 
@@ -36,18 +53,18 @@ One slice variant is built by
 
     make slice STYLE=island WP=100 WN=60 WF=10 L=0.6 S=1.75 BUILD=build
 
-The parameters are given in um and must lie on the 0.005 um grid. A set that breaks any rule below is refused with a message naming the parameter, and nothing is written.
+The parameters are given in um and must lie on the 0.005 um grid. A set that breaks any rule below is refused with a message naming the parameter, and nothing is written. The generator draws fingers of 4 um to 16 um only: the pre-driver fingers (up to 4 um) share the rows of the output fingers, and a longer finger would end more than 20 um from its tie row (LU.a, LU.b). The tile pitch follows the parameters, so only slices of equal parameters share a pitch.
 
 | Parameter | Meaning                           | Default | Rule                                                   |
 |-----------|-----------------------------------|---------|--------------------------------------------------------|
 | STYLE     | finger style                      | plain   | plain, island, typea or typeb                          |
 | WP        | total width of MP                 | 100     | whole multiple of WF                                   |
 | WN        | total width of MNC and of MNS     | 60      | whole multiple of WF, even finger count when ballasted |
-| WF        | finger width of all three devices | 10      | at least 0.15                                          |
+| WF        | finger width of all three devices | 10      | 4 to 16 (kit minimum 0.15)                             |
 | L         | gate length of all three devices  | 0.6     | at least 0.45 (sg13_hv_nmos minimum)                   |
 | S         | ballast length                    | 1.75    | at least 1.0, for every style                          |
 
-## 4. Tools
+## 5. Tools
 
 The build and tests need:
 
@@ -58,20 +75,38 @@ The build and tests need:
 - the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk)
 - `signoff`, the sign-off command of the machine
 
-## 5. Budget
+## 6. First figures
 
-CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below are filled in from measured runs.
+The slices measure 30.24 um by 106.46 um (3,219 um2), the tile pitch of every style. The settled differential swing of the tx benches into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist, is given below. It comes from `signoff run signoff/bdrv.toml` on 2026-12-19 (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
-| Stage                | Wall time      | Core-minutes   |
-|----------------------|----------------|----------------|
-| build                | to be measured | to be measured |
-| signoff extract      | to be measured | to be measured |
-| drc, per cell        | to be measured | to be measured |
-| lvs, per cell        | to be measured | to be measured |
-| pex, per cell        | to be measured | to be measured |
-| tx bench, per corner | to be measured | to be measured |
+| Corner            | bdrv_slice_plain | bdrv_slice_island | Limit        |
+|-------------------|------------------|-------------------|--------------|
+| tt, 27 C, 3.3 V   | 1.076 V          | 1.079 V           | at least 0.6 |
+| ss, 125 C, 3.0 V  | 0.692 V          | 0.693 V           | at least 0.6 |
+| ff, -40 C, 3.6 V  | 1.495 V          | 1.501 V           | at least 0.6 |
 
-## 6. Repository
+The default output sizes meet the swing at ss, 125 C, so they were kept. On the schematic the same benches give 1.164, 0.731 and 1.653 V (`signoff sim signoff/bdrv.toml tx_plain --schematic`), so the wiring costs about 8 percent of the swing at tt.
+
+## 7. Budget
+
+CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine on 2026-12-19, one command at a time on an idle machine. Core-minutes are user plus system time.
+
+| Stage                                   | Command                                              | Wall time | Core-minutes |
+|-----------------------------------------|------------------------------------------------------|-----------|--------------|
+| build, both slices                      | `make`                                               | 3.1 s     | 0.05         |
+| build, one slice                        | `make slice STYLE=island`                            | 1.7 s     | 0.03         |
+| extract, both slices                    | `signoff extract signoff/bdrv.toml`                  | 4.6 s     | 0.13         |
+| drc, both slices                        | `signoff run signoff/bdrv.toml --only drc`           | 18.5 s    | 0.57         |
+| lvs, both slices                        | `signoff run signoff/bdrv.toml --only lvs`           | 3.0 s     | 0.08         |
+| pex, both slices                        | `signoff run signoff/bdrv.toml --only pex`           | 4.4 s     | 0.12         |
+| tx bench, one corner (tt, ss, ff)       | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 21 to 25 s | 0.37 to 0.44 |
+| spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 26.9 s    | 2.24         |
+| own tests                               | `tests/run`                                          | 4.1 s     | 0.38         |
+| whole CI on a clean clone               | `bash .ci/run`                                       | 46 s      | 3.39         |
+
+Simulation is 2.2 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand.
+
+## 8. Repository
 
 The repository is laid out as follows.
 
