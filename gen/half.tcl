@@ -299,27 +299,9 @@ proc bdrv::draw_half {params width} {
         stack 1 3 [expr {$x_in + 0.15}] [expr {$t1 - 0.2}] [expr {$x_in + 0.55}] [expr {$t1 + 0.2}]
     }
 
-    # chain B to the switch gate
-    set targets {}
-    lassign [dict get $mns gate_top] gy0 gy1
-    foreach fraction {0.25 0.75} {
-        set xg [snap [expr {$mns_x0 + $fraction * ($mns_x1 - $mns_x0)}]]
-        lappend targets $xg
-        rect metal1 [expr {$xg - 0.2}] $gy0 [expr {$xg + 0.2}] $t2
-        stack 1 3 [expr {$xg - 0.2}] [expr {$t2 - 0.2}] [expr {$xg + 0.2}] [expr {$t2 + 0.2}]
-    }
-    track $t2 [dict get $inverters B2 drains] [lindex $targets end]
-
-    # chain A to the MP gate
-    set targets {}
-    lassign [dict get $mp gate_bottom] gy0 gy1
-    foreach fraction {0.25 0.75} {
-        set xg [snap [expr {$mp_x0 + $fraction * ($mp_x1 - $mp_x0)}]]
-        lappend targets $xg
-        rect metal1 [expr {$xg - 0.2}] $t3 [expr {$xg + 0.2}] $gy1
-        stack 1 3 [expr {$xg - 0.2}] [expr {$t3 - 0.2}] [expr {$xg + 0.2}] [expr {$t3 + 0.2}]
-    }
-    track $t3 [dict get $inverters A2 drains] [lindex $targets end]
+    # chain B to the switch gate, chain A to the MP gate
+    gate_drive $mns_x0 $mns_x1 [lindex [dict get $mns gate_top] 0] $t2 [dict get $inverters B2 drains]
+    gate_drive $mp_x0 $mp_x1 [lindex [dict get $mp gate_bottom] 1] $t3 [dict get $inverters A2 drains]
 
     return [dict create height $height vbias $vbias_stub \
         vdd_edge $vdd_edge vss_edge $vss_edge pad [list $pad_y0 $height] \
@@ -341,6 +323,18 @@ proc bdrv::strap_columns {columns y0 y1 {span {}}} {
     foreach x $columns {
         column_via2 $x $y0 $y1
     }
+}
+
+# Final pre-driver stage to an output gate bar: two metal1 drops from the
+# bar at a quarter and three quarters of the span, and the track from the
+# drains to the far drop
+proc bdrv::gate_drive {x0 x1 gate_y track_y drains} {
+    foreach fraction {0.25 0.75} {
+        set xg [snap [expr {$x0 + $fraction * ($x1 - $x0)}]]
+        rect metal1 [expr {$xg - 0.2}] $gate_y [expr {$xg + 0.2}] $track_y
+        cstack 1 3 $xg $track_y 0.4 0.4
+    }
+    track $track_y $drains $xg
 }
 
 # Horizontal metal3 track from a set of drain columns to x_end
