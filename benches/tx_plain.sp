@@ -1,4 +1,4 @@
-tx_plain: settled differential swing of bdrv_slice_plain
+tx_plain: swing and delay of bdrv_slice_plain
 * ======================================================================
 * tx_plain.sp            Transmit bench of the plain slice
 * ======================================================================
@@ -36,7 +36,7 @@ CPADP   PADP   IOVSS  2p
 CPADN   PADN   IOVSS  2p
 
 * ======================================================================
-* Swing
+* Swing and delay
 * ======================================================================
 
 .tran 10p 42n
@@ -47,5 +47,14 @@ CPADN   PADN   IOVSS  2p
 .meas tran swing_high find par('v(PADP)-v(PADN)') at=21.9n
 .meas tran swing_low  find par('v(PADP)-v(PADN)') at=41.9n
 .meas tran swing_v    param='min(swing_high, -swing_low)'
+
+* D at half VDD to the zero crossing of PADP - PADN, for both edges. The
+* output must first cross upwards, so a slice with its pads swapped
+* reads the time to the next edge of D.
+.meas tran d_rise     when v(D)='vdd/2' rise=1
+.meas tran d_fall     when v(D)='vdd/2' fall=1
+.meas tran out_rise   when par('v(PADP)-v(PADN)')=0 rise=1
+.meas tran out_fall   when par('v(PADP)-v(PADN)')=0 fall=1
+.meas tran delay_ns   param='max(out_rise - d_rise, out_fall - d_fall)*1e9'
 
 .end

@@ -5,8 +5,8 @@ Design review
 1. Findings
 ===========
 
-The first-release plan was reviewed before design work began, and the
-findings R1 to R7 are those of "Design review of the first-release plan".
+The findings R1 to R7 are those of "Design review of the first-release
+plan", written before design work began.
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
 findings B1 to B4 were found while the first slices were built. The
 table below gives, for every finding, the case that fails, its severity,
@@ -139,10 +139,13 @@ is not built yet is named as the one that will carry the check.
        drives the long metal4 runs to the pre-driver, and the first
        pre-driver stage of the MP chain pulls up through 0.5 um.
      - high
-     - Open. The latch outputs are to be buffered in the band and the
-       pre-driver resized before the tile pitch is fixed.
-     - Delay rows of every slice (tx benches print no delay yet), on the
-       pending list.
+     - Each latch output drives a small buffer in the band, the buffers
+       drive the metal4 runs, and the pre-driver was resized (first stages
+       2 um and 4.1 um PMOS). The extracted delay is now 0.90 ns at tt and
+       1.50 ns at ss.
+     - Rows delay_plain, delay_tt_plain, delay_island and delay_tt_island
+       (tx benches) at tt, ss and ff, and the tests/run group bench for
+       the delay measurement.
    * - B4
      - The DC current density of the output path is not checked. The
        static output current, up to 16.5 mA per half at ff, flows through

@@ -5,12 +5,16 @@
 namespace eval bdrv {
     # level-up devices: model, total width, length, fingers
     variable levelup {
-        XLI_N sg13_lv_nmos 2.75 0.13 2
-        XLI_P sg13_lv_pmos 4.75 0.13 2
-        XLN_P sg13_hv_nmos 3    0.45 1
-        XLN_N sg13_hv_nmos 3    0.45 1
-        XLP_P sg13_hv_pmos 0.45 0.45 1
-        XLP_N sg13_hv_pmos 0.45 0.45 1
+        XLI_N   sg13_lv_nmos 2.75 0.13 2
+        XLI_P   sg13_lv_pmos 4.75 0.13 2
+        XLN_P   sg13_hv_nmos 10   0.45 4
+        XLN_N   sg13_hv_nmos 10   0.45 4
+        XLP_P   sg13_hv_pmos 1.0  0.45 1
+        XLP_N   sg13_hv_pmos 1.0  0.45 1
+        XLB_P_N sg13_hv_nmos 2.2  0.45 1
+        XLB_P_P sg13_hv_pmos 2.7  0.45 1
+        XLB_N_N sg13_hv_nmos 2.2  0.45 1
+        XLB_N_P sg13_hv_pmos 2.7  0.45 1
     }
 
 }
@@ -66,7 +70,9 @@ proc bdrv::levelup_size {name} {
 # Draws the band centred on y = 0: NMOS below the axis, PMOS above, the
 # four signal tracks between them, VSS and VDD straps at its edges and
 # the IOVSS and IOVDD spines through it on metal3. D arrives on metal4
-# from below at d_x, LS leaves downwards and LSB upwards at input_x.
+# from below at d_x. The input of each half leaves at input_x, upwards
+# for the PADP half and downwards for the PADN half: the latch outputs
+# themselves, or their buffers where the device list holds them.
 proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     variable rail_width
     set band_row [band_row]
@@ -91,7 +97,7 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set x_b 9.5
     set x_c 12.5
     set devices {}
-    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N $x_c]
+    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N ""]
     set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N}
     if {$buffered} {
         lappend n_row XLB_P_N "" XLB_N_N ""
@@ -99,7 +105,7 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     }
     set x_next 0
     foreach {name x} $n_row {
-        if {$x eq ""} { set x $x_next }
+        if {$x eq ""} { set x [expr {max($x_next, $x_c)}] }
         lassign [levelup_size $name] model w l nf
         set n [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
         dict set devices $name $n
@@ -171,16 +177,14 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     }
     foreach name [concat {XLN_P XLN_N} [buffer_names N]] {
         set n [dict get $devices $name]
-        set sources [expr {[string match XLB_* $name] ? [columns $n 0] : [lindex [dict get $n columns] 0]}]
-        foreach xc $sources {
+        foreach xc [columns $n 0] {
             column_metal2 $xc [lindex $ptap 0] [expr {[dict get $n bottom] + 0.03}]
             stack 1 2 [expr {$xc - 0.2}] [lindex $ptap 0] [expr {$xc + 0.2}] [lindex $ptap 1]
         }
     }
     foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
         set p [dict get $devices $name]
-        set sources [expr {[string match XLB_* $name] ? [columns $p 0] : [lindex [dict get $p columns] 0]}]
-        foreach xc $sources {
+        foreach xc [columns $p 0] {
             column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $hv_tap 1]
             stack 1 2 [expr {$xc - 0.2}] [lindex $hv_tap 0] [expr {$xc + 0.2}] [lindex $hv_tap 1]
         }
@@ -198,12 +202,17 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
         column_metal2 $xc [expr {[dict get $n_lv top] - 0.03}] [expr {[dict get $p_lv bottom] + 0.03}]
     }
 
-    # cross pair and pull-downs: drains across the middle, gates by drops
-    foreach {n p} {XLN_P XLP_P XLN_N XLP_N} {
+    # cross pair and pull-downs: the first drain across the middle to the
+    # PMOS, further pull-down drains up to their track, gates by drops
+    foreach {n p y} [list XLN_P XLP_P $y_lsb XLN_N XLP_N $y_ls] {
         set nd [dict get $devices $n]
         set pd [dict get $devices $p]
         lassign [dict get $nd columns] s0 d0
         column_metal2 $d0 [expr {[dict get $nd top] - 0.03}] [expr {[dict get $pd bottom] + 0.03}]
+        foreach xc [lrange [columns $nd 1] 1 end] {
+            column_metal2 $xc [expr {[dict get $nd top] - 0.03}] [expr {$y + $half_track}]
+            column_via2 $xc [expr {$y - $half_track}] [expr {$y + $half_track}]
+        }
         lassign [dict get $nd gate_top] gy0 gy1
         rect metal1 [expr {$s0 - 0.75}] $gy0 $s0 $gy1
         lassign [dict get $pd gate_bottom] gy0 gy1

@@ -1,6 +1,6 @@
 #!/bin/bash
 # ======================================================================
-# bench_swing.sh         Swing measurement of the tx benches
+# bench_tx.sh            Swing and delay measurements of the tx benches
 # ======================================================================
 set -u
 
@@ -10,7 +10,8 @@ work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-bench.XXXXXX")}
 mkdir -p "$work_root" || exit 1
 
 timeout_seconds=60
-tolerance=0.001
+swing_tolerance=0.001
+delay_tolerance=0.02
 
 # The stand-ins drive each pad through 1 ohm into the 50 ohm arms of
 # the standard load, so every level reaches the pads scaled by 100/102.
@@ -22,9 +23,9 @@ series_ohms=1
 # ----------------------------------------------------------------------
 
 styles=(plain island)
-kinds=(high_larger low_larger stuck swapped missing_port no_cell)
+kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later)
 
-# Swing of the stand-in sources, or none where no figure may come out
+# Swing of the stand-in sources (V), or none where no figure may come out
 declare -A source_swing=(
     [high_larger]=0.8
     [low_larger]=0.8
@@ -32,6 +33,21 @@ declare -A source_swing=(
     [swapped]=-1.0
     [missing_port]=none
     [no_cell]=none
+    [fall_later]=1.0
+    [rise_later]=1.0
+)
+
+# Delay of the stand-ins (ns), none where no figure may come out, and -
+# where the stand-in sets no delay of its own
+declare -A source_delay=(
+    [high_larger]=-
+    [low_larger]=-
+    [stuck]=none
+    [swapped]=20.0
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]=1.1
+    [rise_later]=1.1
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -91,45 +107,57 @@ run_case() {
         return
     fi
 
-    # Figures
+    check_figure "$name" swing_v "${source_swing[$kind]}" "$swing_tolerance" \
+        "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
+    check_figure "$name" delay_ns "${source_delay[$kind]}" "$delay_tolerance" 1 \
+        "$run" "$status" "$error"
+}
+
+# One figure of a run: its single value against the stand-in's, scaled,
+# or no value at all where none is expected
+check_figure() {
+    local name=$1 figure=$2 source=$3 tolerance=$4 scale=$5 run=$6 status=$7 error=$8
+    local line value expected values=()
+    [ "$source" = - ] && return
+
     while IFS= read -r line; do
         value=${line#*=}
         value=${value//[[:space:]]/}
         values+=("$value")
-    done < <(grep -E '^[[:space:]]*swing_v[[:space:]]*=' "$run/stdout")
+    done < <(grep -E "^[[:space:]]*$figure[[:space:]]*=" "$run/stdout")
 
-    if [ "${source_swing[$kind]}" = none ]; then
+    if [ "$source" = none ]; then
         for value in "${values[@]}"; do
             if [[ $value =~ $number ]] || [[ ${value,,} =~ ^[+-]?(nan|inf) ]]; then
-                echo "FAIL $name: garbled input still gave swing_v = $value"
+                echo "FAIL $name/$figure: garbled input still gave $figure = $value"
                 return
             fi
         done
-        echo "PASS $name"
+        echo "PASS $name/$figure"
         return
     fi
 
     if [ "$status" -ne 0 ]; then
-        echo "FAIL $name: ngspice exited $status ($error)"
+        echo "FAIL $name/$figure: ngspice exited $status ($error)"
         return
     fi
     if [ "${#values[@]}" -ne 1 ]; then
-        echo "FAIL $name: ${#values[@]} swing_v lines, exactly one expected"
+        echo "FAIL $name/$figure: ${#values[@]} $figure lines, exactly one expected"
         return
     fi
     value=${values[0]}
     if ! [[ $value =~ $number ]]; then
-        echo "FAIL $name: swing_v = $value is no number"
+        echo "FAIL $name/$figure: $figure = $value is no number"
         return
     fi
 
-    expected=$(awk -v swing="${source_swing[$kind]}" -v load="$load_ohms" -v series="$series_ohms" \
-        'BEGIN { printf "%.6f", swing * load / (load + 2 * series) }')
+    expected=$(awk -v source="$source" -v scale="$scale" \
+        'BEGIN { split(scale, part, "/"); factor = part[1] / (part[2] == "" ? 1 : part[2]); printf "%.6f", source * factor }')
     if awk -v got="$value" -v want="$expected" -v tolerance="$tolerance" \
         'BEGIN { difference = got - want; exit !(difference <= tolerance && -difference <= tolerance) }'; then
-        echo "PASS $name"
+        echo "PASS $name/$figure"
     else
-        echo "FAIL $name: swing_v = $value, expected $expected within $tolerance V"
+        echo "FAIL $name/$figure: $figure = $value, expected $expected within $tolerance"
     fi
 }
 

@@ -20,18 +20,18 @@ The library holds the cells below.
 
 ## 3. Slice layout
 
-A slice is 30.24 um wide (63 tracks of the 0.48 um Metal2 grid) and 106.46 um tall. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage fills a band of 18.5 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
+A slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 108.26 um tall (3,586 um2). The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage and the two buffers after its latch fill a band of 20.2 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
 
-| Pin   | Layer  | Shape                         | Direction |
-|-------|--------|-------------------------------|-----------|
-| D     | Metal2 | x 0.6 to 1.6, y 0 to 0.6      | input     |
-| VBIAS | Metal4 | full width, y 52.73 to 53.73  | input     |
-| PADP  | Metal5 | full width, y 102.46 to 106.46 | output   |
-| PADN  | Metal5 | full width, y 0 to 4.0        | output    |
-| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 101.06 to 103.06 | power |
-| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 103.46 to 105.46 | ground |
-| VDD   | Metal2 | full width, y 60.38 to 61.18  | power     |
-| VSS   | Metal2 | full width, y 45.28 to 46.08  | ground    |
+| Pin   | Layer  | Shape                                           | Direction |
+|-------|--------|-------------------------------------------------|-----------|
+| D     | Metal2 | x 0.6 to 1.6, y 0 to 0.6                        | input     |
+| VBIAS | Metal4 | full width, y 53.63 to 54.63                    | input     |
+| PADP  | Metal5 | full width, y 104.26 to 108.26                  | output    |
+| PADN  | Metal5 | full width, y 0 to 4.0                          | output    |
+| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 102.86 to 104.86   | power     |
+| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 105.26 to 107.26   | ground    |
+| VDD   | Metal2 | full width, y 62.18 to 62.98                    | power     |
+| VSS   | Metal2 | full width, y 45.28 to 46.08                    | ground    |
 
 All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction. The island style differs from the plain style only in the MNC fingers, which are drawn as one-finger devices in pairs around a ballasted drain island (hvndiffres under SalBlock, 1.75 um by default).
 
@@ -77,15 +77,15 @@ The build and tests need:
 
 ## 6. First figures
 
-The slices measure 30.24 um by 106.46 um (3,219 um2), the tile pitch of every style. The settled differential swing of the tx benches into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist, is given below. It comes from `signoff run signoff/bdrv.toml` on 2026-12-19 (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist. They print the settled differential swing (the smaller polarity) and the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge). The figures below come from `signoff run signoff/bdrv.toml` on 2026-12-19 (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
-| Corner            | bdrv_slice_plain | bdrv_slice_island | Limit        |
-|-------------------|------------------|-------------------|--------------|
-| tt, 27 C, 3.3 V   | 1.076 V          | 1.079 V           | at least 0.6 |
-| ss, 125 C, 3.0 V  | 0.692 V          | 0.693 V           | at least 0.6 |
-| ff, -40 C, 3.6 V  | 1.495 V          | 1.501 V           | at least 0.6 |
+| Corner            | Swing, plain | Swing, island | Delay, plain | Delay, island | Limits                   |
+|-------------------|--------------|---------------|--------------|---------------|--------------------------|
+| tt, 27 C, 3.3 V   | 1.075 V      | 1.078 V       | 0.901 ns     | 0.909 ns      | at least 0.6 V, at most 1.2 ns |
+| ss, 125 C, 3.0 V  | 0.691 V      | 0.693 V       | 1.501 ns     | 1.511 ns      | at least 0.6 V, at most 2.5 ns |
+| ff, -40 C, 3.6 V  | 1.493 V      | 1.499 V       | 0.631 ns     | 0.638 ns      | at least 0.6 V, at most 2.5 ns |
 
-The default output sizes meet the swing at ss, 125 C, so they were kept. On the schematic the same benches give 1.164, 0.731 and 1.653 V (`signoff sim signoff/bdrv.toml tx_plain --schematic`), so the wiring costs about 8 percent of the swing at tt.
+The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half. Without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss, which is finding B3 of the design review.
 
 ## 7. Budget
 
