@@ -63,8 +63,9 @@ proc bdrv::predriver_end {} {
 # ----------------------------------------------------------------------
 
 # Draws the PADP half with its inner edge at y = 0, growing upwards, in
-# the current cell. Returns the points the slice joins to: the VBIAS
-# stub, the input and the half height.
+# the current cell. Returns what the slice joins to: the half height,
+# the VBIAS stub, the spines and the edge and pad straps, and the
+# geometry of the three output devices.
 proc bdrv::draw_half {params width} {
     variable predriver
     variable predriver_l
@@ -72,13 +73,11 @@ proc bdrv::draw_half {params width} {
     variable spine_inset
     variable core_left
     variable strap_height
-    variable track_width
     variable gap
     variable pad_strap
     variable rail_width
     variable input_offset
 
-    set style [dict get $params style]
     set wf [dict get $params wf]
     set l [dict get $params l]
     set nf_n [dict get $params nf_n]
@@ -305,7 +304,6 @@ proc bdrv::draw_half {params width} {
 
     return [dict create height $height vbias $vbias_stub \
         vdd_edge $vdd_edge vss_edge $vss_edge pad [list $pad_y0 $height] \
-        input [list [expr {$input_x - $rail_width / 2.0}] [expr {$input_x + $rail_width / 2.0}]] \
         spine_left $spine_left spine_right $spine_right \
         mnc $mnc mns $mns mp $mp]
 }
