@@ -140,9 +140,8 @@ is not built yet is named as the one that will carry the check.
        pre-driver stage of the MP chain pulls up through 0.5 um.
      - high
      - Each latch output drives a small buffer in the band, the buffers
-       drive the metal4 runs, and the pre-driver was resized (first stages
-       2 um and 4.1 um PMOS). The extracted delay is now 0.90 ns at tt and
-       1.50 ns at ss.
+       drive the metal4 runs, and the latch and pre-driver were resized.
+       The extracted delay is now 0.86 ns at tt and 1.42 ns at ss.
      - Rows delay_plain, delay_tt_plain, delay_island and delay_tt_island
        (tx benches) at tt, ss and ff, and the tests/run group bench for
        the delay measurement.

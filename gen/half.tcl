@@ -5,9 +5,9 @@
 namespace eval bdrv {
     # pre-driver inverters, left to right: name, P width, N width, fingers
     variable predriver {
-        A1 2.0  3.0  1
+        A1 2.5  3.0  1
         A2 18   8    5
-        B1 4.1  1.5  2
+        B1 4    1.5  2
         B2 7.95 12   3
     }
     variable predriver_l 0.45

@@ -7,14 +7,14 @@ namespace eval bdrv {
     variable levelup {
         XLI_N   sg13_lv_nmos 2.75 0.13 2
         XLI_P   sg13_lv_pmos 4.75 0.13 2
-        XLN_P   sg13_hv_nmos 10   0.45 4
-        XLN_N   sg13_hv_nmos 10   0.45 4
-        XLP_P   sg13_hv_pmos 1.0  0.45 1
-        XLP_N   sg13_hv_pmos 1.0  0.45 1
-        XLB_P_N sg13_hv_nmos 2.2  0.45 1
-        XLB_P_P sg13_hv_pmos 2.7  0.45 1
-        XLB_N_N sg13_hv_nmos 2.2  0.45 1
-        XLB_N_P sg13_hv_pmos 2.7  0.45 1
+        XLN_P   sg13_hv_nmos 12   0.45 4
+        XLN_N   sg13_hv_nmos 12   0.45 4
+        XLP_P   sg13_hv_pmos 1.2  0.45 1
+        XLP_N   sg13_hv_pmos 1.2  0.45 1
+        XLB_P_N sg13_hv_nmos 2.15 0.45 1
+        XLB_P_P sg13_hv_pmos 3.5  0.45 1
+        XLB_N_N sg13_hv_nmos 3    0.45 1
+        XLB_N_P sg13_hv_pmos 2.6  0.45 1
     }
 
 }

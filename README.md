@@ -20,17 +20,17 @@ The library holds the cells below.
 
 ## 3. Slice layout
 
-A slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 108.26 um tall (3,586 um2). The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage and the two buffers after its latch fill a band of 20.2 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
+A slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 109.86 um tall (3,639 um2). The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage and the two buffers after its latch fill a band of 21.9 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
 
 | Pin   | Layer  | Shape                                           | Direction |
 |-------|--------|-------------------------------------------------|-----------|
 | D     | Metal2 | x 0.6 to 1.6, y 0 to 0.6                        | input     |
-| VBIAS | Metal4 | full width, y 53.63 to 54.63                    | input     |
-| PADP  | Metal5 | full width, y 104.26 to 108.26                  | output    |
+| VBIAS | Metal4 | full width, y 54.43 to 55.43                    | input     |
+| PADP  | Metal5 | full width, y 105.86 to 109.86                  | output    |
 | PADN  | Metal5 | full width, y 0 to 4.0                          | output    |
-| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 102.86 to 104.86   | power     |
-| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 105.26 to 107.26   | ground    |
-| VDD   | Metal2 | full width, y 62.18 to 62.98                    | power     |
+| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 104.46 to 106.46   | power     |
+| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 106.86 to 108.86   | ground    |
+| VDD   | Metal2 | full width, y 63.78 to 64.58                    | power     |
 | VSS   | Metal2 | full width, y 45.28 to 46.08                    | ground    |
 
 All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction. The island style differs from the plain style only in the MNC fingers, which are drawn as one-finger devices in pairs around a ballasted drain island (hvndiffres under SalBlock, 1.75 um by default).
@@ -81,9 +81,9 @@ The tx benches drive the slice into the standard load, with ideal 50 ohm arms an
 
 | Corner            | Swing, plain | Swing, island | Delay, plain | Delay, island | Limits                   |
 |-------------------|--------------|---------------|--------------|---------------|--------------------------|
-| tt, 27 C, 3.3 V   | 1.075 V      | 1.078 V       | 0.901 ns     | 0.909 ns      | at least 0.6 V, at most 1.2 ns |
-| ss, 125 C, 3.0 V  | 0.691 V      | 0.693 V       | 1.501 ns     | 1.511 ns      | at least 0.6 V, at most 2.5 ns |
-| ff, -40 C, 3.6 V  | 1.493 V      | 1.499 V       | 0.631 ns     | 0.638 ns      | at least 0.6 V, at most 2.5 ns |
+| tt, 27 C, 3.3 V   | 1.074 V      | 1.077 V       | 0.858 ns     | 0.866 ns      | at least 0.6 V, at most 1.2 ns |
+| ss, 125 C, 3.0 V  | 0.691 V      | 0.692 V       | 1.415 ns     | 1.425 ns      | at least 0.6 V, at most 2.5 ns |
+| ff, -40 C, 3.6 V  | 1.492 V      | 1.498 V       | 0.603 ns     | 0.609 ns      | at least 0.6 V, at most 2.5 ns |
 
 The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half. Without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss, which is finding B3 of the design review.
 
