@@ -89,22 +89,22 @@ The default output sizes meet the swing at ss, 125 C, so they were kept. The lev
 
 ## 7. Budget
 
-CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine on 2026-12-19, one command at a time on an idle machine. Core-minutes are user plus system time.
+CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine on 2026-12-19, one command at a time on an otherwise idle machine, for the committed slices of 33.12 um by 109.86 um. Core-minutes are user plus system time.
 
-| Stage                                   | Command                                              | Wall time | Core-minutes |
-|-----------------------------------------|------------------------------------------------------|-----------|--------------|
-| build, both slices                      | `make`                                               | 3.1 s     | 0.05         |
-| build, one slice                        | `make slice STYLE=island`                            | 1.7 s     | 0.03         |
-| extract, both slices                    | `signoff extract signoff/bdrv.toml`                  | 4.6 s     | 0.13         |
-| drc, both slices                        | `signoff run signoff/bdrv.toml --only drc`           | 18.5 s    | 0.57         |
-| lvs, both slices                        | `signoff run signoff/bdrv.toml --only lvs`           | 3.0 s     | 0.08         |
-| pex, both slices                        | `signoff run signoff/bdrv.toml --only pex`           | 4.4 s     | 0.12         |
-| tx bench, one corner (tt, ss, ff)       | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 21 to 25 s | 0.37 to 0.44 |
-| spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 26.9 s    | 2.24         |
-| own tests                               | `tests/run`                                          | 4.1 s     | 0.38         |
-| whole CI on a clean clone               | `bash .ci/run`                                       | 46 s      | 3.39         |
+| Stage                                   | Command                                              | Wall time  | Core-minutes |
+|-----------------------------------------|------------------------------------------------------|------------|--------------|
+| build, both slices                      | `make`                                               | 3.3 s      | 0.05         |
+| build, one slice                        | `make slice STYLE=island`                            | 2.1 s      | 0.03         |
+| extract, both slices                    | `signoff extract signoff/bdrv.toml`                  | 4.2 s      | 0.12         |
+| drc, both slices                        | `signoff run signoff/bdrv.toml --only drc`           | 12.9 s     | 0.50         |
+| lvs, both slices                        | `signoff run signoff/bdrv.toml --only lvs`           | 3.0 s      | 0.09         |
+| pex, both slices                        | `signoff run signoff/bdrv.toml --only pex`           | 5.0 s      | 0.15         |
+| tx bench, one corner (tt, ss, ff)       | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 34 to 40 s | 0.58 to 0.67 |
+| spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 44.7 s     | 3.92         |
+| own tests                               | `tests/run`                                          | 15.4 s     | 0.68         |
+| whole CI on a clean clone               | `bash .ci/run`                                       | 69.5 s     | 5.26         |
 
-Simulation is 2.2 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand.
+Simulation is 3.9 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand. On 2 cores the whole CI should take about 3 minutes.
 
 ## 8. Repository
 
