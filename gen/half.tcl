@@ -99,14 +99,9 @@ proc bdrv::draw_half {params width} {
     }
     set mnc_top_edge [expr {[dict get $mnc top] + 0.37}]
     lassign [dict get $mnc span] mnc_x0 mnc_x1
-    set mnc_bottom [dict get $mnc bottom]
-    set mnc_top [dict get $mnc top]
 
     set strap [expr {min($strap_height, ($wf - 2.0) / 2.0)}]
-    set pad_strap_mnc [list [expr {$mnc_bottom + 0.8}] [expr {$mnc_bottom + 0.8 + $strap}]]
-    set mid_strap_mnc [list [expr {$mnc_top - 0.8 - $strap}] [expr {$mnc_top - 0.8}]]
-    strap_columns [dict get $mnc drains] {*}$pad_strap_mnc [dict get $mnc span]
-    strap_columns [dict get $mnc sources] {*}$mid_strap_mnc [dict get $mnc span]
+    lassign [device_straps $mnc $strap] pad_strap_mnc mid_strap_mnc
 
     # VBIAS pad right of the fingers, on the bottom gate bar
     lassign [dict get $mnc gate_bottom] gate_y0 gate_y1
@@ -134,12 +129,7 @@ proc bdrv::draw_half {params width} {
     set mns_width [expr {$nf_n * ($l + 0.38) + 0.30}]
     set mns_x [expr {[lindex $spine_right 0] - 0.6 - $mns_width}]
     set mns [fingers_plain sg13_hv_nmos $wf $l $nf_n $mns_x $row2]
-    set mns_bottom [dict get $mns bottom]
-    set mns_top [dict get $mns top]
-    set mid_strap_mns [list [expr {$mns_bottom + 0.8}] [expr {$mns_bottom + 0.8 + $strap}]]
-    set vss_strap_mns [list [expr {$mns_top - 0.8 - $strap}] [expr {$mns_top - 0.8}]]
-    strap_columns [dict get $mns drains] {*}$mid_strap_mns
-    strap_columns [dict get $mns sources] {*}$vss_strap_mns
+    lassign [device_straps $mns $strap] mid_strap_mns vss_strap_mns
 
     # MID: the cascode source strap reaches over the switch span, then
     # joins the switch drain strap across the tie row
@@ -190,12 +180,8 @@ proc bdrv::draw_half {params width} {
     set mp_x [expr {[lindex $spine_right 0] - 0.6 - $mp_width - 0.62}]
     set mp_x [expr {max($mp_x, $predriver_x1 + 0.2 - 0.62)}]
     set mp [fingers_plain sg13_hv_pmos $wf $l $nf_p $mp_x $row3]
-    set mp_bottom [dict get $mp bottom]
     set mp_top [dict get $mp top]
-    set pad_strap_mp [list [expr {$mp_bottom + 0.8}] [expr {$mp_bottom + 0.8 + $strap}]]
-    set vdd_strap_mp [list [expr {$mp_top - 0.8 - $strap}] [expr {$mp_top - 0.8}]]
-    strap_columns [dict get $mp drains] {*}$pad_strap_mp [dict get $mp span]
-    strap_columns [dict get $mp sources] {*}$vdd_strap_mp [dict get $mp span]
+    lassign [device_straps $mp $strap] pad_strap_mp vdd_strap_mp
     lassign [dict get $mp span] mp_x0 mp_x1
 
     set row3_top [expr {$mp_top + 0.62}]
@@ -311,6 +297,18 @@ proc bdrv::draw_half {params width} {
 # ----------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------
+
+# Drain strap over the lower part of an output device and source strap
+# over its upper part, both across the whole device; returns their rows
+proc bdrv::device_straps {device strap} {
+    set bottom [dict get $device bottom]
+    set top [dict get $device top]
+    set lower [list [expr {$bottom + 0.8}] [expr {$bottom + 0.8 + $strap}]]
+    set upper [list [expr {$top - 0.8 - $strap}] [expr {$top - 0.8}]]
+    strap_columns [dict get $device drains] {*}$lower [dict get $device span]
+    strap_columns [dict get $device sources] {*}$upper [dict get $device span]
+    return [list $lower $upper]
+}
 
 # Metal3 strap over device columns with a via2 on each column
 proc bdrv::strap_columns {columns y0 y1 {span {}}} {
