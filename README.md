@@ -103,8 +103,9 @@ CI must end within 60 minutes on a machine of 2 cores, and all simulation togeth
 | spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 44.7 s     | 3.92         |
 | own tests                               | `tests/run`                                          | 15.4 s     | 0.68         |
 | whole CI on a clean clone               | `bash .ci/run`                                       | 69.5 s     | 5.26         |
+| whole CI, pinned to 2 cores            | `taskset -c 0,1 bash .ci/run`                        | 181 s      | 5.37         |
 
-Simulation is 3.9 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand. On 2 cores the whole CI should take about 3 minutes.
+Simulation is 3.9 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand.
 
 ## 8. Repository
 
