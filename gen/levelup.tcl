@@ -17,12 +17,15 @@ namespace eval bdrv {
         XLB_N_P sg13_hv_pmos 2.6  0.45 1
     }
 
+    # distance of both device rows from the axis, room for three track
+    # rows on each side, um
+    variable band_row 3.2
 }
 
 # Half height of the band: the taller side, from the axis over a row of
 # devices, its tie row, its supply strap and the spine vias
 proc bdrv::band_half {} {
-    set band_row [band_row]
+    variable band_row
     set below 0
     foreach name [concat {XLI_N XLN_P XLN_N} [buffer_names N]] {
         lassign [levelup_size $name] model w
@@ -38,7 +41,7 @@ proc bdrv::band_half {} {
     return [format %.2f [expr {ceil($side * 20 - 1e-9) / 20.0}]]
 }
 
-# Buffers after the latch outputs, if the level-up list holds them:
+# Buffers after the latch outputs on one side of the axis (N or P):
 # XLB_P_* feeds the PADP half (input LS), XLB_N_* the PADN half
 proc bdrv::buffer_names {side} {
     variable levelup
@@ -47,12 +50,6 @@ proc bdrv::buffer_names {side} {
         if {[string match XLB_?_$side $inst]} { lappend names $inst }
     }
     return $names
-}
-
-# Distance of both device rows from the axis: the buffered band needs a
-# fifth track row on each side
-proc bdrv::band_row {} {
-    return [expr {[llength [buffer_names N]] == 2 ? 3.2 : 2.3}]
 }
 
 proc bdrv::levelup_size {name} {
@@ -68,14 +65,13 @@ proc bdrv::levelup_size {name} {
 # ----------------------------------------------------------------------
 
 # Draws the band centred on y = 0: NMOS below the axis, PMOS above, the
-# four signal tracks between them, VSS and VDD straps at its edges and
-# the IOVSS and IOVDD spines through it on metal3. D arrives on metal4
-# from below at d_x. The input of each half leaves at input_x, upwards
-# for the PADP half and downwards for the PADN half: the latch outputs
-# themselves, or their buffers where the device list holds them.
+# signal tracks between them, VSS and VDD straps at its edges and the
+# IOVSS and IOVDD spines through it on metal3. D arrives on metal4 from
+# below at d_x. The buffered latch outputs leave at input_x, LSB_BUF
+# upwards to the PADP half and LS_BUF downwards to the PADN half.
 proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     variable rail_width
-    set band_row [band_row]
+    variable band_row
 
     set hb [band_half]
     set rail [expr {$rail_width / 2.0}]
@@ -87,7 +83,6 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set y_db   1.75
     set y_buf  2.55
     set half_track 0.15
-    set buffered [expr {[llength [buffer_names N]] == 2}]
 
     # ------------------------------------------------------------------
     # Devices
@@ -97,12 +92,8 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set x_b 9.5
     set x_c 12.5
     set devices {}
-    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N ""]
-    set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N}
-    if {$buffered} {
-        lappend n_row XLB_P_N "" XLB_N_N ""
-        lappend pairs XLB_P_P XLB_P_N XLB_N_P XLB_N_N
-    }
+    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N "" XLB_P_N "" XLB_N_N ""]
+    set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N XLB_P_P XLB_P_N XLB_N_P XLB_N_N}
     set x_next 0
     foreach {name x} $n_row {
         if {$x eq ""} { set x [expr {max($x_next, $x_c)}] }
@@ -260,43 +251,31 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     column_via2 $lsb_x [expr {$y_lsb - $half_track}] [expr {$y_lsb + $half_track}]
     column_via2 $ls_x [expr {$y_ls - $half_track}] [expr {$y_ls + $half_track}]
 
-    if {$buffered} {
-        # each latch output drives one buffer, whose output leaves the band
-        set buffers [dict create XLB_P [list XLB_P_N XLB_P_P $y_ls [expr {-$y_buf}] [expr {$y_buf}]] \
-                                 XLB_N [list XLB_N_N XLB_N_P $y_lsb $y_buf [expr {-$y_buf}]]]
-        set x_in {}
-        foreach buffer {XLB_P XLB_N} {
-            lassign [dict get $buffers $buffer] n p y_in y_unused y_out
-            set nd [dict get $devices $n]
-            set pd [dict get $devices $p]
-            set columns [dict get $nd columns]
-            rect metal1 [expr {[lindex $columns 0] - 0.75}] [lindex [dict get $nd gate_top] 0] \
-                [lindex $columns end] [lindex [dict get $pd gate_bottom] 1]
-            foreach xc [columns $nd 1] {
-                column_metal2 $xc [expr {[dict get $nd top] - 0.03}] [expr {[dict get $pd bottom] + 0.03}]
-                column_via2 $xc [expr {$y_out - $half_track}] [expr {$y_out + $half_track}]
-            }
-            dict set x_in $buffer [expr {[lindex $columns 0] - 0.55}]
-            cstack 1 3 [dict get $x_in $buffer] $y_in 0.4 0.4
-            rect metal3 [expr {$input_x - 0.2}] [expr {$y_out - $half_track}] \
-                [expr {[lindex [columns $nd 1] end] + 0.15}] [expr {$y_out + $half_track}]
-            cstack 3 4 $input_x $y_out 0.4 0.4
+    # each latch output drives one buffer, whose output leaves the band
+    set buffers [dict create XLB_P [list XLB_P_N XLB_P_P $y_ls $y_buf] \
+                             XLB_N [list XLB_N_N XLB_N_P $y_lsb [expr {-$y_buf}]]]
+    set x_in {}
+    foreach buffer {XLB_P XLB_N} {
+        lassign [dict get $buffers $buffer] n p y_in y_out
+        set nd [dict get $devices $n]
+        set pd [dict get $devices $p]
+        set columns [dict get $nd columns]
+        rect metal1 [expr {[lindex $columns 0] - 0.75}] [lindex [dict get $nd gate_top] 0] \
+            [lindex $columns end] [lindex [dict get $pd gate_bottom] 1]
+        foreach xc [columns $nd 1] {
+            column_metal2 $xc [expr {[dict get $nd top] - 0.03}] [expr {[dict get $pd bottom] + 0.03}]
+            column_via2 $xc [expr {$y_out - $half_track}] [expr {$y_out + $half_track}]
         }
-        rect metal3 [expr {$lsb_x - 0.15}] [expr {$y_lsb - $half_track}] [dict get $x_in XLB_N] [expr {$y_lsb + $half_track}]
-        rect metal3 [dict get $drop_p XLP_P] [expr {$y_ls - $half_track}] [dict get $x_in XLB_P] [expr {$y_ls + $half_track}]
-        set up_y $y_buf
-        set down_y [expr {-$y_buf}]
-    } else {
-        # LSB up and LS down at input_x
-        rect metal3 [expr {$input_x - 0.2}] [expr {$y_lsb - $half_track}] [dict get $drop_p XLP_N] [expr {$y_lsb + $half_track}]
-        rect metal3 [expr {$input_x - 0.2}] [expr {$y_ls - $half_track}] [expr {$ls_x + 0.15}] [expr {$y_ls + $half_track}]
-        cstack 3 4 $input_x $y_lsb 0.4 0.4
-        cstack 3 4 $input_x $y_ls 0.4 0.4
-        set up_y $y_lsb
-        set down_y $y_ls
+        dict set x_in $buffer [expr {[lindex $columns 0] - 0.55}]
+        cstack 1 3 [dict get $x_in $buffer] $y_in 0.4 0.4
+        rect metal3 [expr {$input_x - 0.2}] [expr {$y_out - $half_track}] \
+            [expr {[lindex [columns $nd 1] end] + 0.15}] [expr {$y_out + $half_track}]
+        cstack 3 4 $input_x $y_out 0.4 0.4
     }
-    rect metal4 [expr {$input_x - $rail}] [expr {$up_y - 0.2}] [expr {$input_x + $rail}] $hb
-    rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {$down_y + 0.2}]
+    rect metal3 [expr {$lsb_x - 0.15}] [expr {$y_lsb - $half_track}] [dict get $x_in XLB_N] [expr {$y_lsb + $half_track}]
+    rect metal3 [dict get $drop_p XLP_P] [expr {$y_ls - $half_track}] [dict get $x_in XLB_P] [expr {$y_ls + $half_track}]
+    rect metal4 [expr {$input_x - $rail}] [expr {$y_buf - 0.2}] [expr {$input_x + $rail}] $hb
+    rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {-$y_buf + 0.2}]
 
     return [dict create vss $vss_strap vdd $vdd_strap]
 }
