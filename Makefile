@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    ?= magic
 BUILD    ?= build
+JOBS     ?= $(shell nproc)
 
 STYLES   := plain island
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
@@ -20,10 +21,11 @@ WN    ?= 60
 WF    ?= 10
 L     ?= 0.6
 S     ?= 1.75
+NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all slice lef extract test clean
+.PHONY: all slice lef range extract test clean
 
 all: lef
 
@@ -33,10 +35,10 @@ all: lef
 
 slice:
 	BDRV_STYLE='$(STYLE)' BDRV_WP='$(WP)' BDRV_WN='$(WN)' BDRV_WF='$(WF)' \
-	BDRV_L='$(L)' BDRV_S='$(S)' BDRV_BUILD='$(BUILD)' \
+	BDRV_L='$(L)' BDRV_S='$(S)' BDRV_NAME='$(NAME)' BDRV_BUILD='$(BUILD)' \
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gen/build.tcl </dev/null
 
-$(BUILD)/gds/bdrv_slice_%.gds: $(GEN_SOURCES)
+$(BUILD)/gds/bdrv_slice_%.gds: $(GEN_SOURCES) cells/bdrv_slice_%.spice
 	$(MAKE) --no-print-directory slice STYLE=$* BUILD=$(BUILD) > $(BUILD)/log/bdrv_slice_$*.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/bdrv_slice_$*.log; exit 1; }
 
@@ -48,6 +50,24 @@ lef: | $(BUILD)/log
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
 # ----------------------------------------------------------------------
+# Range variants
+# ----------------------------------------------------------------------
+
+RANGE_LIST := cells/range_variants.txt
+RANGE      := $(shell awk '!/^\#/ && NF { print $$1 }' $(RANGE_LIST))
+
+# A variant's parameters as make arguments, from its line of the list
+range_args = $(shell awk -v name=$(1) '$$1 == name { printf "STYLE=%s WP=%s WN=%s WF=%s L=%s S=%s", $$2, $$3, $$4, $$5, $$6, $$7 }' $(RANGE_LIST))
+
+range: | $(BUILD)/log
+	$(MAKE) $(foreach cell,$(RANGE),$(BUILD)/gds/$(cell).gds)
+
+$(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) cells/bdrv_slice_plain.spice cells/bdrv_slice_island.spice
+	$(MAKE) --no-print-directory slice NAME=bdrv_range_$* $(call range_args,bdrv_range_$*) BUILD=$(BUILD) \
+	    > $(BUILD)/log/bdrv_range_$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/bdrv_range_$*.log; exit 1; }
+
+# ----------------------------------------------------------------------
 # Extraction and tests
 # ----------------------------------------------------------------------
 
@@ -55,11 +75,13 @@ extract: lef
 	signoff extract signoff/bdrv.toml
 
 test: lef
+	$(MAKE) -j$(JOBS) range
 	tests/run
 	signoff run signoff/bdrv.toml; status=$$?; \
 	signoff run signoff/bdrv_row.toml; status_row=$$?; \
+	signoff run signoff/bdrv_range.toml; status_range=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$status -eq 0 -a $$status_row -eq 0
+	test $$status -eq 0 -a $$status_row -eq 0 -a $$status_range -eq 0
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,9 @@ The findings R1 to R7 are those of "Design review of the first-release
 plan", written before design work began.
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
 findings B1 to B4 were found while the first slices were built. The
+findings C2 and C4 are those of "Review of the current rating and the
+generator range". The findings G1 to G5 are the failure classes that
+random parameter sets accepted by the generator showed in drc and lvs. The
 table below gives, for every finding, the case that fails, its severity,
 the fix now in the plan and the test or run that covers it. A part that
 is not built yet is named as the one that will carry the check.
@@ -155,4 +158,73 @@ is not built yet is named as the one that will carry the check.
      - Open. The supply path needs a plan decision (a power grid of the
        upper metals dropped into every slice) before straps are widened.
      - Nothing yet. signoff does not check current density.
-
+   * - C2
+     - The generator accepted WF 16 um with the default finger counts, a
+       slice of about 20.7 mA at ff, -40 C into 100 ohm against the 18 mA
+       rating.
+     - high
+     - The drive of one slice is capped at the default's W/L (167 for MP,
+       100 for MNC and MNS) and floored at 20 and 12. More drive is built
+       by tiling slices.
+     - Row range_current in signoff/bdrv_range.toml at tt, ss and ff
+       (15.5 mA at ff for bdrv_range_cap_island, signoff run of
+       2026-12-20). Unit cases mp_over_cap, mn_over_cap, mp_under_floor
+       and mn_under_floor with their twins just inside, and the tests/run
+       cases refuse/mp_over_cap, refuse/mn_over_cap,
+       refuse/mp_under_floor, refuse/mn_under_floor, accept/mp_at_cap,
+       accept/mn_at_cap, accept/mp_at_floor and accept/mn_at_floor.
+   * - C4
+     - Nothing bounded WP, WN, L or S from above, so WP 1000 um was
+       accepted, and the smallest finger width gave about 23 mV of swing.
+     - medium
+     - The generator accepts WF 4 to 16 um, L 0.45 to 1.0 um, S 1.0 to
+       3.0 um, at least 2 fingers per device and W/L between the floor and
+       the cap, and refuses everything else naming the parameter.
+     - Refusal cases just past each bound and acceptance cases just
+       inside (tests/run groups unit, refuse and accept). The 13 range
+       variants of cells/range_variants.txt pass drc, lvs, pex and lef,
+       and range_swing is 0.165 V at tt against 0.05 V (signoff run of
+       2026-12-20).
+   * - G1
+     - An MP or MNC whose span was too short for a 1.5 um drop on the
+       2.5 um drop grid got no drop, so its drain never reached the pad
+       (lvs: PADP lacks an sg13_hv_pmos terminal).
+     - high
+     - A short span takes the free grid position nearest its centre, and
+       metal3 joins that drop to the device strap.
+     - lvs of bdrv_range_wide_island, bdrv_range_wide_plain,
+       bdrv_range_cap_plain and bdrv_range_offgrid_plain.
+   * - G2
+     - With many more NMOS fingers than MP fingers the right-aligned
+       switch MNS ran into the pre-driver NMOS row, because the pitch
+       covered only the cascode and PMOS rows.
+     - high
+     - The pitch covers the switch row as well.
+     - drc and lvs of bdrv_range_lean_island, whose switch row sets its
+       pitch.
+   * - G3
+     - On a narrow pitch the level-up band reached the right IOVDD spine,
+       shorting the buffered latch outputs to IOVDD, and could reach
+       beyond the tile edge.
+     - high
+     - The pitch covers the band's IOVDD well plus clearance, computed
+       from the same placement that draws the band.
+     - lvs of bdrv_range_cap_plain, bdrv_range_offgrid_plain,
+       bdrv_range_wide_island and bdrv_range_wide_plain, which sit at the
+       band's pitch of 28.80 um.
+   * - G4
+     - The kit's MOS generators draw L off the 10 nm grid rounded up, so
+       island fingers placed at the parameter's pitch put the shared
+       source column 0.105 um from the gate (Cnt.f, 0.11 um).
+     - medium
+     - The generator places every device at the drawn length, and the
+       variant schematic carries the drawn length.
+     - drc of bdrv_range_offgrid_island and bdrv_range_offgrid_plain.
+   * - G5
+     - The styles typea and typeb were accepted and silently drawn as
+       island.
+     - medium
+     - Both are refused with a message until the generator draws them.
+     - Unit cases typea_not_drawn and typeb_not_drawn, tests/run cases
+       refuse/style_typea_not_drawn and refuse/style_typeb_not_drawn.
+       Their range variants stand in signoff/pending.

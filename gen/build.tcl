@@ -21,7 +21,8 @@ if {[catch {
         l     [env_or_empty BDRV_L] \
         s     [env_or_empty BDRV_S]]
     set params [bdrv::check_params $raw]
-    bdrv::build_slice $params [env_or_empty BDRV_BUILD]
+    set name [bdrv::check_name [env_or_empty BDRV_NAME] [dict get $params style]]
+    bdrv::build_slice $name $params [env_or_empty BDRV_BUILD]
 } message]} {
     puts stderr "bdrv: $message"
     if {[info exists ::env(BDRV_TRACE)]} { puts stderr $::errorInfo }

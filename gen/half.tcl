@@ -29,21 +29,37 @@ namespace eval bdrv {
 # Tile pitch
 # ----------------------------------------------------------------------
 
-# Every style uses the pitch of the ballasted output, rounded up to the
-# Metal2 track grid of 0.48 um.
+# The pitch covers the widest of the four rows: the cascode row (always
+# at the ballasted width, so every style of the same sizes shares it),
+# the switch row and the PMOS row beside the pre-driver, and the
+# level-up band. It is rounded up to the Metal2 track grid of 0.48 um.
 proc bdrv::pitch {params} {
     variable core_left
     variable spine_width
     variable spine_inset
-    set l [dict get $params l]
-    set nf [dict get $params nf_n]
-    set pairs_nf [expr {$nf + ($nf % 2)}]
-    set output [ballasted_width $l [dict get $params s] $pairs_nf]
-    set cascode_row [expr {$core_left + $output + 1.5}]
-    set mp_width [expr {[dict get $params nf_p] * ($l + 0.38) + 0.30}]
-    set pmos_row [expr {[predriver_end] + 0.2 + $mp_width + 0.6}]
-    set width [expr {max($cascode_row, $pmos_row) + $spine_width + $spine_inset}]
+    set rows [pitch_rows $params]
+    set width [expr {[tcl::mathfunc::max {*}[dict values $rows]] + $spine_width + $spine_inset}]
     return [format %.2f [expr {ceil($width / 0.48 - 1e-9) * 0.48}]]
+}
+
+# Right end of each row, up to the clearance before the right spine
+proc bdrv::pitch_rows {params} {
+    variable core_left
+    set l [dict get $params l_drawn]
+    set nf_n [dict get $params nf_n]
+    set pairs_nf [expr {$nf_n + ($nf_n % 2)}]
+    set predriver [expr {[predriver_end] + 0.2}]
+    return [dict create \
+        cascode [expr {$core_left + [ballasted_width $l [dict get $params s] $pairs_nf] + 1.5}] \
+        switch  [expr {$predriver + [row_width $l $nf_n] + 0.6}] \
+        pmos    [expr {$predriver + [row_width $l [dict get $params nf_p]] + 0.6}] \
+        band    [expr {[band_right] + 0.3}]]
+}
+
+# Width of a plain multi-finger output device from its first diffusion
+# edge to its last
+proc bdrv::row_width {l nf} {
+    return [expr {$nf * ($l + 0.38) + 0.30}]
 }
 
 # Right end of the pre-driver, as draw_half places it
@@ -79,7 +95,7 @@ proc bdrv::draw_half {params width} {
     variable input_offset
 
     set wf [dict get $params wf]
-    set l [dict get $params l]
+    set l [dict get $params l_drawn]
     set nf_n [dict get $params nf_n]
     set nf_p [dict get $params nf_p]
 
@@ -126,7 +142,7 @@ proc bdrv::draw_half {params width} {
 
     set row2 [expr {[lindex $tie1 1] + 0.3}]
     set row2_top [expr {$row2 + $wf + 0.74}]
-    set mns_width [expr {$nf_n * ($l + 0.38) + 0.30}]
+    set mns_width [row_width $l $nf_n]
     set mns_x [expr {[lindex $spine_right 0] - 0.6 - $mns_width}]
     set mns [fingers_plain sg13_hv_nmos $wf $l $nf_n $mns_x $row2]
     lassign [device_straps $mns $strap] mid_strap_mns vss_strap_mns
@@ -176,7 +192,7 @@ proc bdrv::draw_half {params width} {
         set p [device sg13_hv_pmos [expr {double($wp) / $nf}] $predriver_l $nf $x_p $row3]
         dict set inverters $name p $p
     }
-    set mp_width [expr {$nf_p * ($l + 0.38) + 0.30}]
+    set mp_width [row_width $l $nf_p]
     set mp_x [expr {[lindex $spine_right 0] - 0.6 - $mp_width - 0.62}]
     set mp_x [expr {max($mp_x, $predriver_x1 + 0.2 - 0.62)}]
     set mp [fingers_plain sg13_hv_pmos $wf $l $nf_p $mp_x $row3]
@@ -217,16 +233,10 @@ proc bdrv::draw_half {params width} {
     # pad strap and drops to the output drains
     set pad_y0 [expr {$height - $pad_strap}]
     rect metal5 0 $pad_y0 $width $height
-    # Drops on one grid of x, so that the stripes of both devices line
-    # up wherever their spans overlap
-    foreach xd [drop_positions $mp_x0 $mp_x1 $input_x] {
-        stack 3 5 $xd [lindex $pad_strap_mp 0] [expr {$xd + 1.5}] [lindex $pad_strap_mp 1]
-        rect metal5 $xd [lindex $pad_strap_mp 0] [expr {$xd + 1.5}] $pad_y0
-    }
-    foreach xd [drop_positions $mnc_x0 $mnc_x1 $input_x] {
-        stack 3 5 $xd [lindex $pad_strap_mnc 0] [expr {$xd + 1.5}] [lindex $pad_strap_mnc 1]
-        rect metal5 $xd [lindex $pad_strap_mnc 0] [expr {$xd + 1.5}] $pad_y0
-    }
+    set drop_low $core_left
+    set drop_high [expr {[lindex $spine_right 0] - 0.3}]
+    pad_drops [dict get $mp span] $pad_strap_mp $input_x $drop_low $drop_high $pad_y0
+    pad_drops [dict get $mnc span] $pad_strap_mnc $input_x $drop_low $drop_high $pad_y0
 
     # ------------------------------------------------------------------
     # Pre-driver wiring in the gap
@@ -344,14 +354,44 @@ proc bdrv::track {y columns x_end} {
     }
 }
 
-# Drop positions over a strap from x0 to x1 on a 2.5 um grid, clear of
-# the metal4 input rail
-proc bdrv::drop_positions {x0 x1 input_x} {
-    set result {}
-    set first [expr {ceil(($x0 + 0.3) / 2.5) * 2.5}]
-    for {set xd $first} {$xd + 1.5 <= $x1 - 0.3} {set xd [expr {$xd + 2.5}]} {
-        if {abs($xd + 0.75 - $input_x) < 1.5} continue
-        lappend result $xd
+# Drops from a device's pad strap up to the metal5 pad strap at pad_y0.
+# They lie on one grid of x, so that the stripes of both devices line up
+# wherever their spans overlap. Metal3 joins a drop beside a short span
+# to its strap.
+proc bdrv::pad_drops {span strap input_x low high pad_y0} {
+    lassign $span x0 x1
+    lassign $strap y0 y1
+    foreach xd [drop_positions $x0 $x1 $input_x $low $high] {
+        stack 3 5 $xd $y0 [expr {$xd + 1.5}] $y1
+        rect metal5 $xd $y0 [expr {$xd + 1.5}] $pad_y0
+        rect metal3 [expr {min($xd, $x0 - 0.15)}] $y0 [expr {max($xd + 1.5, $x1 + 0.15)}] $y1
     }
-    return $result
+}
+
+# Drop positions over a strap from x0 to x1 on a 2.5 um grid, between
+# the limits low and high and clear of the metal4 input rail. A span too
+# short for any drop on the grid gets the free grid position nearest its
+# centre, and the drop's own metal3 lengthens the strap to it.
+proc bdrv::drop_positions {x0 x1 input_x low high} {
+    set inside {}
+    set free {}
+    set first [expr {ceil($low / 2.5) * 2.5}]
+    for {set xd $first} {$xd + 1.5 <= $high} {set xd [expr {$xd + 2.5}]} {
+        if {abs($xd + 0.75 - $input_x) < 1.5} continue
+        lappend free $xd
+        if {$xd >= $x0 + 0.3 && $xd + 1.5 <= $x1 - 0.3} { lappend inside $xd }
+    }
+    if {[llength $inside] > 0} { return $inside }
+
+    set centre [expr {($x0 + $x1) / 2.0}]
+    set nearest ""
+    foreach xd $free {
+        if {$nearest eq "" || abs($xd + 0.75 - $centre) < abs($nearest + 0.75 - $centre)} {
+            set nearest $xd
+        }
+    }
+    if {$nearest eq ""} {
+        error "no drop position between $low and $high um"
+    }
+    return $nearest
 }

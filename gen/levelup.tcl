@@ -60,6 +60,31 @@ proc bdrv::levelup_size {name} {
     error "no level-up device $name"
 }
 
+# Left corner x of each NMOS of the band, left to right. Each PMOS sits
+# over its NMOS partner with the same columns.
+proc bdrv::band_places {} {
+    variable origin
+    set places {}
+    set x_next 0
+    foreach {name x} {XLI_N 5.0 XLN_P 9.5 XLN_N "" XLB_P_N "" XLB_N_N ""} {
+        if {$x eq ""} { set x [expr {max($x_next, 12.5)}] }
+        lassign [levelup_size $name] model w l nf
+        dict set places $name $x
+        set last [expr {[snap $x] + [lindex [dict get $origin $model] 0] + $nf * ($l + 0.38)}]
+        set x_next [expr {$last + 2.2}]
+    }
+    return $places
+}
+
+# Right end of the band: the IOVDD well edge beyond the last column
+proc bdrv::band_right {} {
+    variable origin
+    set places [band_places]
+    set name [lindex [dict keys $places] end]
+    lassign [levelup_size $name] model w l nf
+    return [expr {[snap [dict get $places $name]] + [lindex [dict get $origin $model] 0] + $nf * ($l + 0.38) + 0.77}]
+}
+
 # ----------------------------------------------------------------------
 # Band
 # ----------------------------------------------------------------------
@@ -88,19 +113,11 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     # Devices
     # ------------------------------------------------------------------
 
-    set x_a 5.0
-    set x_b 9.5
-    set x_c 12.5
     set devices {}
-    set n_row [list XLI_N $x_a XLN_P $x_b XLN_N "" XLB_P_N "" XLB_N_N ""]
     set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N XLB_P_P XLB_P_N XLB_N_P XLB_N_N}
-    set x_next 0
-    foreach {name x} $n_row {
-        if {$x eq ""} { set x [expr {max($x_next, $x_c)}] }
+    dict for {name x} [band_places] {
         lassign [levelup_size $name] model w l nf
-        set n [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
-        dict set devices $name $n
-        set x_next [expr {[lindex [dict get $n columns] end] + 2.2}]
+        dict set devices $name [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
     }
     foreach {name partner} $pairs {
         lassign [levelup_size $name] model w l nf

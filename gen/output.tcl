@@ -2,12 +2,22 @@
 # output.tcl             GDS, .mag and LEF of a finished cell
 # ======================================================================
 
+# Cell name of a build: the style's library name by default, or a name
+# of its own for a variant
+proc bdrv::check_name {name style} {
+    if {$name eq ""} { return bdrv_slice_$style }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "NAME: cell name '$name' is not a letter followed by letters,\
+               digits and underscores"
+    }
+    return $name
+}
+
 # Builds one slice and writes its views under build. Everything is
 # written to a scratch folder first and moved at the end, so a failed
 # build leaves no partial view behind.
-proc bdrv::build_slice {params build} {
+proc bdrv::build_slice {name params build} {
     if {$build eq ""} { set build build }
-    set name bdrv_slice_[dict get $params style]
     set scratch [file normalize [file join $build tmp $name.[pid]]]
     file mkdir $scratch
     if {[catch {write_views $name $params $scratch} message]} {
@@ -16,7 +26,7 @@ proc bdrv::build_slice {params build} {
         error $message $::errorInfo
     }
 
-    foreach {kind ext} {gds gds mag mag lef lef} {
+    foreach {kind ext} {gds gds mag mag lef lef spice spice} {
         file mkdir [file join $build $kind]
         file rename -force [file join $scratch $name.$ext] [file join $build $kind $name.$ext]
     }
@@ -37,4 +47,59 @@ proc bdrv::write_views {name params scratch} {
     save $name.mag
     lef write $name.lef -hide
     cd $here
+    write_schematic $name $params [file join $scratch $name.spice]
+}
+
+# ----------------------------------------------------------------------
+# Schematic of a variant
+# ----------------------------------------------------------------------
+
+# The schematic is the committed netlist of the style with the sizes of
+# the output devices and the cell name replaced. It is never taken from
+# the layout, so lvs still compares two independent views.
+proc bdrv::write_schematic {name params path} {
+    variable gendir
+    set style [dict get $params style]
+    set source [file join [file dirname $gendir] cells bdrv_slice_$style.spice]
+    set handle [open $source r]
+    set text [read $handle]
+    close $handle
+
+    set l [format_size [dict get $params l_drawn]]
+    set sizes [dict create \
+        MP  [list [format_size [dict get $params wp]] [dict get $params nf_p]] \
+        MNC [list [format_size [dict get $params wn]] [dict get $params nf_n]] \
+        MNS [list [format_size [dict get $params wn]] [dict get $params nf_n]]]
+
+    set lines {}
+    set replaced 0
+    foreach line [split $text \n] {
+        if {[regexp {^X[PN]_(MP|MNC|MNS)\s} $line -> device]} {
+            lassign [dict get $sizes $device] w nf
+            set count [regsub {w=\S+\s+l=\S+\s+ng=\S+} $line "w=${w}u l=${l}u ng=$nf" line]
+            incr replaced $count
+        }
+        regsub -all "\\mbdrv_slice_$style\\M" $line $name line
+        lappend lines $line
+    }
+    if {$replaced != 6} {
+        error "schematic: $source holds $replaced sized output devices, 6 expected"
+    }
+
+    set handle [open $path w]
+    puts $handle [join [lrange $lines 0 2] \n]
+    puts $handle "* Written by the bdrv generator (gen/output.tcl) from\
+        cells/bdrv_slice_$style.spice"
+    set shown {}
+    foreach key {wp wn wf l s} {
+        lappend shown [string toupper $key] [format_size [dict get $params $key]]
+    }
+    puts $handle "* with [join [lmap {key value} $shown {list $key $value}] {, }] um."
+    puts $handle "* Gate length as the kit's generator draws it, [dict get $params l_drawn] um."
+    puts -nonewline $handle [join [lrange $lines 3 end] \n]
+    close $handle
+}
+
+proc bdrv::format_size {um} {
+    return [format_um [expr {round($um * 1000)}]]
 }

@@ -45,26 +45,43 @@ which writes the GDS, .mag and LEF of every cell under build/ and copies the LEF
 
     make test
 
-which runs the project's own tests (tests/run) and then `signoff run` whole on signoff/bdrv.toml and on signoff/bdrv_row.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
+which builds the range variants (section 5), runs the project's own tests (tests/run) and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
 
 tests/run prints one line per case (`PASS name` or `FAIL name: reason`) and a closing count. A case named in tests/known_misses, with its reason on the same line, is printed as `MISS` and counted neither way.
 
 One slice variant is built by
 
-    make slice STYLE=island WP=100 WN=60 WF=10 L=0.6 S=1.75 BUILD=build
+    make slice STYLE=island WP=100 WN=60 WF=10 L=0.6 S=1.75 NAME=bdrv_slice_island BUILD=build
 
-The parameters are given in um and must lie on the 0.005 um grid. A set that breaks any rule below is refused with a message naming the parameter, and nothing is written. The generator draws fingers of 4 um to 16 um only: the pre-driver fingers (up to 4 um) share the rows of the output fingers, and a longer finger would end more than 20 um from its tie row (LU.a, LU.b). The tile pitch follows the parameters, so only slices of equal parameters share a pitch.
+which writes build/gds, build/mag, build/lef and build/spice. The schematic in build/spice is the committed netlist of the style with the output device sizes and the cell name filled in, never taken from the layout. NAME defaults to bdrv_slice_STYLE. The parameters are given in um and must lie on the 0.005 um grid. A set outside the range below is refused with a message naming the parameter, and nothing is written.
 
-| Parameter | Meaning                           | Default | Rule                                                   |
-|-----------|-----------------------------------|---------|--------------------------------------------------------|
-| STYLE     | finger style                      | plain   | plain, island, typea or typeb                          |
-| WP        | total width of MP                 | 100     | whole multiple of WF                                   |
-| WN        | total width of MNC and of MNS     | 60      | whole multiple of WF, even finger count when ballasted |
-| WF        | finger width of all three devices | 10      | 4 to 16 (kit minimum 0.15)                             |
-| L         | gate length of all three devices  | 0.6     | at least 0.45 (sg13_hv_nmos minimum)                   |
-| S         | ballast length                    | 1.75    | at least 1.0, for every style                          |
+| Parameter | Meaning                           | Default | Range                                                   |
+|-----------|-----------------------------------|---------|---------------------------------------------------------|
+| STYLE     | finger style                      | plain   | plain or island (typea and typeb are refused until drawn) |
+| WP        | total width of MP                 | 100     | whole multiple of WF, at least 2 fingers, WP/L 20 to 167 |
+| WN        | total width of MNC and of MNS     | 60      | whole multiple of WF, at least 2 fingers, even when ballasted, WN/L 12 to 100 |
+| WF        | finger width of all three devices | 10      | 4 to 16                                                 |
+| L         | gate length of all three devices  | 0.6     | 0.45 to 1.0                                             |
+| S         | ballast length                    | 1.75    | 1.0 to 3.0, for every style                             |
 
-## 5. Tools
+The pre-driver fingers (up to 4 um) share the rows of the output fingers, which sets the smallest WF, and a finger longer than 16 um would end more than 20 um from its tie row (LU.a, LU.b). The drive cap is the default's W/L, so that one slice stays within its DC current rating, and more drive is built by tiling slices. The kit's MOS generators draw the gate on the 10 nm grid, so an L off that grid is drawn rounded up (0.605 um as 0.61 um), and the schematic carries the drawn length. The tile pitch follows the parameters: it covers the widest of the cascode row (at the ballasted width for every style), the switch row, the PMOS row and the level-up band, so only slices of equal parameters share a pitch.
+
+## 5. Range variants
+
+The generator must give a clean slice for every parameter set that it accepts. A fixed list of 13 range variants in cells/range_variants.txt, each at a bound of the range above, is built by
+
+    make range
+
+and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The signoff run of 2026-12-20 (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, both on the RC-extracted netlists.
+
+| Row           | tt       | ss      | ff       | Limit           | Variant                |
+|---------------|----------|---------|----------|-----------------|------------------------|
+| range_swing   | 0.165 V  |         |          | at least 0.05 V | bdrv_range_floor_plain |
+| range_current | 11.08 mA | 7.04 mA | 15.51 mA | at most 18 mA   | bdrv_range_cap_island  |
+
+The styles typea and typeb join the list when the generator draws them, and stand in signoff/pending until then.
+
+## 6. Tools
 
 The build and tests need:
 
@@ -75,7 +92,7 @@ The build and tests need:
 - the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk)
 - `signoff`, the sign-off command of the machine
 
-## 6. First figures
+## 7. First figures
 
 The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist. They print the settled differential swing (the smaller polarity) and the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge). The figures below come from `signoff run signoff/bdrv.toml` on 2026-12-19 (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
@@ -87,7 +104,7 @@ The tx benches drive the slice into the standard load, with ideal 50 ohm arms an
 
 The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half. Without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss, which is finding B3 of the design review.
 
-## 7. Budget
+## 8. Budget
 
 CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine on 2026-12-19, one command at a time on an otherwise idle machine, for the committed slices of 33.12 um by 109.86 um. Core-minutes are user plus system time.
 
@@ -107,7 +124,7 @@ CI must end within 60 minutes on a machine of 2 cores, and all simulation togeth
 
 Simulation is 3.9 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand.
 
-## 8. Repository
+## 9. Repository
 
 The repository is laid out as follows.
 
