@@ -106,7 +106,7 @@ The default output sizes meet the swing at ss, 125 C, so they were kept. The lev
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine on 2026-12-19, one command at a time on an otherwise idle machine, for the committed slices of 33.12 um by 109.86 um. Core-minutes are user plus system time.
+CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine, one command at a time on an otherwise idle machine; the slice rows on 2026-12-19 for the slices of 33.12 um by 109.86 um, the range rows and the whole-CI rows on 2026-12-20 at commit 7eeb245. Core-minutes are user plus system time.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
@@ -118,11 +118,14 @@ CI must end within 60 minutes on a machine of 2 cores, and all simulation togeth
 | pex, both slices                        | `signoff run signoff/bdrv.toml --only pex`           | 5.0 s      | 0.15         |
 | tx bench, one corner (tt, ss, ff)       | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 34 to 40 s | 0.58 to 0.67 |
 | spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 44.7 s     | 3.92         |
+| build, 13 range variants                | `make -j8 range`                                     | 3.6 s      | 0.37         |
+| range sign-off, whole                   | `signoff run signoff/bdrv_range.toml`                | 117.5 s    | 5.19         |
+| range bench, one corner                 | DC run inside the range sign-off                     | 100 s      | 1.7          |
 | own tests                               | `tests/run`                                          | 15.4 s     | 0.68         |
-| whole CI on a clean clone               | `bash .ci/run`                                       | 69.5 s     | 5.26         |
-| whole CI, pinned to 2 cores            | `taskset -c 0,1 bash .ci/run`                        | 181 s      | 5.37         |
+| whole CI on a clean clone               | `bash .ci/run`                                       | 212 s      | 12.4         |
+| whole CI, pinned to 2 cores             | `taskset -c 0,1 bash .ci/run`                        | 388 s      | 11.8         |
 
-Simulation is 3.9 core-minutes so far, so the plan's estimates for characterisation and the later benches still stand.
+Simulation is about 9.1 core-minutes so far (3.9 for the tx benches, 5.2 for the range bench), so the plan's estimates for characterisation and the later benches still stand.
 
 ## 9. Repository
 
