@@ -1,0 +1,148 @@
+# ======================================================================
+# tiny_slice.py          Small slice-like fixture of the current check
+# ======================================================================
+
+import argparse
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ":   (1, 0),
+    "GatPoly": (5, 0),
+    "Cont":    (6, 0),
+    "Metal1":  (8, 0),
+    "Metal2":  (10, 0),
+    "pSD":     (14, 0),
+    "Via1":    (19, 0),
+    "NWell":   (31, 0),
+    "Label2":  (10, 25),
+}
+
+CONT = 0.16
+VIA1 = 0.19
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+
+class Drawing:
+    """One flat cell drawn in um, with the PADN half mirrored below y 0."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.mirror = False
+
+    def box(self, layer, x0, y0, x1, y1):
+        if self.mirror:
+            y0, y1 = -y1, -y0
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, text, x, y):
+        if self.mirror:
+            y = -y
+        index = self.layout.layer(*LAYERS["Label2"])
+        self.cell.shapes(index).insert(db.DText(text, x, y))
+
+    def cut_grid(self, layer, size, x0, y0, columns, rows, pitch):
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+# ----------------------------------------------------------------------
+# One half
+# ----------------------------------------------------------------------
+
+# Rows of a half from the axis outwards (y in um): IOVSS strap, MNS,
+# MNC, pad strap, MP in its well, IOVDD strap. Each device is one
+# finger of 2 um by 0.6 um; its left diffusion is on the pad or IOVSS
+# column, its right one on the MID or IOVDD column.
+def draw_half(drawing, options, pad, strap_width):
+    width = options.width
+    left = options.left
+    drop = set(options.drop)
+
+    # Straps
+    drawing.box("Metal2", 0, 0.0, width, 2.0)
+    drawing.label("IOVSS", width / 2, 1.0)
+    if strap_width > 0:
+        drawing.box("Metal2", 0, 8.5, width, 8.5 + strap_width)
+        drawing.label(pad, width / 2, 8.5 + strap_width / 2)
+    drawing.box("Metal2", 0, 13.5, width, 15.5)
+    drawing.label("IOVDD", width / 2, 14.5)
+
+    # Devices
+    if "MNS" not in drop:
+        draw_finger(drawing, left, 2.5)
+    if "MNC" not in drop:
+        draw_finger(drawing, left, 5.5)
+    if "MP" not in drop:
+        draw_finger(drawing, left, 11.0)
+        drawing.box("NWell", left - 0.5, 10.7, left + 4.5, 13.3)
+        drawing.box("pSD", left - 0.3, 10.8, left + 4.3, 13.2)
+
+    # IOVSS column
+    drawing.box("Metal1", left - 1.0, 0.5, left + 1.6, 4.5)
+    drawing.cut_grid("Via1", VIA1, left - 0.7, 0.6, 4, 3, 0.4)
+
+    # MID column
+    drawing.box("Metal1", left + 2.4, 2.5, left + 5.0, 7.5)
+
+    # Pad column, with an optional neck between the strap and MP
+    neck = options.neck if pad == "PADP" else None
+    drawing.box("Metal1", left - 1.0, 5.5, left + 1.6, 10.6)
+    drawing.box("Metal1", left - 1.0, 10.6, left - 1.0 + (neck or 2.6), 11.0)
+    drawing.box("Metal1", left - 1.0, 11.0, left + 1.6, 13.0)
+    vias = options.pad_vias if pad == "PADP" else 6
+    drawing.cut_grid("Via1", VIA1, left - 0.8, 8.5 + strap_width / 2 - VIA1 / 2, vias, 1, 0.4)
+
+    # IOVDD column
+    drawing.box("Metal1", left + 2.4, 11.0, left + 5.0, 15.0)
+    drawing.cut_grid("Via1", VIA1, left + 2.7, 13.8, 4, 3, 0.4)
+
+
+def draw_finger(drawing, left, bottom):
+    drawing.box("Activ", left, bottom, left + 4.0, bottom + 2.0)
+    drawing.box("GatPoly", left + 1.7, bottom - 0.3, left + 2.3, bottom + 2.3)
+    drawing.cut_grid("Cont", CONT, left + 0.3, bottom + 0.25, 3, 4, 0.45)
+    drawing.cut_grid("Cont", CONT, left + 2.6, bottom + 0.25, 3, 4, 0.45)
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="tiny_slice.py")
+    parser.add_argument("gds")
+    parser.add_argument("--width", type=float, default=12.0)
+    parser.add_argument("--left", type=float, default=3.0)
+    parser.add_argument("--pad-strap", type=float, default=2.0)
+    parser.add_argument("--padn-strap", type=float, default=2.0)
+    parser.add_argument("--pad-vias", type=int, default=6)
+    parser.add_argument("--neck", type=float)
+    parser.add_argument("--drop", nargs="*", default=[], choices=("MP", "MNC", "MNS"))
+    return parser.parse_args(argv)
+
+
+def draw_slice(options, name="tiny_slice"):
+    drawing = Drawing(name)
+    draw_half(drawing, options, "PADP", options.pad_strap)
+    drawing.mirror = True
+    draw_half(drawing, options, "PADN", options.padn_strap)
+    drawing.mirror = False
+    return drawing
+
+
+if __name__ == "__main__":
+    options = arguments()
+    draw_slice(options).write(options.gds)
