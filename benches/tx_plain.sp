@@ -1,4 +1,4 @@
-tx_plain: swing and delay of bdrv_slice_plain
+tx_plain: swing, delay and current of bdrv_slice_plain
 * ======================================================================
 * tx_plain.sp            Transmit bench of the plain slice
 * ======================================================================
@@ -15,7 +15,14 @@ VIOVSS  IOVSS  0      0
 * VBIAS is held at IOVDD by a source until the bias cell exists.
 VVBIAS  VBIAS  IOVDD  0
 
-VD      D      0      pulse(0 {vdd} 2n 100p 100p 19.9n 80n)
+* D is high and low for 20 ns each, for the swing and delay, and then
+* toggles every 10 ns for the 1010 burst.
+VD      D      0      pwl(
++       0       0       2n      0       2.1n    {vdd}   22n     {vdd}   22.1n   0
++       42n     0       42.1n   {vdd}   52n     {vdd}   52.1n   0
++       62n     0       62.1n   {vdd}   72n     {vdd}   72.1n   0
++       82n     0       82.1n   {vdd}   92n     {vdd}   92.1n   0
++       102n    0       102.1n  {vdd}   112n    {vdd}   112.1n  0)
 
 * ======================================================================
 * Device under test
@@ -36,10 +43,16 @@ CPADP   PADP   IOVSS  2p
 CPADN   PADN   IOVSS  2p
 
 * ======================================================================
-* Swing and delay
+* Transient
 * ======================================================================
 
-.tran 10p 42n
+* tstep also bounds the step at 10 ps. A 50 ps bound would make the run
+* four times faster but moves the delay by up to 4 ps at ff.
+.tran 10p 122n
+
+* ======================================================================
+* Swing and delay
+* ======================================================================
 
 * Each level is read at the end of its 20 ns half period. Both keep their
 * sign, so a slice stuck at one level or with its pads swapped reads
@@ -56,5 +69,15 @@ CPADN   PADN   IOVSS  2p
 .meas tran out_rise   when par('v(PADP)-v(PADN)')=0 rise=1
 .meas tran out_fall   when par('v(PADP)-v(PADN)')=0 fall=1
 .meas tran delay_ns   param='max(out_rise - d_rise, out_fall - d_fall)*1e9'
+
+* ======================================================================
+* Current
+* ======================================================================
+
+* The burst starts from the settled low level and every bit settles
+* within its 10 ns, so its first 8 bits are already the steady pattern.
+* VIOVDD also feeds VBIAS, so the cascode gates are counted as well.
+.meas tran iovdd_avg  avg i(VIOVDD) from=42n to=122n
+.meas tran current_ma param='-iovdd_avg*1e3'
 
 .end

@@ -1,6 +1,6 @@
 #!/bin/bash
 # ======================================================================
-# bench_tx.sh            Swing and delay measurements of the tx benches
+# bench_tx.sh            Swing, delay and current of the tx benches
 # ======================================================================
 set -u
 
@@ -12,18 +12,27 @@ mkdir -p "$work_root" || exit 1
 timeout_seconds=60
 swing_tolerance=0.001
 delay_tolerance=0.02
+current_tolerance=0.01
+vdd=1.2
+iovdd=3.3
 
 # The stand-ins drive each pad through 1 ohm into the 50 ohm arms of
 # the standard load, so every level reaches the pads scaled by 100/102.
 load_ohms=100
 series_ohms=1
 
+# Over the 80 ns burst D is high for half of the time, each ramp counting
+# half to either level, and it passes 8 edges.
+burst_ns=80
+burst_high=0.5
+burst_edges=8
+
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 
 styles=(plain island)
-kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later)
+kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge)
 
 # Swing of the stand-in sources (V), or none where no figure may come out
 declare -A source_swing=(
@@ -35,6 +44,7 @@ declare -A source_swing=(
     [no_cell]=none
     [fall_later]=1.0
     [rise_later]=1.0
+    [edge_charge]=1.0
 )
 
 # Delay of the stand-ins (ns), none where no figure may come out, and -
@@ -48,6 +58,27 @@ declare -A source_delay=(
     [no_cell]=none
     [fall_later]=1.1
     [rise_later]=1.1
+    [edge_charge]=-
+)
+
+# IOVDD current of the stand-ins at D high and at D low (mA), or none
+# where no figure may come out
+declare -A source_current=(
+    [high_larger]="7.0 3.0"
+    [low_larger]="3.0 9.0"
+    [stuck]="4.0 4.0"
+    [swapped]="6.0 2.0"
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]="5.0 3.0"
+    [rise_later]="3.0 5.0"
+    [edge_charge]="2.0 2.0"
+)
+
+# Capacitance that the stand-ins charge from IOVDD through every swing of
+# D (pF)
+declare -A source_edge_pf=(
+    [edge_charge]=20
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -81,7 +112,7 @@ run_case() {
     title=$(head -n 1 "$deck")
     {
         printf '%s\n' "$title"
-        printf '.param vdd=1.2 iovdd=3.3\n'
+        printf '.param vdd=%s iovdd=%s\n' "$vdd" "$iovdd"
         cat "$standin"
         tail -n +2 "$deck"
     } > "$run/deck.sp"
@@ -111,6 +142,21 @@ run_case() {
         "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
     check_figure "$name" delay_ns "${source_delay[$kind]}" "$delay_tolerance" 1 \
         "$run" "$status" "$error"
+    check_figure "$name" current_ma "$(burst_current "$kind")" "$current_tolerance" 1 \
+        "$run" "$status" "$error"
+}
+
+# Mean IOVDD current of a stand-in over the burst (mA), or none
+burst_current() {
+    local kind=$1 high low
+    if [ "${source_current[$kind]}" = none ]; then
+        echo none
+        return
+    fi
+    read -r high low <<< "${source_current[$kind]}"
+    awk -v high="$high" -v low="$low" -v share="$burst_high" -v edges="$burst_edges" \
+        -v window="$burst_ns" -v edge_pf="${source_edge_pf[$kind]:-0}" -v vdd="$vdd" \
+        'BEGIN { printf "%.6f", low + (high - low) * share + edge_pf * vdd * edges / window }'
 }
 
 # One figure of a run: its single value against the stand-in's, scaled,

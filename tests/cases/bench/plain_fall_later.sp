@@ -17,4 +17,5 @@ BP     SRCP   IOVSS  V = 0.5*v(IOVDD, IOVSS) + 0.5*v(DIFF)
 BN     SRCN   IOVSS  V = 0.5*v(IOVDD, IOVSS) - 0.5*v(DIFF)
 RP     SRCP   PADP   1
 RN     SRCN   PADN   1
+BI     IOVDD  IOVSS  I = 3e-3 + 2e-3*v(D, VSS)/v(VDD, VSS)
 .ends
