@@ -11,7 +11,9 @@ The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
 findings B1 to B4 were found while the first slices were built. The
 findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
-random parameter sets accepted by the generator showed in drc and lvs. The
+random parameter sets accepted by the generator showed in drc and lvs.
+C1, C3, C5 and D1 to D3 come from the same review and its addendum on
+supply and pad pins for use in a routed block. The
 table below gives, for every finding, the case that fails, its severity,
 the fix now in the plan and the test or run that covers it. A part that
 is not built yet is named as the one that will carry the check.
@@ -149,15 +151,33 @@ is not built yet is named as the one that will carry the check.
        (tx benches) at tt, ss and ff, and the tests/run group bench for
        the delay measurement.
    * - B4
-     - The DC current density of the output path is not checked. The
-       static output current, up to 16.5 mA per half at ff, flows through
-       the 2 um Metal2 IOVSS spine and the 3 um Metal3 switch source strap
-       (4 mA and 6 mA at the 2 mA/um of the kit's technology LEF) and the
-       0.2 um Metal2 device columns (0.4 mA).
+     - The DC current density of the output path was not checked. The
+       static output current, up to 16.5 mA per half at ff, flowed
+       through the 2 um Metal2 IOVSS spine and the 3 um Metal3 switch
+       source strap (4 mA and 6 mA at 2 mA/um) and the 0.2 um Metal2
+       device columns (0.4 mA).
      - high
-     - Open. The supply path needs a plan decision (a power grid of the
-       upper metals dropped into every slice) before straps are widened.
-     - Nothing yet. signoff does not check current density.
+     - The output path is redrawn for the 18 mA rating. MNS and MNC
+       share one diffusion per finger, so MID carries no metal current.
+       Every output column is widened (Metal1 0.6 um, Metal2 0.62 um)
+       and tapped by strap bands across the fingers with two Via2 cuts
+       across the column. One net of each device takes a Metal4 plate,
+       the other Metal4 islands up to Metal5. The pad leaves the output
+       row on a TopMetal1 trunk, IOVSS on the inner IOVSS strap and
+       IOVDD on the edge strap.
+     - The current check (checks/current.py) on bdrv_slice_plain and
+       bdrv_slice_island at 18 mA in ``make test``, and its tests in the
+       tests/run group current.
+   * - C1
+     - Full-width Metal5 and Metal3 straps under 3 um TopMetal1 row
+       straps carried part of the 42.35 mA row current by their sheet
+       resistance, over their own limits.
+     - high
+     - The TopMetal1 row straps (PADP, PADN, IOVDD, IOVSS) are 3 um
+       and their lower straps stop 0.3 um short of the cell edges, so
+       TopMetal1 alone carries the row current between cells.
+     - Drawn in every slice. The current check at 42.35 mA along the row
+       straps waits for bdrv_row and bdrv_term (signoff/pending).
    * - C2
      - The generator accepted WF 16 um with the default finger counts, a
        slice of about 20.7 mA at ff, -40 C into 100 ohm against the 18 mA
@@ -173,6 +193,13 @@ is not built yet is named as the one that will carry the check.
        cases refuse/mp_over_cap, refuse/mn_over_cap,
        refuse/mp_under_floor, refuse/mn_under_floor, accept/mp_at_cap,
        accept/mn_at_cap, accept/mp_at_floor and accept/mn_at_floor.
+   * - C3
+     - The termination head's single row of rppd contacts carries 24 mA
+       at 0.3 mA per cut, under the row's 42.35 mA.
+     - medium
+     - Each arm rated for 42.35 mA, body at least 35.3 um wide, at least
+       142 contacts per head.
+     - Not built yet (bdrv_term), on the pending list.
    * - C4
      - Nothing bounded WP, WN, L or S from above, so WP 1000 um was
        accepted, and the smallest finger width gave about 23 mV of swing.
@@ -185,13 +212,54 @@ is not built yet is named as the one that will carry the check.
        variants of cells/range_variants.txt pass drc, lvs, pex and lef,
        and range_swing is 0.165 V at tt against 0.05 V (signoff run of
        2026-12-20).
+   * - C5
+     - The PADP Metal5 strap covered the IOVSS Metal3 strap, so no via
+       stack could reach a TopMetal1 IOVSS strap, and three 3 um
+       TopMetal1 straps did not fit the 5.4 um edge band.
+     - low
+     - The edge band holds the pad strap (Metal5 under TopMetal1) and
+       the IOVDD strap (Metal3 under TopMetal1) at the outer edge, and
+       the IOVSS strap (Metal3 under TopMetal1) lies at the inner edge of
+       each half beside the level-up band. No strap of another net lies
+       between a TopMetal1 strap and its lower strap.
+     - signoff drc and lvs of both slices and of the 13 range variants.
+       The rail check of equal heights waits for bdrv_row (issue of the
+       bias cell, termination and row).
+   * - D1
+     - Horizontal TopMetal1 straps are met by a block's vertical
+       TopMetal1 grid only by chance, and the platform's grid has no
+       IOVDD or IOVSS.
+     - high
+     - Every supply strap is TopMetal1, at least 1.9 um (VDD, VSS) or
+       3 um (IOVDD, IOVSS), at the offsets of the README's pin table, for
+       a block's TopMetal2 straps laid along them.
+     - The later routed block, whose LVS fails when a supply pin has no
+       via. Not built yet.
+   * - D2
+     - With the pad pins on TopMetal1 alone the global router stops, and
+       a router wire at TopMetal1 minimum width carries 24.6 mA against
+       42.35 mA.
+     - high
+     - The pad pins keep their Metal5 shapes beside the TopMetal1 strap,
+       and the block draws each pad connection at least 2.83 um wide.
+     - The later routed block. Not built yet.
+   * - D3
+     - OpenROAD joins a net by abutment only with at most two instance
+       pins, so VBIAS of loose slices beside a bias cell overflows the
+       router.
+     - medium
+     - A block places one row cell with VBIAS inside it.
+     - The later routed block and the rows of more drives. Not built
+       yet.
    * - G1
      - An MP or MNC whose span was too short for a 1.5 um drop on the
        2.5 um drop grid got no drop, so its drain never reached the pad
        (lvs: PADP lacks an sg13_hv_pmos terminal).
      - high
-     - A short span takes the free grid position nearest its centre, and
-       metal3 joins that drop to the device strap.
+     - First fixed by a drop at the free grid position nearest a short
+       span. The redraw for the DC rating (B4) replaced the drops: every
+       pad band of MP and of the output row carries at least one metal4
+       island up to metal5, whatever the span.
      - lvs of bdrv_range_wide_island, bdrv_range_wide_plain,
        bdrv_range_cap_plain and bdrv_range_offgrid_plain.
    * - G2
@@ -199,9 +267,12 @@ is not built yet is named as the one that will carry the check.
        switch MNS ran into the pre-driver NMOS row, because the pitch
        covered only the cascode and PMOS rows.
      - high
-     - The pitch covers the switch row as well.
-     - drc and lvs of bdrv_range_lean_island, whose switch row sets its
-       pitch.
+     - First fixed by a pitch that covered the switch row. Since the
+       redraw (B4) MNS shares the output row with MNC, each MNS finger
+       stacked on its MNC finger, so no switch row remains and the pitch
+       covers the output row.
+     - drc and lvs of bdrv_range_lean_island (6 NMOS against 2 MP
+       fingers) and bdrv_range_fine_plain (25 NMOS fingers).
    * - G3
      - On a narrow pitch the level-up band reached the right IOVDD spine,
        shorting the buffered latch outputs to IOVDD, and could reach

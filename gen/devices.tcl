@@ -24,16 +24,22 @@ namespace eval bdrv {
 
 # Places a kit device with its lower left corner at (x, y) and returns
 # its geometry: a dict of columns (x of each source or drain column),
-# diffusion bottom and top, gate bar rows and bounding box.
-proc bdrv::device {model w l nf x y} {
+# diffusion bottom and top, gate bar rows and bounding box. The gate
+# contact rows at the top and bottom end can be left out, because two
+# devices that share a column also merge their gate bars there.
+proc bdrv::device {model w l nf x y {top_contact 1} {bottom_contact 1}} {
     variable device_count
     variable origin
     variable column_gap
 
+    # Without its bottom contact row the generator starts the diffusion
+    # 0.19 um lower, so the cell is raised to keep every diffusion edge
+    # at the same height.
     set name dev[incr device_count]
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    set raise [expr {$bottom_contact ? 0 : 0.19}]
+    box values [snap $x] [snap [expr {$y + $raise}]] [snap $x] [snap [expr {$y + $raise}]]
     magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 0 \
-        topc 1 botc 1 conn_gates 1 viagate 0
+        topc $top_contact botc $bottom_contact conn_gates 1 viagate 0
     select cell $name
     set bbox [box values]
     select clear

@@ -12,6 +12,7 @@ namespace eval bdrv {
         2 {metal2 via2 metal3}
         3 {metal3 via3 metal4}
         4 {metal4 via4 metal5}
+        5 {metal5 via5 metal6}
     }
 }
 

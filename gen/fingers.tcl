@@ -1,5 +1,5 @@
 # ======================================================================
-# fingers.tcl            Output fingers: plain and ballasted styles
+# fingers.tcl            Output fingers, ballast and their strap bands
 # ======================================================================
 
 namespace eval bdrv {
@@ -7,103 +7,152 @@ namespace eval bdrv {
     variable sal_clearance 0.48
     # diffusion contact width
     variable contact 0.16
+    # gate poly to diffusion contact column centre
+    variable column_gap 0.38
+
+
+    # strap bands across the fingers, um
+    variable band_height 2.1
+    variable band_space  0.3
+    variable mid_band    0.5
+
+    # metal4 islands that lift the second net of a device to metal5, um
+    variable island_width 2.0
+    variable island_count 2
+    variable island_gap   0.3
 }
 
 # ----------------------------------------------------------------------
-# Plain fingers
+# Plain multi-finger device
 # ----------------------------------------------------------------------
 
-# One multi-finger device. Returns the columns to strap as drain and as
-# source, the span of the columns and the gate bar rows.
+# One multi-finger device. Returns its drain and source columns, the
+# span of the columns, the diffusion rows and the gate bar rows.
 proc bdrv::fingers_plain {model w l nf x y} {
     set device [device $model $w $l $nf $x $y]
     set columns [dict get $device columns]
     return [dict create drains [columns $device 1] sources [columns $device 0] \
         span [list [lindex $columns 0] [lindex $columns end]] \
         bottom [dict get $device bottom] top [dict get $device top] \
-        gate_bottom [dict get $device gate_bottom] gate_top [dict get $device gate_top] \
-        islands {} ballasts {} bbox [dict get $device bbox]]
-}
-
-# Width of a ballasted NMOS of nf fingers, from the first diffusion edge
-# to the last
-proc bdrv::ballasted_width {l s nf} {
-    set pairs [expr {$nf / 2}]
-    set pair_pitch [expr {3.0 + 2 * $l + 2 * $s}]
-    set pair_width [expr {3.3 + 2 * $l + 2 * $s}]
-    return [snap [expr {($pairs - 1) * $pair_pitch + $pair_width}]]
+        gate_bottom [dict get $device gate_bottom] gate_top [dict get $device gate_top]]
 }
 
 # ----------------------------------------------------------------------
-# Ballasted fingers
+# Stacked switch and cascode
 # ----------------------------------------------------------------------
 
-# Fingers in pairs: gate, drain diffusion, ballast, island, ballast,
-# drain diffusion, gate. Each finger is a one-finger device of the kit's
-# generator; the drain extension, the SalBlock ballast (hvndiffres) and
-# the island with its contact column are painted between the two drains
-# of a pair. Neighbouring pairs share their source column.
-proc bdrv::fingers_ballasted {w l nf s x y} {
+# Column plan of the stacked output row, left to right, from x0. Each
+# finger of MNS and its finger of MNC share one diffusion, joined by a
+# MID column, so the current between them never leaves the silicon.
+# Plain:  S | MNS | MID | MNC | D | MNC | MID | MNS | S ...
+# Island: S | MNS | MID | MNC | drain, ballast, island, ballast, drain |
+#         MNC | MID | MNS | S ...
+# Returns a list of {kind x} with kind S, MID, D (plain drain column),
+# DRAIN (ballasted drain diffusion), ISLAND, and the device list
+# {model x gate} with gate MNS or MNC.
+proc bdrv::stacked_plan {style l s nf x0} {
+    variable column_gap
+    set pitch [expr {$l + $column_gap}]
+    set columns [list [list S [expr {$x0 + 0.15}]]]
+    set devices {}
+    set x $x0
+
+    if {$style eq "plain"} {
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set order [expr {$finger % 2 == 0 ? {MNS MNC} : {MNC MNS}}]
+            set kinds [expr {$finger % 2 == 0 ? {MID D} : {MID S}}]
+            foreach gate $order kind $kinds {
+                lappend devices [list $gate $x]
+                set x [expr {$x + $pitch}]
+                lappend columns [list $kind [expr {$x + 0.15}]]
+            }
+        }
+        return [list $columns $devices]
+    }
+
+    foreach pair [lrepeat [expr {$nf / 2}] {}] {
+        lappend devices [list MNS $x] [list MNC [expr {$x + $pitch}]]
+        set drain_left [expr {$x + 2 * $pitch + 0.15}]
+        lappend columns [list MID [expr {$x + $pitch + 0.15}]] [list DRAIN $drain_left]
+        lassign [ballast_plan $drain_left $s] island right_drain
+        lappend columns [list ISLAND $island] [list DRAIN $right_drain]
+        set x [expr {$right_drain - 0.15}]
+        lappend devices [list MNC $x] [list MNS [expr {$x + $pitch}]]
+        lappend columns [list MID [expr {$x + $pitch + 0.15}]] \
+            [list S [expr {$x + 2 * $pitch + 0.15}]]
+        set x [expr {$x + 2 * $pitch}]
+    }
+    return [list $columns $devices]
+}
+
+# Island centre and right drain column of one ballasted pair, from its
+# left drain column
+proc bdrv::ballast_plan {drain_left s} {
     variable sal_clearance
     variable contact
+    set ballast_left [expr {$drain_left + $contact / 2.0 + $sal_clearance}]
+    set island [expr {$ballast_left + $s + $sal_clearance + $contact / 2.0}]
+    set right_drain [expr {$island + ($island - $drain_left)}]
+    return [list [snap $island] [snap $right_drain]]
+}
 
-    set drains {}
-    set sources {}
-    set islands {}
-    set ballasts {}
-    set left $x
-    set bottom ""
-    for {set pair 0} {$pair < $nf / 2} {incr pair} {
-        set first [device sg13_hv_nmos $w $l 1 $left $y]
-        set bottom [dict get $first bottom]
-        set top [dict get $first top]
-        lassign [dict get $first columns] source_left drain_left
+# Width of the stacked row from its first diffusion edge to its last
+proc bdrv::stacked_width {style l s nf} {
+    set columns [lindex [stacked_plan $style $l $s $nf 0] 0]
+    return [expr {[lindex $columns end 1] + 0.15}]
+}
 
-        # drain extension, ballast, island, ballast, drain extension
-        set edge [expr {$left + 0.68 + $l}]
-        set ballast_left [expr {$drain_left + $contact / 2.0 + $sal_clearance}]
-        set island_left [expr {$ballast_left + $s}]
-        set island_width [expr {2 * $sal_clearance + $contact}]
-        set island_right [expr {$island_left + $island_width}]
-        set ballast_right [expr {$island_right + $s}]
-        set right [expr {$ballast_right + ($ballast_left - $edge)}]
-        set island [snap [expr {$island_left + $island_width / 2.0}]]
-
-        rect hvndiff $edge $bottom $ballast_left $top
-        rect hvndiffres $ballast_left $bottom $island_left $top
-        rect hvndiff $island_left $bottom $island_right $top
-        rect hvndiffres $island_right $bottom $ballast_right $top
-        rect hvndiff $ballast_right $bottom $right $top
-        island_column $island $bottom $top
-
-        set second [device sg13_hv_nmos $w $l 1 $right $y]
-        lassign [dict get $second columns] drain_right source_right
-
-        lappend sources $source_left $source_right
-        lappend drains $drain_left $drain_right
-        lappend islands $island
-        lappend ballasts [list $ballast_left $island_left] [list $island_right $ballast_right]
-
-        # join the gate contacts of both fingers
-        foreach row {gate_bottom gate_top} {
-            lassign [dict get $first $row] y0 y1
-            rect metal1 $source_left $y0 $source_right $y1
-        }
-        set left [expr {$right + 0.38 + $l}]
-        set gate_bottom [dict get $first gate_bottom]
-        set gate_top [dict get $first gate_top]
+# Draws the stacked row with its lower left corner at (x0, y). MNS
+# gates are contacted at the top end only and MNC gates at the bottom
+# end only, because abutting devices merge their gate bars. Returns the
+# columns by kind, the diffusion rows and the gate pad rows.
+proc bdrv::draw_stacked {style w l s nf x0 y} {
+    lassign [stacked_plan $style $l $s $nf $x0] columns devices
+    set gates {MNS {} MNC {}}
+    foreach entry $devices {
+        lassign $entry gate x
+        set top_contact [expr {$gate eq "MNS"}]
+        set device [device sg13_hv_nmos $w $l 1 $x $y $top_contact [expr {!$top_contact}]]
+        dict lappend gates $gate [expr {$x + 0.15 + ($l + 0.38) / 2.0}]
     }
-    set sources [lsort -real -unique $sources]
+    set bottom [dict get $device bottom]
+    set top [dict get $device top]
 
-    # one gate bar along each end
-    foreach row {gate_bottom gate_top} {
-        lassign [set $row] y0 y1
-        rect metal1 [lindex $sources 0] $y0 [lindex $sources end] $y1
+    set kinds {S {} MID {} D {} DRAIN {} ISLAND {}}
+    foreach entry $columns {
+        lassign $entry kind x
+        dict lappend kinds $kind $x
     }
-    return [dict create drains $islands sources $sources finger_drains $drains \
-        span [list [lindex $sources 0] [lindex $sources end]] \
-        bottom $bottom top $top gate_bottom $gate_bottom gate_top $gate_top \
-        islands $islands ballasts $ballasts]
+    foreach {left right} [dict get $kinds DRAIN] island [dict get $kinds ISLAND] {
+        draw_ballast $left $right $island $l [dict get $kinds ISLAND] $bottom $top
+    }
+
+    set first [lindex $columns 0 1]
+    set last [lindex $columns end 1]
+    return [dict create columns $kinds span [list $first $last] \
+        bottom $bottom top $top \
+        gate_top [dict get $device gate_top] gate_bottom [dict get $device gate_bottom] \
+        gates $gates]
+}
+
+# Drain diffusion, ballast, island, ballast, drain diffusion between the
+# two drain columns of a ballasted pair, and the island's contact column
+proc bdrv::draw_ballast {left right island l islands bottom top} {
+    variable sal_clearance
+    variable contact
+    set edge [expr {$left + 0.15}]
+    set ballast_left [expr {$left + $contact / 2.0 + $sal_clearance}]
+    set island_left [expr {$island - $contact / 2.0 - $sal_clearance}]
+    set island_right [expr {$island + $contact / 2.0 + $sal_clearance}]
+    set ballast_right [expr {$right - $contact / 2.0 - $sal_clearance}]
+    set far_edge [expr {$right - 0.15}]
+
+    rect hvndiff $edge $bottom $ballast_left $top
+    rect hvndiffres $ballast_left $bottom $island_left $top
+    rect hvndiff $island_left $bottom $island_right $top
+    rect hvndiffres $island_right $bottom $ballast_right $top
+    rect hvndiff $ballast_right $bottom $far_edge $top
+    island_column $island $bottom $top
 }
 
 # Contact column of an island, metal1 and metal2 as the generator draws
@@ -113,4 +162,170 @@ proc bdrv::island_column {x bottom top} {
     rect metal1 [expr {$x - 0.15}] [expr {$bottom + 0.07}] [expr {$x + 0.15}] [expr {$top - 0.07}]
     rect via1 [expr {$x - 0.10}] [expr {$bottom + 0.075}] [expr {$x + 0.10}] [expr {$top - 0.075}]
     rect metal2 [expr {$x - 0.10}] [expr {$bottom + 0.03}] [expr {$x + 0.10}] [expr {$top - 0.03}]
+}
+
+# Gate pads of one end joined on metal2: each pad is lengthened outwards
+# on metal1 to hold a via1, and the bar runs over all of them. side is
+# top or bottom; returns the bar's rows.
+proc bdrv::gate_bar {xs row side x0 x1} {
+    lassign $row y0 y1
+    if {$side eq "top"} {
+        set pad [list $y0 [expr {$y1 + 0.40}]]
+        set bar [list [expr {$y1 + 0.08}] [expr {$y1 + 0.38}]]
+    } else {
+        set pad [list [expr {$y0 - 0.40}] $y1]
+        set bar [list [expr {$y0 - 0.38}] [expr {$y0 - 0.08}]]
+    }
+    foreach x $xs {
+        rect metal1 [expr {$x - 0.2}] {*}[lindex $pad 0] [expr {$x + 0.2}] [lindex $pad 1]
+        rect via1 [expr {$x - 0.15}] {*}[lindex $bar 0] [expr {$x + 0.15}] [lindex $bar 1]
+    }
+    rect metal2 $x0 [lindex $bar 0] $x1 [lindex $bar 1]
+    return $bar
+}
+
+# ----------------------------------------------------------------------
+# Strap bands
+# ----------------------------------------------------------------------
+
+# Rows of the strap bands over fingers from bottom to top. The bands
+# alternate between the plate net and the island net, which carry the
+# same current, so both get the same number of bands. The plate net's
+# band comes first at the side its current leaves from (exit bottom or
+# top), so the fewest plate currents cross the island bands. with_mid
+# adds a thin MID band in the middle. Returns a list of {net y0 y1}.
+proc bdrv::band_rows {bottom top with_mid exit} {
+    variable band_height
+    variable band_space
+    variable mid_band
+    set low [expr {$bottom + 0.08}]
+    set high [expr {$top - 0.08}]
+    set room [expr {$high - $low}]
+    if {$with_mid} { set room [expr {$room - $mid_band - $band_space}] }
+
+    set count [expr {2 * max(1, round(($room + $band_space) / ($band_height + $band_space) / 2.0))}]
+    set height [expr {($room + $band_space) / $count - $band_space}]
+
+    set nets {}
+    for {set band 0} {$band < $count} {incr band} {
+        set plate_first [expr {$exit eq "bottom"}]
+        lappend nets [expr {($band % 2 == 0) == $plate_first ? "plate" : "island"}]
+        if {$with_mid && $band == $count / 2 - 1} { lappend nets mid }
+    }
+    set rows {}
+    set y $low
+    foreach net $nets {
+        set size [expr {$net eq "mid" ? $mid_band : $height}]
+        lappend rows [list $net [snap $y] [snap [expr {$y + $size}]]]
+        set y [expr {$y + $size + $band_space}]
+    }
+    return $rows
+}
+
+# Widened metal1 and metal2 over the columns that carry output current.
+# widths is {metal1 metal2}.
+proc bdrv::widen_columns {xs bottom top widths} {
+    lassign $widths metal1 metal2
+    foreach x $xs {
+        rect metal1 [expr {$x - $metal1 / 2}] [expr {$bottom + 0.07}] \
+            [expr {$x + $metal1 / 2}] [expr {$top - 0.07}]
+        rect metal2 [expr {$x - $metal2 / 2}] [expr {$bottom + 0.03}] \
+            [expr {$x + $metal2 / 2}] [expr {$top - 0.03}]
+    }
+}
+
+# Widths of the widened columns on a column pitch: beside narrow MID
+# columns (stacked row) or beside another widened column (MP). Columns
+# run in parallel over the whole finger, so the wide-line spaces apply
+# (M1.e 0.22 um, M2.e 0.24 um). MP's widths are capped so that its last
+# column keeps its space to the right spine.
+proc bdrv::column_widths {pitch beside_mid} {
+    if {$beside_mid} {
+        return [list [expr {min(1.0, 2 * ($pitch - 0.37))}] [expr {min(1.04, 2 * ($pitch - 0.34))}]]
+    }
+    return [list [expr {min(0.76, $pitch - 0.22)}] [expr {min(0.74, $pitch - 0.24)}]]
+}
+
+# Via2 under a band over one widened column. Magic fills a painted
+# contact area with cuts, two across the widened column here. Only the
+# rows are inset: the column's metal2 runs on beyond the band, and the
+# band's metal3 encloses the cuts by 0.05 um above and below.
+proc bdrv::column_cuts {x y0 y1 width} {
+    rect via2 [expr {$x - $width / 2}] [expr {$y0 + 0.045}] \
+        [expr {$x + $width / 2}] [expr {$y1 - 0.045}]
+}
+
+# Contact area of a cut layer inside a metal rectangle. Magic keeps its
+# cuts 0.005 um inside the painted area, so the area is inset by 0.045 um
+# more, and every cut is enclosed by 0.05 um on all sides, which meets
+# the endcap rules at strap ends and corners.
+proc bdrv::cut_area {layer x0 y0 x1 y1} {
+    rect $layer [expr {$x0 + 0.045}] [expr {$y0 + 0.045}] [expr {$x1 - 0.045}] [expr {$y1 - 0.045}]
+}
+
+# Strap bands over a device. Plate columns reach a metal4 plate that
+# covers the device, island columns reach metal4 islands cut out of
+# that plate and, through them, metal5 over the device. MID columns, if
+# any, are joined by their own thin band. Returns the bands, the
+# islands and the metal4 plate's outline.
+proc bdrv::draw_bands {plate island mid bottom top x0 x1 exit widths} {
+    variable island_width
+    variable island_count
+    variable island_gap
+
+    widen_columns [concat $plate $island] $bottom $top $widths
+    set metal2 [lindex $widths 1]
+    set left [expr {$x0 - $metal2 / 2}]
+    set right [expr {$x1 + $metal2 / 2}]
+    set rows [band_rows $bottom $top [expr {[llength $mid] > 0}] $exit]
+
+    # metal3 bands and their via2
+    foreach row $rows {
+        lassign $row net y0 y1
+        rect metal3 $left $y0 $right $y1
+        foreach x [set $net] {
+            if {$net eq "mid"} {
+                rect via2 [expr {$x - 0.10}] [expr {$y0 + 0.045}] [expr {$x + 0.10}] [expr {$y1 - 0.045}]
+            } else {
+                column_cuts $x $y0 $y1 $metal2
+            }
+        }
+    }
+
+    # metal4 plate with its via3 on the plate bands
+    set plate_box [list $left [expr {$bottom - 0.1}] $right [expr {$top + 0.1}]]
+    rect metal4 {*}$plate_box
+    foreach row $rows {
+        lassign $row net y0 y1
+        if {$net eq "plate"} { cut_area via3 $left $y0 $right $y1 }
+    }
+
+    # islands of the second net on each of its bands, with equal plate
+    # necks between them and beside them
+    set span [expr {$right - $left}]
+    set width [expr {min($island_width, $span - 2 * $island_gap - 0.6)}]
+    set count [expr {$span >= $island_count * ($width + 2 * $island_gap) + 1.0 ? $island_count : 1}]
+    set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
+    set islands {}
+    foreach row $rows {
+        lassign $row net y0 y1
+        if {$net ne "island"} continue
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$left + ($i + 1) * $neck + $island_gap + $i * ($width + 2 * $island_gap)}]
+            lappend islands [list $x $y0 [expr {$x + $width}] $y1]
+        }
+    }
+    foreach box $islands {
+        lassign $box bx0 by0 bx1 by1
+        box values [snap [expr {$bx0 - $island_gap}]] [snap [expr {$by0 - $island_gap}]] \
+            [snap [expr {$bx1 + $island_gap}]] [snap [expr {$by1 + $island_gap}]]
+        erase metal4
+    }
+    foreach box $islands {
+        rect metal4 {*}$box
+        rect metal5 {*}$box
+        cut_area via3 {*}$box
+        cut_area via4 {*}$box
+    }
+    return [dict create rows $rows islands $islands plate $plate_box]
 }

@@ -18,23 +18,29 @@ namespace eval bdrv {
     variable core_left     2.8
     variable input_offset  1.4
     variable d_x           1.1
-    variable strap_height  3.0
     variable track_width   0.3
     variable gap           3.0
-    variable pad_strap     4.0
     variable rail_width    1.0
+
+    # TopMetal1 row straps: height, spacing, inset of their lower straps
+    # from the cell edges and the outer margin, um
+    variable row_strap     3.0
+    variable top_space     1.7
+    variable lower_inset   0.3
+    variable edge_margin   1.0
+    variable trunk_width   3.0
+    variable stack_width   1.5
+    variable stack_pitch   3.0
 }
 
 # ----------------------------------------------------------------------
 # Tile pitch
 # ----------------------------------------------------------------------
 
-# The pitch covers the widest of the four rows: the cascode row (always
-# at the ballasted width, so every style of the same sizes shares it),
-# the switch row and the PMOS row beside the pre-driver, and the
+# The pitch covers the widest of three rows: the stacked output row with
+# the VBIAS stub beyond it, the PMOS row beside the pre-driver, and the
 # level-up band. It is rounded up to the Metal2 track grid of 0.48 um.
 proc bdrv::pitch {params} {
-    variable core_left
     variable spine_width
     variable spine_inset
     set rows [pitch_rows $params]
@@ -44,20 +50,24 @@ proc bdrv::pitch {params} {
 
 # Right end of each row, up to the clearance before the right spine
 proc bdrv::pitch_rows {params} {
-    variable core_left
     set l [dict get $params l_drawn]
-    set nf_n [dict get $params nf_n]
-    set pairs_nf [expr {$nf_n + ($nf_n % 2)}]
-    set predriver [expr {[predriver_end] + 0.2}]
+    set stacked [stacked_width [dict get $params style] $l [dict get $params s] [dict get $params nf_n]]
     return [dict create \
-        cascode [expr {$core_left + [ballasted_width $l [dict get $params s] $pairs_nf] + 1.5}] \
-        switch  [expr {$predriver + [row_width $l $nf_n] + 0.6}] \
-        pmos    [expr {$predriver + [row_width $l [dict get $params nf_p]] + 0.6}] \
-        band    [expr {[band_right] + 0.3}]]
+        output [expr {[output_left] + $stacked + 2.3}] \
+        pmos   [expr {[predriver_end] + 0.2 + [row_width $l [dict get $params nf_p]] + 0.6}] \
+        band   [expr {[band_right] + 0.3}]]
 }
 
-# Width of a plain multi-finger output device from its first diffusion
-# edge to its last
+# First diffusion edge of the output row, clear of the metal4 input rail
+proc bdrv::output_left {} {
+    variable core_left
+    variable input_offset
+    variable rail_width
+    return [expr {$core_left + $input_offset + $rail_width / 2.0 + 1.0}]
+}
+
+# Width of a plain multi-finger device from its first diffusion edge to
+# its last
 proc bdrv::row_width {l nf} {
     return [expr {$nf * ($l + 0.38) + 0.30}]
 }
@@ -79,213 +89,375 @@ proc bdrv::predriver_end {} {
 # ----------------------------------------------------------------------
 
 # Draws the PADP half with its inner edge at y = 0, growing upwards, in
-# the current cell. Returns what the slice joins to: the half height,
-# the VBIAS stub, the spines and the edge and pad straps, and the
-# geometry of the three output devices.
+# the current cell. From the inner edge: the IOVSS strap, the stacked
+# output row (MNS and MNC), the pre-driver NMOS, the wiring gap, the
+# pre-driver PMOS beside MP, and the edge band with the pad strap and
+# the IOVDD strap. Returns the half height, the VBIAS stub, the spines
+# and the rows of every strap that becomes a pin.
 proc bdrv::draw_half {params width} {
-    variable predriver
-    variable predriver_l
     variable spine_width
     variable spine_inset
     variable core_left
-    variable strap_height
-    variable gap
-    variable pad_strap
-    variable rail_width
     variable input_offset
 
-    set wf [dict get $params wf]
+    set frame [dict create width $width \
+        spine_left [list $spine_inset [expr {$spine_inset + $spine_width}]] \
+        spine_right [list [expr {$width - $spine_inset - $spine_width}] [expr {$width - $spine_inset}]] \
+        input_x [expr {$core_left + $input_offset}]]
+
+    set output [draw_output_row $params $frame]
+    set nmos [draw_predriver_nmos [dict get $output top] $frame]
+    set pmos [draw_pmos_row $params $frame $nmos]
+    set edge [draw_edge_band $frame $pmos]
+    draw_iovss_strap $frame $output
+    draw_pad_trunk $output $edge
+    draw_spines $frame $nmos $edge
+    draw_predriver_wiring $frame $nmos $pmos $output $edge
+
+    return [dict create height [dict get $edge height] vbias [dict get $output vbias] \
+        iovss [dict get $output iovss] iovdd [dict get $edge iovdd] iovdd_top [dict get $edge iovdd_top] \
+        pad_top [dict get $edge pad_top] pad_lower [dict get $edge pad_lower] \
+        spine_left [dict get $frame spine_left] spine_right [dict get $frame spine_right]]
+}
+
+# ----------------------------------------------------------------------
+# Output row
+# ----------------------------------------------------------------------
+
+# Stacked MNS and MNC with their bands. IOVSS takes the metal4 plate,
+# which reaches down to the inner IOVSS strap, and the pad takes the
+# islands, metal5 over the row and a TopMetal1 plate that the pad trunk
+# leaves from. MNC gates meet VBIAS at the bottom end and MNS gates the
+# pre-driver at the top end.
+proc bdrv::draw_output_row {params frame} {
+    variable row_strap
+    variable top_space
+    set style [dict get $params style]
     set l [dict get $params l_drawn]
-    set nf_n [dict get $params nf_n]
-    set nf_p [dict get $params nf_p]
+    set width [dict get $frame width]
 
-    set spine_left [list $spine_inset [expr {$spine_inset + $spine_width}]]
-    set spine_right [list [expr {$width - $spine_inset - $spine_width}] [expr {$width - $spine_inset}]]
-    set input_x [expr {$core_left + $input_offset}]
+    # inner strap rows, tie row and row origin
+    set iovss [list 1.0 [expr {1.0 + $row_strap}]]
+    set tie [list [expr {[lindex $iovss 1] + 0.4}] [expr {[lindex $iovss 1] + 0.88}]]
+    set bottom [expr {[lindex $tie 1] + 1.0}]
+    set row [draw_stacked $style [dict get $params wf] $l [dict get $params s] \
+        [dict get $params nf_n] [output_left] [expr {$bottom - 0.37}]]
+    set bottom [dict get $row bottom]
+    set top [dict get $row top]
+    lassign [dict get $row span] x0 x1
 
-    # ------------------------------------------------------------------
-    # Cascode MNC
-    # ------------------------------------------------------------------
+    # bands: IOVSS plate, pad islands, MID joined
+    set columns [dict get $row columns]
+    set pad_columns [expr {$style eq "plain" ? [dict get $columns D] : [dict get $columns ISLAND]}]
+    set bands [draw_bands [dict get $columns S] $pad_columns [dict get $columns MID] $bottom $top $x0 $x1 bottom \
+        [column_widths [expr {$l + 0.38}] 1]]
+    lassign [dict get $bands plate] left plate_bottom right plate_top
 
-    set mnc_y 0.9
-    if {[dict get $params ballasted]} {
-        set mnc [fingers_ballasted $wf $l $nf_n [dict get $params s] $core_left $mnc_y]
-    } else {
-        set mnc [fingers_plain sg13_hv_nmos $wf $l $nf_n $core_left $mnc_y]
+    # tie row under the row, joined to the left spine
+    ptap_row [expr {[output_left] - 0.2}] [expr {$right + 0.2}] {*}$tie
+    tie_to_spine $frame $tie [expr {[output_left] - 0.2}]
+
+    # gate bars; MNS leaves to the right, clear of the pre-driver NMOS
+    set drive_x [expr {max([predriver_end] + 0.6, $x1 - 1.0)}]
+    set mns_bar [gate_bar [dict get $row gates MNS] [dict get $row gate_top] top \
+        [expr {$x0 - 0.15}] [expr {max($x1, $drive_x + 0.3)}]]
+    set vbias_x [expr {$right + 1.2}]
+    set mnc_bar [gate_bar [dict get $row gates MNC] [dict get $row gate_bottom] bottom \
+        [expr {$x0 - 0.15}] [expr {$vbias_x + 0.5}]]
+
+    # VBIAS: stack from the MNC bar, stub on metal4 down to the axis
+    stack 2 4 [expr {$vbias_x - 0.5}] [lindex $mnc_bar 0] [expr {$vbias_x + 0.5}] [lindex $mnc_bar 1]
+    rect metal4 [expr {$vbias_x - 0.5}] 0 [expr {$vbias_x + 0.5}] [lindex $mnc_bar 1]
+
+    # pad: metal5 and TopMetal1 plates over the row
+    set pad_plate [list $left [expr {$bottom + 0.08}] $right [expr {$top - 0.08}]]
+    rect metal5 {*}$pad_plate
+    lassign $pad_plate p0 p1 p2 p3
+    rect via5 [expr {$p0 + 0.32}] [expr {$p1 + 0.32}] [expr {$p2 - 0.32}] [expr {$p3 - 0.32}]
+
+    # IOVSS plate down over the tie row to the inner strap
+    rect metal4 $left [lindex $iovss 0] $right $plate_bottom
+
+    return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
+        iovss $iovss pad_plate $pad_plate mns_bar $mns_bar drive_x $drive_x \
+        vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]]]
+}
+
+# Inner IOVSS strap: metal3 short of the cell edges under a TopMetal1
+# strap of the full width, joined by stacks along the strap. The stacks
+# keep clear of the metal4 rails, and those under the output row's plate
+# reach it directly.
+proc bdrv::draw_iovss_strap {frame output} {
+    variable lower_inset
+    set width [dict get $frame width]
+    lassign [dict get $output iovss] y0 y1
+    rect metal3 $lower_inset $y0 [expr {$width - $lower_inset}] $y1
+    rect metal6 0 $y0 $width $y1
+    lassign [dict get $frame spine_left] s0 s1
+    stack 2 3 $s0 $y0 $s1 $y1
+
+    set plate [dict get $output plate]
+    lassign $plate p0 p1
+    cut_area via3 $p0 $y0 $p1 $y1
+    foreach x [strap_positions $width $plate [list [rail_span $frame] [dict get $output vbias]]] {
+        strap_stack 3 $x $y0 $y1
     }
-    set mnc_top_edge [expr {[dict get $mnc top] + 0.37}]
-    lassign [dict get $mnc span] mnc_x0 mnc_x1
+}
 
-    set strap [expr {min($strap_height, ($wf - 2.0) / 2.0)}]
-    lassign [device_straps $mnc $strap] pad_strap_mnc mid_strap_mnc
+# Stack positions along a strap of the full width: on a metal4 plate of
+# the strap's own net, or clear of it and of the metal4 rails
+proc bdrv::strap_positions {width plate rails} {
+    lassign $plate p0 p1
+    set outside [stack_positions 2.6 [expr {$width - 2.6}] [concat [list $plate] $rails]]
+    return [concat $outside [stack_positions $p0 $p1 {}]]
+}
 
-    # VBIAS pad right of the fingers, on the bottom gate bar
-    lassign [dict get $mnc gate_bottom] gate_y0 gate_y1
-    set vbias_x [expr {$mnc_x1 + 0.9}]
-    rect metal1 $mnc_x1 $gate_y0 [expr {$vbias_x + 0.25}] $gate_y1
-    stack 1 4 [expr {$vbias_x - 0.25}] [expr {$gate_y1 - 0.5}] [expr {$vbias_x + 0.25}] $gate_y1
-    set vbias_stub [list [expr {$vbias_x - $rail_width / 2.0}] [expr {$vbias_x + $rail_width / 2.0}]]
-    rect metal4 {*}[lindex $vbias_stub 0] 0 [lindex $vbias_stub 1] $gate_y1
+# Metal4 input rail of the pre-driver, as an x span
+proc bdrv::rail_span {frame} {
+    variable rail_width
+    set x [dict get $frame input_x]
+    return [list [expr {$x - $rail_width / 2.0}] [expr {$x + $rail_width / 2.0}]]
+}
 
-    # ------------------------------------------------------------------
-    # Tie row between the cascode and the switch
-    # ------------------------------------------------------------------
+# Stack positions on a strap from x0 to x1, every stack_pitch, keeping
+# 0.3 um from each span of keep_out
+proc bdrv::stack_positions {x0 x1 keep_out} {
+    variable stack_width
+    variable stack_pitch
+    set result {}
+    for {set x $x0} {$x + $stack_width <= $x1} {set x [expr {$x + $stack_pitch}]} {
+        set clear 1
+        foreach span $keep_out {
+            lassign $span a b
+            if {$x < $b + 0.3 && $x + $stack_width > $a - 0.3} { set clear 0 }
+        }
+        if {$clear} { lappend result $x }
+    }
+    return $result
+}
 
-    set tie1 [list [expr {$mnc_top_edge + 0.3}] [expr {$mnc_top_edge + 0.78}]]
-    ptap_row [expr {$core_left - 0.2}] [expr {$width - $spine_width - $spine_inset - 0.5}] {*}$tie1
-    rect metal1 [lindex $spine_left 0] {*}[lindex $tie1 0] [expr {$core_left - 0.2}] [lindex $tie1 1]
-    stack 1 2 [lindex $spine_left 0] [lindex $tie1 0] [lindex $spine_left 1] [lindex $tie1 1]
+# Via stack from a lower strap on metal `from` to TopMetal1 at x. The
+# TopVia1 stays 0.42 um inside the TopMetal1 strap (TV1.d).
+proc bdrv::strap_stack {from x y0 y1} {
+    variable stack_width
+    set x1 [expr {$x + $stack_width}]
+    for {set level $from} {$level < 5} {incr level} {
+        rect metal[expr {$level + 1}] $x $y0 $x1 $y1
+        cut_area via$level $x $y0 $x1 $y1
+    }
+    rect via5 $x [expr {$y0 + 0.32}] $x1 [expr {$y1 - 0.32}]
+}
 
-    # ------------------------------------------------------------------
-    # Switch MNS and pre-driver NMOS
-    # ------------------------------------------------------------------
+# Ties of a row joined to the left spine on metal1
+proc bdrv::tie_to_spine {frame tie x} {
+    lassign [dict get $frame spine_left] s0 s1
+    rect metal1 $s0 {*}[lindex $tie 0] $x [lindex $tie 1]
+    stack 1 2 $s0 [lindex $tie 0] $s1 [lindex $tie 1]
+}
 
-    set row2 [expr {[lindex $tie1 1] + 0.3}]
-    set row2_top [expr {$row2 + $wf + 0.74}]
-    set mns_width [row_width $l $nf_n]
-    set mns_x [expr {[lindex $spine_right 0] - 0.6 - $mns_width}]
-    set mns [fingers_plain sg13_hv_nmos $wf $l $nf_n $mns_x $row2]
-    lassign [device_straps $mns $strap] mid_strap_mns vss_strap_mns
+# ----------------------------------------------------------------------
+# Pre-driver NMOS
+# ----------------------------------------------------------------------
 
-    # MID: the cascode source strap reaches over the switch span, then
-    # joins the switch drain strap across the tie row
-    lassign [dict get $mns span] mns_x0 mns_x1
-    rect metal3 [expr {min($mnc_x0, $mns_x0) - 0.15}] [lindex $mid_strap_mnc 0] \
-        [expr {max($mnc_x1, $mns_x1) + 0.15}] [lindex $mid_strap_mnc 1]
-    rect metal3 [expr {$mns_x0 - 0.15}] [lindex $mid_strap_mnc 0] [expr {$mns_x1 + 0.15}] [lindex $mid_strap_mns 1]
+# Pre-driver NMOS above the output row, tops aligned at the wiring gap,
+# with their tie row below them. Returns the devices and rows.
+proc bdrv::draw_predriver_nmos {output_top frame} {
+    variable predriver
+    variable predriver_l
+    variable core_left
 
-    # switch sources to the IOVSS spine
-    rect metal3 [lindex $spine_left 0] {*}[lindex $vss_strap_mns 0] [expr {$mns_x1 + 0.15}] [lindex $vss_strap_mns 1]
-    stack 2 3 {*}[lindex $spine_left 0] [lindex $vss_strap_mns 0] [lindex $spine_left 1] [lindex $vss_strap_mns 1]
+    set finger 0
+    foreach {name wp wn nf} $predriver {
+        set finger [expr {max($finger, double($wn) / $nf)}]
+    }
+    set tie [list [expr {$output_top + 1.0}] [expr {$output_top + 1.48}]]
+    set row_top [expr {[lindex $tie 1] + 0.67 + $finger + 0.37}]
 
-    # pre-driver NMOS, tops aligned with the switch
     set x $core_left
     set inverters {}
     foreach {name wp wn nf} $predriver {
-        set x_in $x
-        set x_device [expr {$x + 1.0}]
-        set finger [expr {double($wn) / $nf}]
-        set n [device sg13_hv_nmos $finger $predriver_l $nf $x_device [expr {$row2_top - $finger - 0.74}]]
-        dict set inverters $name [dict create n $n x_in $x_in]
+        set width [expr {double($wn) / $nf}]
+        set n [device sg13_hv_nmos $width $predriver_l $nf [expr {$x + 1.0}] [expr {$row_top - $width - 0.74}]]
+        dict set inverters $name [dict create n $n x_in $x]
         set x [expr {[lindex [dict get $n columns] end] + 0.15 + 0.6}]
     }
-    set predriver_x1 $x
+    ptap_row $core_left [expr {$x - 0.3}] {*}$tie
+    tie_to_spine $frame $tie $core_left
+    return [dict create inverters $inverters tie $tie row_top $row_top end $x]
+}
 
-    # pre-driver tie row below the NMOS, joined to the spine
-    set n_bottom $row2_top
-    foreach {name wp wn nf} $predriver {
-        set n_bottom [expr {min($n_bottom, [dict get $inverters $name n bottom])}]
-    }
-    set tie2 [list [expr {$n_bottom - 0.37 - 0.3 - 0.48}] [expr {$n_bottom - 0.37 - 0.3}]]
-    ptap_row $core_left [expr {$predriver_x1 - 0.3}] {*}$tie2
-    rect metal1 [lindex $spine_left 0] {*}[lindex $tie2 0] $core_left [lindex $tie2 1]
-    stack 1 2 [lindex $spine_left 0] [lindex $tie2 0] [lindex $spine_left 1] [lindex $tie2 1]
+# ----------------------------------------------------------------------
+# PMOS row
+# ----------------------------------------------------------------------
 
-    # ------------------------------------------------------------------
-    # PMOS row: pre-driver PMOS and MP in one IOVDD well
-    # ------------------------------------------------------------------
+# Pre-driver PMOS over their NMOS and MP at the right end, in one IOVDD
+# well with its tie row above. MP's bands give IOVDD the metal4 plate
+# and the pad the islands and metal5.
+proc bdrv::draw_pmos_row {params frame nmos} {
+    variable predriver
+    variable predriver_l
+    variable gap
+    variable core_left
 
-    set row3 [expr {$row2_top + $gap}]
+    set row [expr {[dict get $nmos row_top] + $gap}]
+    set inverters [dict get $nmos inverters]
     foreach {name wp wn nf} $predriver {
         set n [dict get $inverters $name n]
-        set x_p [expr {[lindex [dict get $n columns] 0] - 0.77}]
-        set p [device sg13_hv_pmos [expr {double($wp) / $nf}] $predriver_l $nf $x_p $row3]
-        dict set inverters $name p $p
-    }
-    set mp_width [row_width $l $nf_p]
-    set mp_x [expr {[lindex $spine_right 0] - 0.6 - $mp_width - 0.62}]
-    set mp_x [expr {max($mp_x, $predriver_x1 + 0.2 - 0.62)}]
-    set mp [fingers_plain sg13_hv_pmos $wf $l $nf_p $mp_x $row3]
-    set mp_top [dict get $mp top]
-    lassign [device_straps $mp $strap] pad_strap_mp vdd_strap_mp
-    lassign [dict get $mp span] mp_x0 mp_x1
-
-    set row3_top [expr {$mp_top + 0.62}]
-    set tie3 [list [expr {$row3_top + 0.1}] [expr {$row3_top + 0.58}]]
-    ntap_row [expr {$core_left - 0.2}] [expr {$width - $spine_width - $spine_inset - 0.5}] {*}$tie3
-    rect nwell 0 $row3 $width [expr {[lindex $tie3 1] + 0.62}]
-
-    # ------------------------------------------------------------------
-    # Edge straps
-    # ------------------------------------------------------------------
-
-    set vdd_edge [list [expr {[lindex $tie3 1] + 0.3}] [expr {[lindex $tie3 1] + 0.3 + 2.0}]]
-    set vss_edge [list [expr {[lindex $vdd_edge 1] + 0.4}] [expr {[lindex $vdd_edge 1] + 0.4 + 2.0}]]
-    # the outer 1 um stays clear of metal2 and metal3 for the D pin
-    set height [expr {[lindex $vss_edge 1] + 1.0}]
-    rect metal3 0 {*}[lindex $vdd_edge 0] $width [lindex $vdd_edge 1]
-    rect metal3 0 {*}[lindex $vss_edge 0] $width [lindex $vss_edge 1]
-
-    # MP sources up into the IOVDD strap
-    rect metal3 [expr {$mp_x0 - 0.15}] [lindex $vdd_strap_mp 0] [expr {$mp_x1 + 0.15}] [lindex $vdd_edge 0]
-
-    # n+ ties up into the MP source metal3
-    for {set xt [expr {$mp_x0 + 0.3}]} {$xt + 0.5 < $mp_x1} {set xt [expr {$xt + 2.0}]} {
-        stack 1 3 $xt [lindex $tie3 0] [expr {$xt + 0.5}] [lindex $tie3 1]
+        set x [expr {[lindex [dict get $n columns] 0] - 0.77}]
+        dict set inverters $name p [device sg13_hv_pmos [expr {double($wp) / $nf}] $predriver_l $nf $x $row]
     }
 
-    # spines
-    rect metal2 {*}[lindex $spine_left 0] 0 [lindex $spine_left 1] [lindex $vss_edge 1]
-    stack 2 3 [lindex $spine_left 0] [lindex $vss_edge 0] [lindex $spine_left 1] [lindex $vss_edge 1]
-    rect metal2 {*}[lindex $spine_right 0] 0 [lindex $spine_right 1] [lindex $vdd_edge 1]
-    stack 2 3 [lindex $spine_right 0] [lindex $vdd_edge 0] [lindex $spine_right 1] [lindex $vdd_edge 1]
+    set l [dict get $params l_drawn]
+    set nf [dict get $params nf_p]
+    set mp_x [expr {[lindex [dict get $frame spine_right] 0] - 0.6 - [row_width $l $nf] - 0.62}]
+    set mp_x [expr {max($mp_x, [dict get $nmos end] + 0.2 - 0.62)}]
+    set mp [fingers_plain sg13_hv_pmos [dict get $params wf] $l $nf $mp_x $row]
+    lassign [dict get $mp span] x0 x1
+    set bands [draw_bands [dict get $mp sources] [dict get $mp drains] {} \
+        [dict get $mp bottom] [dict get $mp top] $x0 $x1 top [column_widths [expr {$l + 0.38}] 0]]
 
-    # pad strap and drops to the output drains
-    set pad_y0 [expr {$height - $pad_strap}]
-    rect metal5 0 $pad_y0 $width $height
-    set drop_low $core_left
-    set drop_high [expr {[lindex $spine_right 0] - 0.3}]
-    pad_drops [dict get $mp span] $pad_strap_mp $input_x $drop_low $drop_high $pad_y0
-    pad_drops [dict get $mnc span] $pad_strap_mnc $input_x $drop_low $drop_high $pad_y0
+    set tie_y0 [expr {[dict get $mp top] + 0.72}]
+    set tie [list $tie_y0 [expr {$tie_y0 + 0.48}]]
+    set width [dict get $frame width]
+    lassign [dict get $frame spine_right] s0 s1
+    ntap_row [expr {$core_left - 0.2}] [expr {$s0 - 0.5}] {*}$tie
+    rect nwell 0 $row $width [expr {[lindex $tie 1] + 0.62}]
+    return [dict create row $row inverters $inverters mp $mp bands $bands tie $tie]
+}
 
-    # ------------------------------------------------------------------
-    # Pre-driver wiring in the gap
-    # ------------------------------------------------------------------
+# ----------------------------------------------------------------------
+# Edge band
+# ----------------------------------------------------------------------
 
-    set t1 [expr {$row2_top + 0.45}]
-    set t2 [expr {$row2_top + 1.15}]
-    set t3 [expr {$row2_top + 1.85}]
-    set t4 [expr {$row2_top + 2.55}]
-    set iovdd_y [lindex $vdd_edge 0]
+# From the well tie row outwards: the pad strap (metal5 under
+# TopMetal1) and the IOVDD strap (metal3 under TopMetal1) at the edge.
+# MP's metal5 rises into the pad strap, and its IOVDD plate passes
+# under the pad strap into the IOVDD strap. The lower straps stop short
+# of the cell edges, so along a row TopMetal1 alone carries the row
+# current between cells.
+proc bdrv::draw_edge_band {frame pmos} {
+    variable row_strap
+    variable top_space
+    variable lower_inset
+    variable edge_margin
+    set width [dict get $frame width]
+    set inner [expr {$width - $lower_inset}]
+    set tie [dict get $pmos tie]
+    set mp [dict get $pmos mp]
 
+    # pad strap; metal5 reaches lower than TopMetal1, which rises higher,
+    # so each layer keeps a spot of its own for its port
+    set pad_top [list [expr {[lindex $tie 1] + 1.3}] [expr {[lindex $tie 1] + 1.3 + $row_strap}]]
+    set pad_lower [list [expr {[lindex $pad_top 0] - 0.8}] [expr {[lindex $pad_top 1] - 0.5}]]
+    rect metal5 $lower_inset {*}[lindex $pad_lower 0] $inner [lindex $pad_lower 1]
+    rect metal6 0 {*}[lindex $pad_top 0] $width [lindex $pad_top 1]
+    rect via5 [expr {$lower_inset + 0.5}] [expr {[lindex $pad_top 0] + 0.32}] \
+        [expr {$inner - 0.5}] [lindex $pad_lower 1]
+
+    # IOVDD strap
+    set iovdd [list [expr {[lindex $pad_top 1] + $top_space}] [expr {[lindex $pad_top 1] + $top_space + $row_strap}]]
+    rect metal3 $lower_inset {*}[lindex $iovdd 0] $inner [lindex $iovdd 1]
+    set height [expr {[lindex $iovdd 1] + $edge_margin}]
+
+    # TopMetal1 runs to the edge, which also sets the half's outline for
+    # the flipped copy
+    rect metal6 0 [lindex $iovdd 0] $width $height
+
+    # MP: metal5 and TopMetal1 up into the pad strap, IOVDD plate up
+    # into its strap
+    lassign [dict get $pmos bands plate] left plate_bottom right plate_top
+    set mp_bottom [expr {[dict get $mp bottom] + 0.08}]
+    rect metal5 $left $mp_bottom $right [lindex $pad_lower 1]
+    rect metal6 $left $mp_bottom $right [lindex $pad_top 1]
+    rect via5 [expr {$left + 0.32}] [expr {$mp_bottom + 0.32}] [expr {$right - 0.32}] [lindex $pad_top 0]
+    rect metal4 $left $plate_top $right [lindex $iovdd 1]
+    cut_area via3 $left {*}[lindex $iovdd 0] $right [lindex $iovdd 1]
+
+    # n+ ties up into the IOVDD plate
+    for {set x [expr {$left + 0.2}]} {$x + 0.6 < $right} {set x [expr {$x + 2.0}]} {
+        stack 1 4 $x [lindex $tie 0] [expr {$x + 0.6}] [lindex $tie 1]
+    }
+
+    # IOVDD stacks to TopMetal1, clear of the D rail of the lower half
+    foreach x [strap_positions $width [list $left $right] {}] {
+        strap_stack 3 $x {*}[lindex $iovdd 0] [lindex $iovdd 1]
+    }
+    return [dict create height $height pad_top $pad_top pad_lower $pad_lower iovdd $iovdd \
+        iovdd_top [list [lindex $iovdd 0] $height]]
+}
+
+# TopMetal1 pad trunk from the output row's plate up to the pad strap,
+# over the left end of the row and the pre-driver
+proc bdrv::draw_pad_trunk {output edge} {
+    variable trunk_width
+    lassign [dict get $output pad_plate] x0 y0 x1 y1
+    rect metal6 $x0 $y0 $x1 $y1
+    rect metal6 $x0 $y0 [expr {$x0 + $trunk_width}] [lindex [dict get $edge pad_top] 1]
+}
+
+# IOVSS spine from the inner edge to the pre-driver tie row, IOVDD spine
+# from the inner edge to the IOVDD strap
+proc bdrv::draw_spines {frame nmos edge} {
+    lassign [dict get $frame spine_left] l0 l1
+    lassign [dict get $frame spine_right] r0 r1
+    lassign [dict get $edge iovdd] y0 y1
+    rect metal2 $l0 0 $l1 [lindex [dict get $nmos tie] 1]
+    rect metal2 $r0 0 $r1 $y1
+    stack 2 3 $r0 $y0 $r1 $y1
+}
+
+# ----------------------------------------------------------------------
+# Pre-driver wiring in the gap
+# ----------------------------------------------------------------------
+
+# Inverter gates and drains across the gap, sources to their tie rows,
+# the input rail to both first stages, first to final stages on t1,
+# chain B to the MNS bar on t2 and chain A to the MP gate on t3.
+proc bdrv::draw_predriver_wiring {frame nmos pmos output edge} {
+    variable predriver
+    variable rail_width
+    set row_top [dict get $nmos row_top]
+    set t1 [expr {$row_top + 0.45}]
+    set t2 [expr {$row_top + 1.15}]
+    set t3 [expr {$row_top + 1.85}]
+    set t4 [expr {$row_top + 2.55}]
+    set iovdd_y [lindex [dict get $edge iovdd] 0]
+    set ntie [dict get $nmos tie]
+    set ptie [dict get $pmos tie]
+    set inverters [dict get $pmos inverters]
+
+    # inverters
     foreach {name wp wn nf} $predriver {
-        set inv [dict get $inverters $name]
-        set n [dict get $inv n]
-        set p [dict get $inv p]
-        set x_in [dict get $inv x_in]
-        set columns [dict get $n columns]
-
-        # gate: one metal1 plate across the gap
+        set n [dict get $inverters $name n]
+        set p [dict get $inverters $name p]
+        set x_in [dict get $inverters $name x_in]
         rect metal1 [expr {$x_in + 0.15}] [lindex [dict get $n gate_top] 0] \
-            [lindex $columns end] [lindex [dict get $p gate_bottom] 1]
-
-        # drains across the gap
+            [lindex [dict get $n columns] end] [lindex [dict get $p gate_bottom] 1]
         foreach xc [columns $n 1] {
             column_metal2 $xc [expr {[dict get $n top] - 0.03}] [expr {[dict get $p bottom] + 0.03}]
         }
-
-        # sources to the tie rows
         foreach xc [columns $n 0] {
-            column_metal2 $xc [lindex $tie2 0] [expr {[dict get $n bottom] + 0.03}]
-            stack 1 2 [expr {$xc - 0.2}] [lindex $tie2 0] [expr {$xc + 0.2}] [lindex $tie2 1]
+            column_metal2 $xc [lindex $ntie 0] [expr {[dict get $n bottom] + 0.03}]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $ntie 0] [expr {$xc + 0.2}] [lindex $ntie 1]
         }
         foreach xc [columns $p 0] {
             column_metal2 $xc [expr {[dict get $p top] - 0.03}] [expr {$iovdd_y + 0.5}]
-            stack 1 2 [expr {$xc - 0.2}] [lindex $tie3 0] [expr {$xc + 0.2}] [lindex $tie3 1]
+            stack 1 2 [expr {$xc - 0.2}] [lindex $ptie 0] [expr {$xc + 0.2}] [lindex $ptie 1]
             stack 2 3 [expr {$xc - 0.2}] $iovdd_y [expr {$xc + 0.2}] [expr {$iovdd_y + 0.5}]
         }
         dict set inverters $name drains [columns $n 1]
     }
 
-    # input LSB on metal4 to both first stages
+    # input on metal4 to both first stages
     foreach name {A1 B1} {
         set x_in [dict get $inverters $name x_in]
         stack 1 4 [expr {$x_in + 0.15}] [expr {$t4 - 0.2}] [expr {$x_in + 0.55}] [expr {$t4 + 0.2}]
     }
-    set b1_in [dict get $inverters B1 x_in]
     set a1_in [dict get $inverters A1 x_in]
+    set b1_in [dict get $inverters B1 x_in]
     rect metal4 [expr {$a1_in + 0.15}] [expr {$t4 - 0.2}] [expr {$b1_in + 0.55}] [expr {$t4 + 0.2}]
-    rect metal4 [expr {$input_x - $rail_width / 2.0}] 0 [expr {$input_x + $rail_width / 2.0}] [expr {$t4 + 0.2}]
+    lassign [rail_span $frame] r0 r1
+    rect metal4 $r0 0 $r1 [expr {$t4 + 0.2}]
 
     # first stage to final stage
     foreach {from to} {A1 A2 B1 B2} {
@@ -294,42 +466,20 @@ proc bdrv::draw_half {params width} {
         stack 1 3 [expr {$x_in + 0.15}] [expr {$t1 - 0.2}] [expr {$x_in + 0.55}] [expr {$t1 + 0.2}]
     }
 
-    # chain B to the switch gate, chain A to the MP gate
-    gate_drive $mns_x0 $mns_x1 [lindex [dict get $mns gate_top] 0] $t2 [dict get $inverters B2 drains]
+    # chain B down to the MNS bar, chain A up to the MP gate
+    set drive_x [dict get $output drive_x]
+    lassign [dict get $output mns_bar] bar0 bar1
+    rect metal2 [expr {$drive_x - 0.2}] $bar0 [expr {$drive_x + 0.2}] [expr {$t2 + 0.2}]
+    cstack 2 3 $drive_x $t2 0.4 0.4
+    track $t2 [dict get $inverters B2 drains] $drive_x
+    set mp [dict get $pmos mp]
+    lassign [dict get $mp span] mp_x0 mp_x1
     gate_drive $mp_x0 $mp_x1 [lindex [dict get $mp gate_bottom] 1] $t3 [dict get $inverters A2 drains]
-
-    return [dict create height $height vbias $vbias_stub \
-        vdd_edge $vdd_edge vss_edge $vss_edge pad [list $pad_y0 $height] \
-        spine_left $spine_left spine_right $spine_right \
-        mnc $mnc mns $mns mp $mp]
 }
 
 # ----------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------
-
-# Drain strap over the lower part of an output device and source strap
-# over its upper part, both across the whole device; returns their rows
-proc bdrv::device_straps {device strap} {
-    set bottom [dict get $device bottom]
-    set top [dict get $device top]
-    set lower [list [expr {$bottom + 0.8}] [expr {$bottom + 0.8 + $strap}]]
-    set upper [list [expr {$top - 0.8 - $strap}] [expr {$top - 0.8}]]
-    strap_columns [dict get $device drains] {*}$lower [dict get $device span]
-    strap_columns [dict get $device sources] {*}$upper [dict get $device span]
-    return [list $lower $upper]
-}
-
-# Metal3 strap over device columns with a via2 on each column
-proc bdrv::strap_columns {columns y0 y1 {span {}}} {
-    if {$span eq ""} { set span [list [lindex $columns 0] [lindex $columns end]] }
-    set x0 [expr {[lindex $span 0] - 0.15}]
-    set x1 [expr {[lindex $span 1] + 0.15}]
-    rect metal3 $x0 $y0 $x1 $y1
-    foreach x $columns {
-        column_via2 $x $y0 $y1
-    }
-}
 
 # Final pre-driver stage to an output gate bar: two metal1 drops from the
 # bar at a quarter and three quarters of the span, and the track from the
@@ -352,46 +502,4 @@ proc bdrv::track {y columns x_end} {
     foreach x $columns {
         column_via2 $x [expr {$y - $track_width / 2.0}] [expr {$y + $track_width / 2.0}]
     }
-}
-
-# Drops from a device's pad strap up to the metal5 pad strap at pad_y0.
-# They lie on one grid of x, so that the stripes of both devices line up
-# wherever their spans overlap. Metal3 joins a drop beside a short span
-# to its strap.
-proc bdrv::pad_drops {span strap input_x low high pad_y0} {
-    lassign $span x0 x1
-    lassign $strap y0 y1
-    foreach xd [drop_positions $x0 $x1 $input_x $low $high] {
-        stack 3 5 $xd $y0 [expr {$xd + 1.5}] $y1
-        rect metal5 $xd $y0 [expr {$xd + 1.5}] $pad_y0
-        rect metal3 [expr {min($xd, $x0 - 0.15)}] $y0 [expr {max($xd + 1.5, $x1 + 0.15)}] $y1
-    }
-}
-
-# Drop positions over a strap from x0 to x1 on a 2.5 um grid, between
-# the limits low and high and clear of the metal4 input rail. A span too
-# short for any drop on the grid gets the free grid position nearest its
-# centre, and the drop's own metal3 lengthens the strap to it.
-proc bdrv::drop_positions {x0 x1 input_x low high} {
-    set inside {}
-    set free {}
-    set first [expr {ceil($low / 2.5) * 2.5}]
-    for {set xd $first} {$xd + 1.5 <= $high} {set xd [expr {$xd + 2.5}]} {
-        if {abs($xd + 0.75 - $input_x) < 1.5} continue
-        lappend free $xd
-        if {$xd >= $x0 + 0.3 && $xd + 1.5 <= $x1 - 0.3} { lappend inside $xd }
-    }
-    if {[llength $inside] > 0} { return $inside }
-
-    set centre [expr {($x0 + $x1) / 2.0}]
-    set nearest ""
-    foreach xd $free {
-        if {$nearest eq "" || abs($xd + 0.75 - $centre) < abs($nearest + 0.75 - $centre)} {
-            set nearest $xd
-        }
-    }
-    if {$nearest eq ""} {
-        error "no drop position between $low and $high um"
-    }
-    return $nearest
 }

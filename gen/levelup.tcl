@@ -20,6 +20,16 @@ namespace eval bdrv {
     # distance of both device rows from the axis, room for three track
     # rows on each side, um
     variable band_row 3.2
+
+    # track rows of the band, from the axis, um
+    variable band_tracks {
+        y_d   -1.75
+        y_ls  -0.95
+        y_lsb  0.95
+        y_db   1.75
+        y_buf  2.55
+        half_track 0.15
+    }
 }
 
 # Half height of the band: the taller side, from the axis over a row of
@@ -94,25 +104,25 @@ proc bdrv::band_right {} {
 # IOVSS and IOVDD spines through it on metal3. D arrives on metal4 from
 # below at d_x. The buffered latch outputs leave at input_x, LSB_BUF
 # upwards to the PADP half and LS_BUF downwards to the PADN half.
-proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
-    variable rail_width
+proc bdrv::draw_levelup {width spine_left spine_right input_x d_x vbias} {
+    set frame [dict create width $width hb [band_half] spine_left $spine_left \
+        spine_right $spine_right input_x $input_x d_x $d_x vbias $vbias]
+    set devices [place_band_devices]
+    set ties [draw_band_wells $frame $devices]
+    set straps [draw_band_supplies $frame $devices $ties]
+    set drops [draw_band_latch $devices]
+    draw_band_input $frame $devices $drops
+    draw_band_buffers $frame $devices $drops
+    return $straps
+}
+
+# ----------------------------------------------------------------------
+# Band steps
+# ----------------------------------------------------------------------
+
+# NMOS on one row below the axis, each PMOS over its partner above it
+proc bdrv::place_band_devices {} {
     variable band_row
-
-    set hb [band_half]
-    set rail [expr {$rail_width / 2.0}]
-
-    # track rows
-    set y_d   -1.75
-    set y_ls  -0.95
-    set y_lsb  0.95
-    set y_db   1.75
-    set y_buf  2.55
-    set half_track 0.15
-
-    # ------------------------------------------------------------------
-    # Devices
-    # ------------------------------------------------------------------
-
     set devices {}
     set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N XLB_P_P XLB_P_N XLB_N_P XLB_N_N}
     dict for {name x} [band_places] {
@@ -125,8 +135,14 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
         set offset [expr {$model eq "sg13_lv_pmos" ? 0.46 : 0.77}]
         dict set devices $name [device $model $w $l $nf [expr {$x0 - $offset}] $band_row]
     }
+    return $devices
+}
 
-    # wells: VDD well of the thin PMOS, IOVDD well of the cross pair
+# VDD well of the thin PMOS, IOVDD well of the cross pair and buffers,
+# and the substrate ties under the NMOS. Returns the tie rows.
+proc bdrv::draw_band_wells {frame devices} {
+    variable band_row
+    dict with frame {}
     set p_lv [dict get $devices XLI_P]
     lassign [dict get $p_lv columns] c0
     set c_end [lindex [dict get $p_lv columns] end]
@@ -138,7 +154,7 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     rect metal1 [expr {$c0 - 0.15}] [lindex $lv_tap 0] [expr {$c_end + 0.15}] [lindex $lv_tap 1]
 
     set p_left [lindex [dict get $devices XLP_P columns] 0]
-    set p_right [lindex [dict get $devices [lindex $pairs end-1] columns] end]
+    set p_right [lindex [dict get $devices [lindex [buffer_names P] end] columns] end]
     set hv_top 0
     foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
         set hv_top [expr {max($hv_top, [dict get $devices $name top])}]
@@ -158,15 +174,31 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     ptap_row [expr {[lindex $spine_left 1] + 0.5}] [expr {$p_right + 0.5}] {*}$ptap
     rect metal1 [lindex $spine_left 0] [lindex $ptap 0] [expr {[lindex $spine_left 1] + 0.5}] [lindex $ptap 1]
     stack 1 3 [lindex $spine_left 0] [lindex $ptap 0] [lindex $spine_left 1] [lindex $ptap 1]
+    return [dict create lv_tap $lv_tap hv_tap $hv_tap ptap $ptap]
+}
 
-    # ------------------------------------------------------------------
-    # Supplies
-    # ------------------------------------------------------------------
-
+# VSS and VDD rails with their TopMetal1 straps, the spines through the
+# band and the source columns to the rails and tie rows
+proc bdrv::draw_band_supplies {frame devices ties} {
+    variable rail_width
+    dict with frame {}
+    dict with ties {}
+    set p_lv [dict get $devices XLI_P]
     set vss_strap [list [expr {-$hb + 1.3}] [expr {-$hb + 2.1}]]
     set vdd_strap [list [expr {$hb - 2.1}] [expr {$hb - 1.3}]]
     rect metal2 0 {*}[lindex $vss_strap 0] $width [lindex $vss_strap 1]
     rect metal2 0 {*}[lindex $vdd_strap 0] $width [lindex $vdd_strap 1]
+
+    # TopMetal1 over both rails, so that a block's grid reaches them
+    set vss_top [list [expr {-$hb + 0.75}] [expr {-$hb + 2.65}]]
+    set vdd_top [list [expr {$hb - 2.65}] [expr {$hb - 0.75}]]
+    set input_rail [list [expr {$input_x - $rail_width / 2.0}] [expr {$input_x + $rail_width / 2.0}]]
+    foreach strap [list $vss_strap $vdd_strap] strap_top [list $vss_top $vdd_top] {
+        rect metal6 0 {*}[lindex $strap_top 0] $width [lindex $strap_top 1]
+        foreach x [stack_positions 2.6 [expr {$width - 2.6}] [list $input_rail $vbias]] {
+            stack 2 6 $x [lindex $strap 0] [expr {$x + 1.5}] [lindex $strap 1]
+        }
+    }
 
     foreach spine [list $spine_left $spine_right] {
         rect metal3 {*}[lindex $spine 0] -$hb [lindex $spine 1] $hb
@@ -198,9 +230,16 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
         }
     }
 
-    # ------------------------------------------------------------------
-    # Signals
-    # ------------------------------------------------------------------
+    return [dict create vss $vss_strap vdd $vdd_strap vss_top $vss_top vdd_top $vdd_top]
+}
+
+# Input inverter, cross-coupled latch and the gate drops onto the
+# tracks. Returns the drop x of each latch device.
+proc bdrv::draw_band_latch {devices} {
+    variable band_tracks
+    dict with band_tracks {}
+    set n_lv [dict get $devices XLI_N]
+    set p_lv [dict get $devices XLI_P]
 
     # input inverter: one gate plate, drain DB across the middle
     set columns [dict get $n_lv columns]
@@ -249,6 +288,19 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     }
     set x_inv [expr {[lindex $columns 0] - 0.55}]
     cstack 1 3 $x_inv $y_d 0.4 0.4
+    return [dict create n $drop_n p $drop_p]
+}
+
+# D from below on metal4 to its track, DB to the LS pull-down, and the
+# latch outputs onto their tracks
+proc bdrv::draw_band_input {frame devices drops} {
+    variable band_tracks
+    variable rail_width
+    dict with frame {}
+    dict with band_tracks {}
+    set rail [expr {$rail_width / 2.0}]
+    set drop_n [dict get $drops n]
+    set n_lv [dict get $devices XLI_N]
 
     # D: metal4 from below, over to its track
     set d_land [expr {$input_x - $rail_width / 2.0 - 0.7}]
@@ -267,8 +319,19 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     set ls_x [lindex [dict get $devices XLN_N columns] 1]
     column_via2 $lsb_x [expr {$y_lsb - $half_track}] [expr {$y_lsb + $half_track}]
     column_via2 $ls_x [expr {$y_ls - $half_track}] [expr {$y_ls + $half_track}]
+}
 
-    # each latch output drives one buffer, whose output leaves the band
+# Each latch output drives one buffer, whose output leaves the band on
+# the metal4 rail at input_x
+proc bdrv::draw_band_buffers {frame devices drops} {
+    variable band_tracks
+    variable rail_width
+    dict with frame {}
+    dict with band_tracks {}
+    set rail [expr {$rail_width / 2.0}]
+    set drop_p [dict get $drops p]
+    set lsb_x [lindex [dict get $devices XLN_P columns] 1]
+
     set buffers [dict create XLB_P [list XLB_P_N XLB_P_P $y_ls $y_buf] \
                              XLB_N [list XLB_N_N XLB_N_P $y_lsb [expr {-$y_buf}]]]
     set x_in {}
@@ -293,6 +356,4 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x} {
     rect metal3 [dict get $drop_p XLP_P] [expr {$y_ls - $half_track}] [dict get $x_in XLB_P] [expr {$y_ls + $half_track}]
     rect metal4 [expr {$input_x - $rail}] [expr {$y_buf - 0.2}] [expr {$input_x + $rail}] $hb
     rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {-$y_buf + 0.2}]
-
-    return [dict create vss $vss_strap vdd $vdd_strap]
 }

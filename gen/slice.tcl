@@ -22,7 +22,8 @@ proc bdrv::draw_slice {name params} {
 
     cellname create ${name}_band
     load ${name}_band
-    set band [draw_levelup $width [dict get $half spine_left] [dict get $half spine_right] $input_x $d_x]
+    set band [draw_levelup $width [dict get $half spine_left] [dict get $half spine_right] \
+        $input_x $d_x [dict get $half vbias]]
 
     cellname create ${name}_stack
     load ${name}_stack
@@ -50,23 +51,36 @@ proc bdrv::draw_slice {name params} {
     load $name
 
     # ports
-    set strap_vdd [dict get $half vdd_edge]
-    set strap_vss [dict get $half vss_edge]
-    set pad [dict get $half pad]
     set spot [expr {$width / 2.0}]
     pin D metal2 [expr {$d_x - $rail}] 0 [expr {$d_x + $rail}] 0.6 input signal
     pin VBIAS metal4 0 [expr {$axis - $rail}] $width [expr {$axis + $rail}] input signal
-    foreach {net strap} [list IOVDD $strap_vdd IOVSS $strap_vss] {
-        set use [expr {$net eq "IOVDD" ? "power" : "ground"}]
-        pin $net metal3 0 [expr {$height - [lindex $strap 1]}] $width [expr {$height - [lindex $strap 0]}] inout $use
-        pin $net metal3 0 [expr {$top - $height + [lindex $strap 0]}] $width [expr {$top - $height + [lindex $strap 1]}] inout $use
+    foreach {net key use} {IOVDD iovdd_top power IOVSS iovss ground} {
+        lassign [dict get $half $key] y0 y1
+        set lower [list [expr {$height - $y1}] [expr {$height - $y0}]]
+        set upper [list [expr {$top - $height + $y0}] [expr {$top - $height + $y1}]]
+        foreach rows [list $lower $upper] {
+            lassign $rows r0 r1
+            pin $net metal6 0 $r0 $width $r1 inout $use [list $spot [expr {($r0 + $r1) / 2.0}]]
+        }
     }
-    pin VDD metal2 0 [expr {$axis + [lindex [dict get $band vdd] 0]}] $width [expr {$axis + [lindex [dict get $band vdd] 1]}] inout power
-    pin VSS metal2 0 [expr {$axis + [lindex [dict get $band vss] 0]}] $width [expr {$axis + [lindex [dict get $band vss] 1]}] inout ground
+    foreach {net key use} {VDD vdd power VSS vss ground} {
+        lassign [dict get $band $key] y0 y1
+        pin $net metal2 0 [expr {$axis + $y0}] $width [expr {$axis + $y1}] inout $use
+        lassign [dict get $band ${key}_top] y0 y1
+        pin $net metal6 0 [expr {$axis + $y0}] $width [expr {$axis + $y1}] inout $use \
+            [list $spot [expr {$axis + ($y0 < 0 ? $y0 + 0.1 : $y1 - 0.2)}]]
+    }
 
-    # the pad straps cover the supply straps, so their ports are made
-    # last, from a spot in the clear outer margin
-    pin PADP metal5 0 [expr {$top - $height + [lindex $pad 0]}] $width $top output signal [list $spot [expr {$top - 0.4}]]
-    pin PADN metal5 0 0 $width [expr {$height - [lindex $pad 0]}] output signal [list $spot 0.3]
+    # Pad straps: the metal5 port first, then the TopMetal1 port from a
+    # spot where TopMetal1 rises beyond the metal5 strap
+    lassign [dict get $half pad_lower] m0 m1
+    lassign [dict get $half pad_top] t0 t1
+    set inset 0.3
+    pin PADP metal5 $inset [expr {$top - $height + $m0}] [expr {$width - $inset}] [expr {$top - $height + $m1}] output signal
+    pin PADP metal6 0 [expr {$top - $height + $t0}] $width [expr {$top - $height + $t1}] output signal \
+        [list $spot [expr {$top - $height + $t1 - 0.2}]]
+    pin PADN metal5 $inset [expr {$height - $m1}] [expr {$width - $inset}] [expr {$height - $m0}] output signal
+    pin PADN metal6 0 [expr {$height - $t1}] $width [expr {$height - $t0}] output signal \
+        [list $spot [expr {$height - $t1 + 0.1}]]
     return [list $width $top]
 }
