@@ -7,6 +7,7 @@ MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    ?= magic
 BUILD    ?= build
 JOBS     ?= $(shell nproc)
+PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 STYLES   := plain island
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
@@ -25,7 +26,7 @@ NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all slice lef range extract test clean
+.PHONY: all slice lef range current extract test clean
 
 all: lef
 
@@ -74,9 +75,19 @@ $(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) cells/bdrv_slice_pla
 extract: lef
 	signoff extract signoff/bdrv.toml
 
+# DC current check of every slice at its 18 mA rating
+current: lef
+	status=0; \
+	for cell in $(CELLS); do \
+	    echo "current check: $$cell"; \
+	    $(PYTHON) checks/current.py $(BUILD)/gds/$$cell.gds --current 18 || status=1; \
+	done; \
+	test $$status -eq 0
+
 test: lef
 	$(MAKE) -j$(JOBS) range
 	tests/run
+	$(MAKE) --no-print-directory current
 	signoff run signoff/bdrv.toml; status=$$?; \
 	signoff run signoff/bdrv_row.toml; status_row=$$?; \
 	signoff run signoff/bdrv_range.toml; status_range=$$?; \

@@ -20,20 +20,40 @@ The library holds the cells below.
 
 ## 3. Slice layout
 
-A slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 109.86 um tall (3,639 um2). The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the cascode MNC, a substrate tie row, the switch MNS beside the pre-driver NMOS, a 3 um wiring channel, and MP beside the pre-driver PMOS in one IOVDD well with its tie row. The level-up stage and the two buffers after its latch fill a band of 21.9 um around the axis. Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the default slice, from its LEF, are listed below (y in um from the bottom edge).
+The plain slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 116.34 um tall (3,853 um2). The island slice is 39.84 um wide (4,635 um2), because its ballasted drains widen the output row; the tile pitch follows the parameters until the type A and type B slices fix one pitch for every style. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap, the output row, the pre-driver NMOS, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, the pad strap and the IOVDD strap at the outer edge. The level-up stage and the two buffers after its latch fill the band around the axis.
 
-| Pin   | Layer  | Shape                                           | Direction |
-|-------|--------|-------------------------------------------------|-----------|
-| D     | Metal2 | x 0.6 to 1.6, y 0 to 0.6                        | input     |
-| VBIAS | Metal4 | full width, y 54.43 to 55.43                    | input     |
-| PADP  | Metal5 | full width, y 105.86 to 109.86                  | output    |
-| PADN  | Metal5 | full width, y 0 to 4.0                          | output    |
-| IOVDD | Metal3 | full width, y 3.4 to 5.4 and 104.46 to 106.46   | power     |
-| IOVSS | Metal3 | full width, y 1.0 to 3.0 and 106.86 to 108.86   | ground    |
-| VDD   | Metal2 | full width, y 63.78 to 64.58                    | power     |
-| VSS   | Metal2 | full width, y 45.28 to 46.08                    | ground    |
+In the output row each finger of the switch MNS and its finger of the cascode MNC share one diffusion (S, MNS gate, MID, MNC gate, drain), so the MID current never leaves the silicon; the MID columns are joined only by a thin band for LVS. MNS gates are contacted at the top end of the row and MNC gates (VBIAS) at the bottom end. The island style differs from the plain style only in the drains, each a ballasted drain island between a pair of MNC fingers (hvndiffres under SalBlock, 1.75 um by default).
 
-All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction. The island style differs from the plain style only in the MNC fingers, which are drawn as one-finger devices in pairs around a ballasted drain island (hvndiffres under SalBlock, 1.75 um by default).
+Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the plain slice, from its LEF, are listed below (y in um from the bottom edge); the island slice has the same rows.
+
+| Pin   | Layer     | Shape                                           | Direction |
+|-------|-----------|-------------------------------------------------|-----------|
+| D     | Metal2    | x 0.6 to 1.6, y 0 to 0.6                        | input     |
+| VBIAS | Metal4    | full width, y 57.67 to 58.67                    | input     |
+| PADP  | TopMetal1 | full width, y 107.64 to 110.64                  | output    |
+| PADP  | Metal5    | x 0.3 to 32.82, y 106.84 to 110.14              | output    |
+| PADN  | TopMetal1 | full width, y 5.70 to 8.70                      | output    |
+| PADN  | Metal5    | x 0.3 to 32.82, y 6.20 to 9.50                  | output    |
+| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 112.34 to 116.34     | power     |
+| IOVSS | TopMetal1 | full width, y 43.22 to 46.22 and 70.12 to 73.12 | ground    |
+| VDD   | TopMetal1 | full width, y 66.47 to 68.37                    | power     |
+| VDD   | Metal2    | full width, y 67.02 to 67.82                    | power     |
+| VSS   | TopMetal1 | full width, y 47.97 to 49.87                    | ground    |
+| VSS   | Metal2    | full width, y 48.52 to 49.32                    | ground    |
+
+The IOVSS straps lie at the inner edge of each half, beside the band, where the output row returns its current; the pad and IOVDD straps lie at the outer edge. A block reaches each supply strap with a TopMetal2 strap of the same net laid along it at these offsets, and draws each pad connection as a TopMetal1 or TopMetal2 wire at least 2.83 um wide.
+
+All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction.
+
+### 3.1 DC current rating
+
+A terminated driver carries DC current for as long as D is static. Every conductor of a slice's output path is sized for 18 mA from IOVDD through MP to its pad and from the other pad through MNC and MNS to IOVSS, within the limits of the SG13G2 Process Specification, section 2.15 (11 years at 105 C). The output columns are widened as far as the wide-line spaces allow (Metal1 1.0 um and Metal2 1.04 um in the output row at the default length) and tapped by strap bands across the fingers, each column by two or three Via2 cuts across. One net of each device takes a Metal4 plate over it, the other Metal4 islands up to Metal5 and TopMetal1. The pad leaves the output row on a TopMetal1 trunk.
+
+The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and their lower straps stop 0.3 um short of the cell edges, so TopMetal1 alone carries the row current between cells. Slices in a row drive one termination in parallel, so the row current is at most 3.6 V / 85 ohm = 42.35 mA for any number of slices.
+
+The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
+
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. `make current` runs it on both slices, and `make test` includes it. Run on the build of commit 9c4215b (2026-12-20), the highest ratio is 0.947 in the plain slice and 0.949 in the island slice, both on the Metal4 IOVDD plate where it enters the IOVDD strap.
 
 ## 4. Use
 
@@ -45,7 +65,7 @@ which writes the GDS, .mag and LEF of every cell under build/ and copies the LEF
 
     make test
 
-which builds the range variants (section 5), runs the project's own tests (tests/run) and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
+which builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
 
 tests/run prints one line per case (`PASS name` or `FAIL name: reason`) and a closing count. A case named in tests/known_misses, with its reason on the same line, is printed as `MISS` and counted neither way.
 
@@ -90,17 +110,18 @@ The build and tests need:
 - KLayout
 - netgen
 - the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk)
+- scipy 1.17.1 in the EDA Python that holds the klayout module (`$PYTHON_EXE`), which .ci/run installs with pip
 - `signoff`, the sign-off command of the machine
 
 ## 7. First figures
 
-The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist. They print the settled differential swing (the smaller polarity) and the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge). The figures below come from `signoff run signoff/bdrv.toml` on 2026-12-19 (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge) and the average IOVDD current over 8 bits of 1010 at 100 Mb/s. The figures below come from `signoff run signoff/bdrv.toml` on 2026-12-20 at commit 9c4215b (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
-| Corner            | Swing, plain | Swing, island | Delay, plain | Delay, island | Limits                   |
-|-------------------|--------------|---------------|--------------|---------------|--------------------------|
-| tt, 27 C, 3.3 V   | 1.074 V      | 1.077 V       | 0.858 ns     | 0.866 ns      | at least 0.6 V, at most 1.2 ns |
-| ss, 125 C, 3.0 V  | 0.691 V      | 0.692 V       | 1.415 ns     | 1.425 ns      | at least 0.6 V, at most 2.5 ns |
-| ff, -40 C, 3.6 V  | 1.492 V      | 1.498 V       | 0.603 ns     | 0.609 ns      | at least 0.6 V, at most 2.5 ns |
+| Corner            | Swing, plain | Swing, island | Delay, plain | Delay, island | Current, plain | Current, island | Limits                                   |
+|-------------------|--------------|---------------|--------------|---------------|----------------|-----------------|------------------------------------------|
+| tt, 27 C, 3.3 V   | 1.111 V      | 1.107 V       | 0.838 ns     | 0.845 ns      | 11.15 mA       | 11.11 mA        | at least 0.6 V, at most 1.2 ns and 18 mA |
+| ss, 125 C, 3.0 V  | 0.708 V      | 0.706 V       | 1.369 ns     | 1.375 ns      | 7.00 mA        | 6.99 mA         | at least 0.6 V, at most 2.5 ns and 18 mA |
+| ff, -40 C, 3.6 V  | 1.560 V      | 1.550 V       | 0.593 ns     | 0.599 ns      | 15.81 mA       | 15.72 mA        | at least 0.6 V, at most 2.5 ns and 18 mA |
 
 The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half. Without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss, which is finding B3 of the design review.
 
