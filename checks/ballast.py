@@ -1,0 +1,842 @@
+# ======================================================================
+# ballast.py             Ballast report and check of the island drains
+# ======================================================================
+
+import argparse
+import os
+import re
+import sys
+import textwrap
+from collections import Counter
+
+import numpy as np
+import scipy.sparse
+import scipy.sparse.csgraph
+import scipy.sparse.linalg
+import klayout.db as db
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+SALBLOCK = (28, 0)
+
+# Wires from Metal1 up to the pad labels, each with the cut above it
+STACK = (
+    ((8, 0),   (19, 0)),
+    ((10, 0),  (29, 0)),
+    ((30, 0),  (49, 0)),
+    ((50, 0),  (66, 0)),
+    ((67, 0),  (125, 0)),
+    ((126, 0), (133, 0)),
+    ((134, 0), None),
+)
+LABEL_DATATYPE = 25
+
+# ----------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------
+
+# Cnt.a 0.16 um cut plus Cnt.b 0.18 um space
+CONT_PITCH_UM  = 0.34
+MIN_BALLAST_UM = 1.0
+AGREEMENT      = 0.15
+
+# ----------------------------------------------------------------------
+# Technology file and netlist
+# ----------------------------------------------------------------------
+
+VARIANTS = (
+    ("low",     "(lrhc),(lrlc)"),
+    ("typical", "(),(lvs)"),
+    ("high",    "(hrhc),(hrlc)"),
+)
+SHEET_KEY   = "hvndiffres/active"
+CONTACT_KEY = "alldiffcont"
+
+DEVICE       = "MNC"
+FINGER_MODEL = "sg13_hv_nmos"
+STUDY        = "New Ballasting Layout Schemes to Improve ESD Robustness of I/O"
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                    re.IGNORECASE)
+
+
+class BallastError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Technology file
+# ----------------------------------------------------------------------
+
+def read_variants(path):
+    """Sheet (ohm/sq) and contact (ohm per cut) values of each variant."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BallastError(f"technology file {path} is unreadable ({error})")
+
+    values = {}
+    for bound, spec in VARIANTS:
+        resist, contact = parse_block(variant_block(lines, spec, path), path)
+        values[bound] = (need(resist, SHEET_KEY, "resist", spec, path) / 1000.0,
+                         need(contact, CONTACT_KEY, "contact", spec, path) / 1000.0)
+    return values
+
+
+def variant_block(lines, spec, path):
+    inside_extract = False
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "extract":
+            inside_extract = True
+        elif not inside_extract:
+            continue
+        elif keyword in ("variants", "end") and start is not None:
+            return list(enumerate(lines[start:number], start + 1))
+        elif keyword == "end":
+            break
+        elif keyword == "variants" and "".join(words[1:]) == spec:
+            start = number + 1
+    raise BallastError(f"technology file {path} has no complete "
+                       f"'variants {spec}' block in its extract section")
+
+
+def parse_block(block, path):
+    resist, contact = {}, {}
+    for number, line in block:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] not in ("resist", "contact") or len(words) not in (3, 4):
+            raise BallastError(f"technology file {path}, line {number}: "
+                               f"unparsed line '{line.strip()}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise BallastError(f"technology file {path}, line {number}: "
+                               f"unparsed value '{words[2]}'")
+        (resist if words[0] == "resist" else contact)[words[1]] = value
+    return resist, contact
+
+
+def need(table, key, kind, spec, path):
+    if key not in table:
+        raise BallastError(f"technology file {path} gives no '{kind} {key}' "
+                           f"in its variants {spec} block")
+    return table[key]
+
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+class Finger:
+    def __init__(self, gate, ballast):
+        self.gate, self.ballast = gate, ballast
+        self.number = 0
+
+    @property
+    def width(self):
+        return self.gate.height()
+
+    @property
+    def length(self):
+        return self.ballast.width()
+
+
+class Island:
+    def __init__(self, polygon):
+        self.polygon = polygon
+        self.box = polygon.bbox()
+        self.fingers = []
+        self.cuts = []
+        self.number = 0
+
+    def ends(self):
+        """Lowest and highest end of the island's fingers in y."""
+        return (min(finger.gate.bottom for finger in self.fingers),
+                max(finger.gate.top for finger in self.fingers))
+
+
+class Device:
+    def __init__(self, cell, pad):
+        self.cell, self.pad = cell, pad
+        self.islands = []
+
+    @property
+    def name(self):
+        return f"{DEVICE} of the {self.pad} half"
+
+    @property
+    def fingers(self):
+        return sorted((finger for island in self.islands for finger in island.fingers),
+                      key=lambda finger: finger.gate.left)
+
+    def top(self):
+        return max(island.box.top for island in self.islands)
+
+
+class Gds:
+    """Ballasted devices of the one top cell of a GDS."""
+
+    def __init__(self, path):
+        self.layout, self.cell = read_layout(path)
+        self.dbu = self.layout.dbu
+        self.devices = find_devices(self)
+
+    def um(self, value):
+        return value * self.dbu
+
+    def region(self, spec):
+        index = self.layout.find_layer(*spec)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+
+def read_layout(path):
+    if not os.path.isfile(path):
+        raise BallastError(f"no GDS at {path}")
+    drawing = db.Layout()
+    try:
+        drawing.read(path)
+    except RuntimeError as error:
+        raise BallastError(f"GDS {path} is unreadable ({error})")
+    tops = drawing.top_cells()
+    if len(tops) != 1:
+        raise BallastError(f"GDS {path} holds {len(tops)} top cells, not one")
+    return drawing, tops[0]
+
+
+def find_devices(gds):
+    islands, silicided = find_islands(gds)
+
+    # Cuts
+    cont = gds.region(CONT)
+    for island in islands:
+        found = cont.overlapping(db.Region(island.polygon)).each()
+        island.cuts = sorted((cut.bbox() for cut in found),
+                             key=lambda box: (box.center().y, box.center().x))
+
+    # Devices by pad net; an island without cuts joins the device of its row
+    nets = pad_nets(gds, silicided)
+    devices = {}
+    for island in islands:
+        if island.cuts:
+            pad = island_net(gds, nets, silicided, island)
+            devices.setdefault(pad, Device(gds.cell.name, pad)).islands.append(island)
+    for island in islands:
+        if not island.cuts:
+            row_device(gds, devices, island).islands.append(island)
+
+    # Numbering left to right, upper half first
+    for device in devices.values():
+        device.islands.sort(key=lambda island: island.box.left)
+        for number, island in enumerate(device.islands, 1):
+            island.number = number
+        for number, finger in enumerate(device.fingers, 1):
+            finger.number = number
+    return sorted(devices.values(), key=lambda device: -device.top())
+
+
+def find_islands(gds):
+    activ = gds.region(ACTIV)
+    gates = activ & gds.region(GATPOLY)
+    salblock = gds.region(SALBLOCK)
+    ballasts = list((activ & salblock).each())
+    if not ballasts:
+        raise BallastError(f"no ballasted device in {gds.cell.name}: "
+                           f"no Activ lies under SalBlock")
+
+    silicided = activ - gates - salblock
+    pieces = list(silicided.each())
+    gate_pieces = list(gates.each())
+    islands = {}
+    for ballast in ballasts:
+        island, gate = finger_chain(gds, ballast, pieces, gate_pieces)
+        if island not in islands:
+            islands[island] = Island(pieces[island])
+        islands[island].fingers.append(Finger(gate, ballast.bbox()))
+    return list(islands.values()), silicided
+
+
+def finger_chain(gds, ballast, pieces, gate_pieces):
+    """Island piece and gate box of the finger of one ballast: gate, drain,
+    ballast and island side by side in x."""
+    box = ballast.bbox()
+    place = f"ballast at x {gds.um(box.center().x):.3f} um, y {gds.um(box.center().y):.3f} um"
+    if not ballast.is_box():
+        raise BallastError(f"{place} is not a rectangle")
+
+    left = touching(pieces, db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1))
+    right = touching(pieces, db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1))
+    if len(left) != 1 or len(right) != 1:
+        raise BallastError(f"{place} does not lie between two pieces of silicided Activ")
+
+    # The drain is the side with a gate beyond it
+    sides = []
+    for piece, outward in ((left[0], -1), (right[0], 1)):
+        outer = pieces[piece].bbox()
+        if outward < 0:
+            probe = db.Box(outer.left - 1, outer.bottom + 1, outer.left, outer.top - 1)
+        else:
+            probe = db.Box(outer.right, outer.bottom + 1, outer.right + 1, outer.top - 1)
+        found = touching(gate_pieces, probe)
+        sides.append((piece, [gate_pieces[k].bbox() for k in found]))
+    drains = [side for side in sides if side[1]]
+    if len(drains) != 1:
+        raise BallastError(f"{place} has a gate beyond {len(drains)} of its two sides, not one")
+    gates = drains[0][1]
+    if len(gates) != 1:
+        raise BallastError(f"the drain beside the {place} meets {len(gates)} gates, not one")
+    island = [side[0] for side in sides if not side[1]][0]
+    return island, gates[0]
+
+
+def touching(polygons, probe):
+    return [number for number, polygon in enumerate(polygons) if polygon.touches(probe)]
+
+
+def pad_nets(gds, silicided):
+    """Connectivity from the silicided Activ up to the labelled wires."""
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(gds.layout, gds.cell, []))
+    nets.register(silicided, "silicided")
+    cont = make_layer(nets, gds, CONT, "cont")
+    nets.connect(silicided)
+    nets.connect(cont)
+    nets.connect(silicided, cont)
+
+    below = cont
+    for wire_spec, cut_spec in STACK:
+        wire = make_layer(nets, gds, wire_spec, f"wire{wire_spec[0]}")
+        nets.connect(wire)
+        nets.connect(below, wire)
+        label_index = gds.layout.find_layer(wire_spec[0], LABEL_DATATYPE)
+        if label_index is not None:
+            nets.connect(wire, nets.make_text_layer(label_index, f"label{wire_spec[0]}"))
+        if cut_spec is not None:
+            below = make_layer(nets, gds, cut_spec, f"cut{cut_spec[0]}")
+            nets.connect(below)
+            nets.connect(wire, below)
+    nets.extract_netlist()
+    return nets
+
+
+def make_layer(nets, gds, spec, name):
+    index = gds.layout.find_layer(*spec)
+    if index is None:
+        index = gds.layout.layer(*spec)
+    return nets.make_layer(index, name)
+
+
+def row_device(gds, devices, island):
+    box = island.box
+    found = [device for device in devices.values()
+             if any(other.box.bottom < box.top and other.box.top > box.bottom
+                    for other in device.islands)]
+    if len(found) != 1:
+        raise BallastError(f"island at x {gds.um(box.center().x):.3f} um, "
+                           f"y {gds.um(box.center().y):.3f} um has no contact and "
+                           f"{len(found)} devices in its row, not one")
+    return found[0]
+
+
+def island_net(gds, nets, silicided, island):
+    point = island.polygon.decompose_convex()[0].bbox().center() \
+        if not island.polygon.is_box() else island.box.center()
+    place = f"island at x {gds.um(point.x):.3f} um, y {gds.um(point.y):.3f} um"
+    net = nets.probe_net(silicided, point)
+    if net is None or not net.name:
+        raise BallastError(f"{place} reaches no labelled net")
+    if "," in net.name:
+        raise BallastError(f"{place} reaches a net labelled {net.name}")
+    return net.name
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+class Netlist:
+    def __init__(self, path, cell):
+        self.path = path
+        self.resistors = []
+        self.channels = []
+        read_netlist(self, path, cell)
+
+    def drains(self, pad):
+        """Pad-side channel node of every finger on the pad net."""
+        nodes = []
+        for name, first, second, line in self.channels:
+            on_pad = [node for node in (first, second) if base_net(node) == pad]
+            if len(on_pad) == 2:
+                raise BallastError(f"netlist {self.path}, line {line}: {name} has both "
+                                   f"channel nodes on {pad}")
+            nodes.extend(on_pad)
+        return nodes
+
+
+def base_net(node):
+    return node.split("__")[0]
+
+
+def read_netlist(netlist, path, cell):
+    if not os.path.exists(path):
+        raise BallastError(f"no netlist at {path}")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BallastError(f"netlist {path} is unreadable ({error})")
+
+    inside = found = False
+    for number, card in cards(lines):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            parse_card(netlist, words, number, path)
+    if not found:
+        raise BallastError(f"netlist {path} holds no subcircuit {cell}")
+
+
+def cards(lines):
+    """Lines joined with their continuations, comments dropped."""
+    joined = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1][1] += " " + text[1:]
+        else:
+            joined.append([number, text])
+    return [(number, text) for number, text in joined]
+
+
+def parse_card(netlist, words, number, path):
+    letter = words[0][0].upper()
+    if letter == "C":
+        return
+    if letter == "R" and len(words) >= 4:
+        ohms = spice_value(words[3])
+        if ohms is None or not ohms > 0:
+            raise BallastError(f"netlist {path}, line {number}: resistor {words[0]} "
+                               f"has no positive value ('{words[3]}')")
+        netlist.resistors.append((words[1], words[2], ohms))
+        return
+    positional = [word for word in words[1:] if "=" not in word]
+    if letter in ("X", "M") and len(positional) >= 2:
+        if positional[-1].lower() == FINGER_MODEL and len(positional) >= 4:
+            netlist.channels.append((words[0], positional[0], positional[2], number))
+        return
+    raise BallastError(f"netlist {path}, line {number}: unparsed card '{' '.join(words)[:60]}'")
+
+
+def spice_value(text):
+    match = NUMBER.match(text)
+    if match is None:
+        return None
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def two_terminal(resistors, first, second):
+    """Resistance between two node sets, each shorted to one node; None when
+    no resistor path joins them."""
+    index = {node: 0 for node in first}
+    index.update({node: 1 for node in second})
+    size = 2
+    for a, b, _ in resistors:
+        for node in (a, b):
+            if node not in index:
+                index[node] = size
+                size += 1
+
+    rows, cols, values = [], [], []
+    for a, b, ohms in resistors:
+        i, j = index[a], index[b]
+        if i != j:
+            rows += [i, j, i, j]
+            cols += [i, j, j, i]
+            values += [1.0 / ohms, 1.0 / ohms, -1.0 / ohms, -1.0 / ohms]
+    matrix = scipy.sparse.coo_matrix((values, (rows, cols)), shape=(size, size)).tocsr()
+
+    # Only the part joined to the drains is solved
+    _, labels = scipy.sparse.csgraph.connected_components(abs(matrix), directed=False)
+    if labels[0] != labels[1]:
+        return None
+    keep = np.flatnonzero((labels == labels[0]) & (np.arange(size) != 1))
+    reduced = matrix[keep][:, keep].tocsc()
+    current = np.zeros(len(keep))
+    current[0] = 1.0
+    voltages = np.atleast_1d(scipy.sparse.linalg.spsolve(reduced, current))
+    if not np.all(np.isfinite(voltages)):
+        raise BallastError("solve failed: node voltages are not finite")
+    return float(voltages[0])
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def span(values, unit=None):
+    found = sorted(set(values))
+    ends = found[:1] + found[-1:] if len(found) > 1 else found
+    return " to ".join(unit(value) if unit else str(value) for value in ends)
+
+
+def count(items, noun):
+    return f"{len(items)} {noun}" + ("" if len(items) == 1 else "s")
+
+
+def single(values, what, device, unit=None):
+    if len(set(values)) != 1:
+        raise BallastError(f"{device.name} has unequal {what} ({span(values, unit)}), "
+                           f"which the formula does not cover; the ballast check names them")
+    return values[0]
+
+
+def measure(gds, device):
+    um = lambda value: f"{gds.um(value):.3f} um"
+    fingers = device.fingers
+    if not all(island.cuts for island in device.islands):
+        raise BallastError(f"{device.name} has an island without contacts, which the "
+                           f"formula does not cover; the ballast check names it")
+    return {
+        "width":   gds.um(single([finger.width for finger in fingers],
+                                    "finger widths", device, um)),
+        "fingers": len(fingers),
+        "islands": len(device.islands),
+        "cuts":    single([len(island.cuts) for island in device.islands],
+                          "contact counts", device),
+        "length":  gds.um(single([finger.length for finger in fingers],
+                                    "ballast lengths", device, um)),
+    }
+
+
+def ballast_ohms(sizes, sheet, contact):
+    return (sheet * sizes["length"] / sizes["width"] / sizes["fingers"]
+            + contact / sizes["cuts"] / sizes["islands"])
+
+
+def report_rows(gds, netlist, variants):
+    rows = []
+    for device in gds.devices:
+        sizes = measure(gds, device)
+        formula = {bound: ballast_ohms(sizes, *variants[bound]) for bound, _ in VARIANTS}
+
+        # Extracted
+        drains = netlist.drains(device.pad)
+        if len(drains) != sizes["fingers"]:
+            raise BallastError(f"netlist {netlist.path} holds {len(drains)} {FINGER_MODEL} "
+                               f"fingers on {device.pad}, the GDS {sizes['fingers']} "
+                               f"fingers of {device.name}")
+        rest = {node for a, b, _ in netlist.resistors for node in (a, b)
+                if base_net(node) == device.pad} - set(drains)
+        rest.add(device.pad)
+        extracted = two_terminal(netlist.resistors, set(drains), rest)
+        if extracted is None:
+            raise BallastError(f"netlist {netlist.path} has no resistive path between the "
+                               f"drains of {device.name} and its islands")
+
+        difference = (extracted - formula["typical"]) / formula["typical"]
+        rows.append({"device": device, "sizes": sizes, "formula": formula,
+                     "extracted": extracted, "difference": difference,
+                     "agrees": abs(difference) <= AGREEMENT})
+    return rows
+
+
+TABLE_HEADER = ("cell", "device", "W_finger", "N_fingers", "N_islands", "n_cuts", "S",
+                "low", "typical", "high", "extracted", "difference", "verdict")
+
+
+def table_cells(row):
+    sizes, formula = row["sizes"], row["formula"]
+    return (row["device"].cell, row["device"].name, f"{sizes['width']:.3f}",
+            str(sizes["fingers"]), str(sizes["islands"]), str(sizes["cuts"]),
+            f"{sizes['length']:.3f}", f"{formula['low']:.3f}", f"{formula['typical']:.3f}",
+            f"{formula['high']:.3f}", f"{row['extracted']:.3f}",
+            f"{100 * row['difference']:+.1f}", "agrees" if row["agrees"] else "off")
+
+
+def aligned(lines):
+    widths = [max(len(line[k]) for line in lines) for k in range(len(lines[0]))]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+            for line in lines]
+
+
+def print_report(gds, variants, rows):
+    print(f"ballast report: cell {gds.cell.name}, {count(rows, 'ballasted device')}")
+    print("\n".join(aligned([("variant", "block", SHEET_KEY, CONTACT_KEY)]
+                            + [(bound, spec, f"{variants[bound][0]:.3f}",
+                                f"{variants[bound][1]:.3f}") for bound, spec in VARIANTS])))
+    print("\n".join(aligned([TABLE_HEADER] + [table_cells(row) for row in rows])))
+
+
+def verdict(rows):
+    ranked = sorted(rows, key=lambda row: -abs(row["difference"]))
+    off = [row for row in ranked if not row["agrees"]]
+    if off:
+        named = ", ".join(f"{row['device'].name} off by {100 * row['difference']:+.1f} percent"
+                          for row in off)
+        return 1, f"ballast report: FAIL ({named})"
+    worst = ranked[0]
+    return 0, (f"ballast report: PASS (worst {worst['device'].name}, "
+               f"{100 * worst['difference']:+.1f} percent)")
+
+
+# ----------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------
+
+def rst_table(header, lines):
+    table = [header] + lines
+    widths = [max(len(line[k]) for line in table) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = lambda line: "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+    return [rule, text(header), rule] + [text(line) for line in lines] + [rule]
+
+
+def write_document(options, variants, rows, status):
+    ranked = sorted(rows, key=lambda row: -abs(row["difference"]))
+    worst = ranked[0]
+    if status == 0:
+        result = (f"Every device agrees with the extraction within {100 * AGREEMENT:.0f} "
+                  f"percent; the largest difference is "
+                  f"{100 * worst['difference']:+.1f} percent, in {worst['device'].name}.")
+    else:
+        off = ", ".join(row["device"].name for row in ranked if not row["agrees"])
+        result = (f"The extraction differs by more than {100 * AGREEMENT:.0f} percent "
+                  f"for {off}.")
+    title = "Drain ballast of the island slices"
+    header = ("Cell", "Device", "W_finger", "N_fingers", "N_islands", "n_cuts", "S",
+              "Low", "Typical", "High", "Extracted", "Difference (%)", "Verdict")
+
+    # Text
+    lines = [title, "=" * len(title), ""]
+    lines += paragraph(
+        f"Generated by checks/ballast.py report on {options.date} at commit "
+        f"{options.commit}, from the GDS {options.gds}, the RC-extracted netlist "
+        f"{options.netlist} and the technology file {options.tech}. A change made here "
+        f"is lost at the next run.")
+    lines += paragraph(
+        "Each ballasted MNC finger reaches its pad through a strip of unsalicided N+ "
+        "diffusion, the ballast, into a silicided island that it shares with its "
+        "neighbour finger, and one contact column joins the island to Metal1. Section "
+        f"5.3.2 of \"{STUDY}\" gives the resistance between the drains of a device "
+        "and its islands as")
+    lines += ["::", "",
+              "    R_ballast = Rsh x S / W_finger / N_fingers + R_cont / n_cuts / N_islands",
+              ""]
+    lines += paragraph(
+        "with S the ballast length, Rsh the sheet resistance of the ballast and R_cont "
+        "the resistance of one diffusion contact. The study's example of 3.88 ohm, for "
+        "a 0.35 um process with an 800 ohm/sq N-well ballast, is quoted for scale and "
+        "not compared.")
+
+    # Values
+    lines += ["Sheet and contact values", "-" * 24, ""]
+    lines += paragraph(
+        "Rsh and R_cont come from the three variant blocks of the technology file, "
+        "which carry the values of the SG13G2 Process Specification, section 2.13.")
+    lines += rst_table(("Bound", "Variants", "Rsh (ohm/sq)", "R_cont (ohm per cut)"),
+                       [(bound, f"``{spec}``", f"{variants[bound][0]:.1f}",
+                         f"{variants[bound][1]:.1f}") for bound, spec in VARIANTS])
+    lines += [""]
+
+    # Devices
+    lines += ["Devices", "-" * 7, ""]
+    lines += paragraph(
+        "Lengths are in um and resistances in ohm. The extracted figure is the "
+        "resistance of the netlist between all drain terminals of the device, joined "
+        "into one node, and the rest of its pad net, joined into the other, through "
+        "resistors only. Low, Typical and High are R_ballast with the values of each "
+        "block. Only the typical value is compared with the extracted figure, within "
+        f"{100 * AGREEMENT:.0f} percent; the low and high values bound the process.")
+    lines += paragraph(
+        "The sign-off netlist keeps only some nodes of each net. Where it keeps the "
+        "diffusion node of an island, that island's contact column lies inside the "
+        "rest of the net and drops out of the extracted figure.")
+    lines += rst_table(header, [table_cells(row) for row in rows])
+    lines += [""] + paragraph(result)
+
+    try:
+        with open(options.doc, "w") as handle:
+            handle.write("\n".join(lines[:-1]) + "\n")
+    except OSError as error:
+        raise BallastError(f"cannot write {options.doc} ({error})")
+
+
+def paragraph(text):
+    return textwrap.wrap(text, width=79, break_on_hyphens=False) + [""]
+
+
+# ----------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------
+
+def column_failures(gds, device, island):
+    um = gds.um
+    pitch = round(CONT_PITCH_UM / gds.dbu)
+    place = f"island {island.number} at x {um(island.box.center().x):.3f} um"
+    cuts = island.cuts
+    if not cuts:
+        return [(device, place, "no contact")]
+
+    # Steps along the column
+    failures = []
+    for lower, upper in zip(cuts, cuts[1:]):
+        step = upper.center().y - lower.center().y
+        if step > pitch:
+            failures.append((device, place,
+                             f"gap of {um(step):.3f} um between the cuts at y "
+                             f"{um(lower.center().y):.3f} and {um(upper.center().y):.3f} um, "
+                             f"over the {CONT_PITCH_UM:.3f} um pitch"))
+
+    # Finger ends
+    bottom, top = island.ends()
+    for end, distance in ((bottom, cuts[0].bottom - bottom), (top, top - cuts[-1].top)):
+        if distance > pitch:
+            failures.append((device, place,
+                             f"the end cut lies {um(distance):.3f} um from the finger end "
+                             f"at y {um(end):.3f} um, over the {CONT_PITCH_UM:.3f} um pitch"))
+    return failures
+
+
+def length_failures(gds, device):
+    um = gds.um
+    minimum = round(MIN_BALLAST_UM / gds.dbu)
+    fingers = device.fingers
+    failures = []
+    for finger in fingers:
+        if finger.length < minimum:
+            failures.append((device, finger_place(gds, finger),
+                             f"ballast {um(finger.length):.3f} um, under the "
+                             f"{MIN_BALLAST_UM:.3f} um minimum"))
+
+    # Equal lengths, against the most common one
+    counts = Counter(finger.length for finger in fingers)
+    common, _ = max(counts.items(), key=lambda item: (item[1], item[0]))
+    for finger in fingers:
+        if finger.length != common:
+            failures.append((device, finger_place(gds, finger),
+                             f"ballast {um(finger.length):.3f} um, the device's other "
+                             f"fingers {um(common):.3f} um"))
+    return failures
+
+
+def finger_place(gds, finger):
+    return f"finger {finger.number} at x {gds.um(finger.gate.center().x):.3f} um"
+
+
+def print_devices(gds):
+    um = lambda value: f"{gds.um(value):.3f}"
+    for device in gds.devices:
+        print(f"device: {device.cell}, {device.name}, {count(device.fingers, 'finger')}, "
+              f"{count(device.islands, 'island')}, ballast "
+              f"{span([finger.length for finger in device.fingers], um)} um, "
+              f"{span([len(island.cuts) for island in device.islands])} cuts per island")
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(self.format_usage().rstrip())
+        print(f"ballast: ERROR {message}")
+        sys.exit(2)
+
+
+def arguments():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    tech = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech")
+    parser = Parser(prog="checks/ballast.py",
+                    description="Ballast report and check of the bdrv island drains")
+    tools = parser.add_subparsers(dest="tool", required=True, parser_class=Parser)
+
+    report = tools.add_parser("report", help="R_ballast against the RC-extracted netlist")
+    report.add_argument("gds", help="flat slice GDS")
+    report.add_argument("netlist", help="RC-extracted netlist of the same GDS")
+    report.add_argument("--tech", metavar="FILE", default=tech,
+                        help="Magic extraction file of the kit")
+    report.add_argument("--doc", metavar="FILE", help="reStructuredText report to write")
+    report.add_argument("--date", help="date of the run, for the document")
+    report.add_argument("--commit", help="commit of the run, for the document")
+
+    check = tools.add_parser("check", help="contact columns and ballast lengths of the GDS")
+    check.add_argument("gds", help="flat slice GDS")
+
+    options = parser.parse_args()
+    if options.tool == "report" and options.doc and not (options.date and options.commit):
+        parser.error("--doc needs --date and --commit")
+    return options
+
+
+def run_report(options):
+    variants = read_variants(options.tech)
+    gds = Gds(options.gds)
+    netlist = Netlist(options.netlist, gds.cell.name)
+    rows = report_rows(gds, netlist, variants)
+    print_report(gds, variants, rows)
+    status, line = verdict(rows)
+    if options.doc:
+        write_document(options, variants, rows, status)
+        print(f"ballast report: wrote {options.doc}")
+    print(line)
+    return status
+
+
+def run_check(options):
+    gds = Gds(options.gds)
+    islands = [island for device in gds.devices for island in device.islands]
+    print(f"ballast check: cell {gds.cell.name}, {count(gds.devices, 'ballasted device')}, "
+          f"{count(islands, 'island')}")
+    print_devices(gds)
+
+    failures = []
+    for device in gds.devices:
+        for island in device.islands:
+            failures += column_failures(gds, device, island)
+        failures += length_failures(gds, device)
+    for device, place, problem in failures:
+        print(f"failure: {device.cell}, {device.name}, {place}: {problem}")
+    if failures:
+        print(f"ballast check: FAIL ({count(failures, 'failure')})")
+        return 1
+    print("ballast check: PASS")
+    return 0
+
+
+def main():
+    options = arguments()
+    prefix = f"ballast {options.tool}"
+    try:
+        return run_report(options) if options.tool == "report" else run_check(options)
+    except BallastError as error:
+        print(f"{prefix}: ERROR {error}")
+    except Exception as error:
+        print(f"{prefix}: ERROR the {options.tool} crashed ({type(error).__name__}: {error})")
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,406 @@
+#!/bin/bash
+# ======================================================================
+# ballast_test.sh        Fixture and slice cases of the ballast tools
+# ======================================================================
+set -u
+
+repo=$(cd "$(dirname "$0")/.." && pwd)
+cases=$repo/tests/cases/ballast
+tool=$repo/checks/ballast.py
+python=${PYTHON_EXE:-/opt/eda/bin/python3}
+kit_tech=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
+slice_gds=$repo/build/gds/bdrv_slice_island.gds
+work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-ballast.XXXXXX")}
+mkdir -p "$work_root" || exit 1
+
+jobs=$(nproc)
+timeout_seconds=60
+build_timeout_seconds=300
+extract_timeout_seconds=300
+tolerance=0.001
+percent_tolerance=0.05
+doc_date=2000-01-01
+doc_commit=fixture
+
+keys='tool|fixture|gds|netlist|tech|status|message|worst|row|failure|failures'
+
+# ----------------------------------------------------------------------
+# Case files
+# ----------------------------------------------------------------------
+
+# Every value of one key, one a line
+case_values() {
+    awk -v key="$2" '
+        /^[[:space:]]*(#|$)/ { next }
+        {
+            name = $1
+            sub(/:$/, "", name)
+            if (name != key) next
+            sub(/^[^:]*:[[:space:]]*/, "")
+            sub(/[[:space:]]+$/, "")
+            print
+        }
+    ' "$1"
+}
+
+# Lines that are neither comments nor one of the known keys
+unparsed_lines() {
+    awk -v keys="^($keys):" '
+        /^[[:space:]]*(#|$)/ { next }
+        $1 !~ keys { printf "line %d unparsed; ", NR }
+    ' "$1"
+}
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+# The kit's technology file, or a broken copy of it in the case folder
+tech_file() {
+    local kind=$1 dir=$2
+    case $kind in
+        kit)
+            echo "$kit_tech"
+            ;;
+        no_high)
+            awk '$1 == "variants" { high = ($2 == "(hrhc),(hrlc)") } !high' \
+                "$kit_tech" > "$dir/no_high.tech" \
+                && shorter "$dir/no_high.tech" && echo "$dir/no_high.tech"
+            ;;
+        no_low_contact)
+            awk '$1 == "variants" { low = ($2 == "(lrhc),(lrlc)") }
+                 !(low && $1 == "contact" && $2 == "alldiffcont")' \
+                "$kit_tech" > "$dir/no_low_contact.tech" \
+                && shorter "$dir/no_low_contact.tech" && echo "$dir/no_low_contact.tech"
+            ;;
+        *)
+            return 1
+            ;;
+    esac
+}
+
+# A broken copy that lost no line would test the kit's own file
+shorter() {
+    [ "$(wc -l < "$1")" -lt "$(wc -l < "$kit_tech")" ]
+}
+
+# Run a fixture script of the case folder into the case's work folder
+fixture_script() {
+    local dir=$1 output=$2 words
+    read -r -a words <<< "$3"
+    (cd "$cases" && timeout "$timeout_seconds" "$python" -B "${words[0]}" "$output" \
+        "${words[@]:1}" >> "$dir/fixture.log" 2>&1 < /dev/null)
+}
+
+# Layout of a case: a fixture, a truncated fixture, a built slice, the
+# repository's build, or none
+case_gds() {
+    local dir=$1 fixture=$2 kind=$3
+    case $kind in
+        missing)
+            echo "$dir/missing.gds"
+            ;;
+        built)
+            (cd "$repo" && timeout "$build_timeout_seconds" make -s slice STYLE=island \
+                BUILD="$dir/build" > "$dir/build.log" 2>&1 < /dev/null) || return 1
+            echo "$dir/build/gds/bdrv_slice_island.gds"
+            ;;
+        repo)
+            [ -f "$slice_gds" ] || return 1
+            echo "$slice_gds"
+            ;;
+        truncated)
+            fixture_script "$dir" "$dir/whole.gds" "$fixture" || return 1
+            head -c 300 "$dir/whole.gds" > "$dir/truncated.gds" || return 1
+            echo "$dir/truncated.gds"
+            ;;
+        "")
+            fixture_script "$dir" "$dir/fixture.gds" "$fixture" || return 1
+            echo "$dir/fixture.gds"
+            ;;
+        *)
+            return 1
+            ;;
+    esac
+}
+
+# Netlist of a report case: a fixture script's, signoff's extraction of
+# the repository's build, or none
+case_netlist() {
+    local dir=$1 netlist=$2
+    case $netlist in
+        missing)
+            echo "$dir/missing.spice"
+            ;;
+        extracted)
+            (cd "$repo" && timeout "$extract_timeout_seconds" signoff extract signoff/bdrv.toml \
+                bdrv_slice_island --out "$dir/extract" --to "$dir/extracted" \
+                > "$dir/extract.log" 2>&1 < /dev/null) || return 1
+            [ -s "$dir/extracted/bdrv_slice_island.spice" ] || return 1
+            echo "$dir/extracted/bdrv_slice_island.spice"
+            ;;
+        *)
+            fixture_script "$dir" "$dir/fixture.spice" "$netlist" || return 1
+            echo "$dir/fixture.spice"
+            ;;
+    esac
+}
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+# Device rows of the report, the device written as its pad alone:
+# pad W_finger N_fingers N_islands n_cuts S low typical high extracted
+# difference verdict
+table_rows() {
+    awk '/^cell / { inside = 1; next } /^ballast report: / { inside = 0 } inside' "$1" \
+        | sed -E 's/^[^ ]+ +MNC of the ([^ ]+) half +/\1 /'
+}
+
+# One expected row against the printed row of the same pad; prints the
+# difference, or nothing
+compare_row() {
+    awk -v expected="$1" -v printed="$2" -v tolerance="$tolerance" \
+        -v percent_tolerance="$percent_tolerance" '
+        function away(a, b) { return a > b ? a - b : b - a }
+        BEGIN {
+            split("pad W_finger N_fingers N_islands n_cuts S low typical high extracted difference verdict", name, " ")
+            if (split(expected, e, " ") != 12) { print "expected row has not 12 fields"; exit }
+            if (split(printed, p, " ") != 12) { print "printed row \"" printed "\" has not 12 fields"; exit }
+            for (k = 1; k <= 12; k++) {
+                if (k == 1 || k == 12 || (k >= 3 && k <= 5)) bad = p[k] != e[k]
+                else if (k == 11) bad = away(p[k], e[k]) > percent_tolerance
+                else bad = away(p[k], e[k]) > tolerance * (e[k] < 0 ? -e[k] : e[k])
+                if (bad) {
+                    print e[1] " " name[k] " " p[k] ", expected " e[k]
+                    exit
+                }
+            }
+        }
+    '
+}
+
+# Last line against the exit status and the case's expectations
+judge_verdict() {
+    local status=$1 last=$2 prefix=$3 message=$4 worst=$5 failures=$6 named
+    case $status in
+        0)
+            case $last in
+                "$prefix: PASS"*) ;;
+                *) echo "exit 0 but last line '$last'"; return ;;
+            esac
+            ;;
+        1)
+            case $last in
+                "$prefix: FAIL ("*) ;;
+                *) echo "exit 1 but last line '$last'"; return ;;
+            esac
+            if [ -n "$failures" ] \
+                && ! [[ $last =~ ^"$prefix: FAIL ($failures failure"s?")"$ ]]; then
+                echo "last line '$last', expected $failures failures"
+                return
+            fi
+            ;;
+        2)
+            case $last in
+                "$prefix: ERROR "*"$message"*) ;;
+                *) echo "last line '$last', expected an error naming '$message'" ;;
+            esac
+            return
+            ;;
+    esac
+
+    # The verdict names the worst device first
+    if [ -n "$worst" ]; then
+        named=${last#*\(}
+        named=${named#worst }
+        case $named in
+            "$worst"*) ;;
+            *) echo "last line '$last' does not name $worst first" ;;
+        esac
+    fi
+}
+
+# The document of a finished report run
+judge_document() {
+    local doc=$1 status=$2 rows=$3
+    if [ "$status" -eq 2 ]; then
+        [ ! -e "$doc" ] || echo "the report wrote $doc although it could not run"
+        return
+    fi
+    if [ ! -s "$doc" ]; then
+        echo "the report wrote no document"
+    elif ! grep -q "^Generated by checks/ballast.py report on $doc_date at commit $doc_commit," "$doc"; then
+        echo "the document does not say how it was generated"
+    elif [ "$(grep -c ' MNC of the [^ ]* half ' "$doc")" -ne "$rows" ]; then
+        echo "the document holds not $rows device rows"
+    fi
+}
+
+# ----------------------------------------------------------------------
+# One case
+# ----------------------------------------------------------------------
+
+run_case() {
+    local name=$1 file=$cases/$1 dir=$work_root/$1
+    local tool_name fixture gds_kind netlist_kind tech statuses message worst failures
+    local gds netlist tech_path status last problem expected printed pad prefix
+    local -a expected_rows printed_rows expected_failures command
+    mkdir -p "$dir"
+
+    problem=$(unparsed_lines "$file")
+    if [ -n "$problem" ]; then
+        echo "FAIL ballast/$name: ${problem%; }"
+        return
+    fi
+    tool_name=$(case_values "$file" tool)
+    fixture=$(case_values "$file" fixture)
+    gds_kind=$(case_values "$file" gds)
+    netlist_kind=$(case_values "$file" netlist)
+    tech=$(case_values "$file" tech)
+    statuses=$(case_values "$file" status)
+    message=$(case_values "$file" message)
+    worst=$(case_values "$file" worst)
+    failures=$(case_values "$file" failures)
+    mapfile -t expected_rows < <(case_values "$file" row)
+    mapfile -t expected_failures < <(case_values "$file" failure)
+
+    case $tool_name in
+        report | check) ;;
+        *)
+            echo "FAIL ballast/$name: the case gives no tool (report or check)"
+            return
+            ;;
+    esac
+    if [ -z "$statuses" ] || { [ -z "$fixture" ] && [ -z "$gds_kind" ]; }; then
+        echo "FAIL ballast/$name: the case gives no status, or neither fixture nor gds"
+        return
+    fi
+    if [ "$tool_name" = report ] && [ -z "$netlist_kind" ]; then
+        echo "FAIL ballast/$name: a report case needs a netlist"
+        return
+    fi
+
+    # Inputs
+    if ! gds=$(case_gds "$dir" "$fixture" "$gds_kind"); then
+        if [ "$gds_kind" = repo ]; then
+            echo "FAIL ballast/$name: no build/gds/bdrv_slice_island.gds; run make first"
+        else
+            echo "FAIL ballast/$name: the layout was not written (see $dir)"
+        fi
+        return
+    fi
+    command=("$python" "$tool" "$tool_name" "$gds")
+    if [ "$tool_name" = report ]; then
+        if ! netlist=$(case_netlist "$dir" "$netlist_kind"); then
+            echo "FAIL ballast/$name: the netlist was not written (see $dir)"
+            return
+        fi
+        if ! tech_path=$(tech_file "${tech:-kit}" "$dir"); then
+            echo "FAIL ballast/$name: no technology file of kind '${tech:-kit}'"
+            return
+        fi
+        command+=("$netlist" --tech "$tech_path" --doc "$dir/ballast.rst"
+                  --date "$doc_date" --commit "$doc_commit")
+    fi
+
+    # Run
+    timeout "$timeout_seconds" "${command[@]}" > "$dir/tool.out" 2> "$dir/tool.err" < /dev/null
+    status=$?
+    if [ "$status" -eq 124 ]; then
+        echo "FAIL ballast/$name: the $tool_name timed out after $timeout_seconds s"
+        return
+    fi
+    last=$(tail -n 1 "$dir/tool.out")
+    if [[ " $statuses " != *" $status "* ]]; then
+        echo "FAIL ballast/$name: exit $status, expected $statuses ($last)"
+        return
+    fi
+    prefix="ballast $tool_name"
+    problem=$(judge_verdict "$status" "$last" "$prefix" "$message" "$worst" "$failures")
+    if [ -n "$problem" ]; then
+        echo "FAIL ballast/$name: $problem"
+        return
+    fi
+
+    # Report table and document
+    if [ "$tool_name" = report ]; then
+        mapfile -t printed_rows < <(table_rows "$dir/tool.out")
+        if [ "$status" -ne 2 ] && [ "${#printed_rows[@]}" -eq 0 ]; then
+            echo "FAIL ballast/$name: the report printed no table"
+            return
+        fi
+        for expected in "${expected_rows[@]}"; do
+            pad=${expected%% *}
+            printed=$(printf '%s\n' "${printed_rows[@]}" | awk -v pad="$pad" '$1 == pad' | head -n 1)
+            if [ -z "$printed" ]; then
+                echo "FAIL ballast/$name: no table row for $pad"
+                return
+            fi
+            problem=$(compare_row "$expected" "$printed")
+            if [ -n "$problem" ]; then
+                echo "FAIL ballast/$name: $problem"
+                return
+            fi
+        done
+        problem=$(judge_document "$dir/ballast.rst" "$status" "${#printed_rows[@]}")
+        if [ -n "$problem" ]; then
+            echo "FAIL ballast/$name: $problem"
+            return
+        fi
+    fi
+
+    # Failures named by the check
+    for expected in "${expected_failures[@]}"; do
+        if ! grep -q -F "failure: $expected" "$dir/tool.out"; then
+            echo "FAIL ballast/$name: no failure line names '$expected'"
+            return
+        fi
+    done
+
+    echo "PASS ballast/$name"
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+if [ ! -x "$python" ] && ! command -v "$python" > /dev/null; then
+    echo "FAIL ballast/setup: no Python at $python"
+    exit 0
+fi
+if [ ! -f "$kit_tech" ]; then
+    echo "FAIL ballast/setup: no kit technology file at $kit_tech"
+    exit 0
+fi
+
+# Cases run in parallel, each into its own result file, which are then
+# printed in name order.
+names=()
+for file in "$cases"/*; do
+    case $file in
+        *.py) continue ;;
+    esac
+    [ -f "$file" ] && names+=("$(basename "$file")")
+done
+if [ "${#names[@]}" -eq 0 ]; then
+    echo "FAIL ballast/setup: no cases under tests/cases/ballast"
+    exit 0
+fi
+
+for name in "${names[@]}"; do
+    run_case "$name" > "$work_root/$name.result" &
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
+        wait -n
+    done
+done
+wait
+
+for name in "${names[@]}"; do
+    if [ -s "$work_root/$name.result" ]; then
+        head -n 1 "$work_root/$name.result"
+    else
+        echo "FAIL ballast/$name: the case gave no result"
+    fi
+done
