@@ -9,8 +9,9 @@ BUILD    ?= build
 JOBS     ?= $(shell nproc)
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-STYLES   := plain island
+STYLES   := plain island typea typeb
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
+BALLASTED := $(addprefix bdrv_slice_,island typea typeb)
 
 # ----------------------------------------------------------------------
 # Default slice parameters (um)
@@ -26,7 +27,7 @@ NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all slice lef range current extract test clean
+.PHONY: all slice lef range current ballast-check ballast-report extract test clean
 
 all: lef
 
@@ -63,7 +64,7 @@ range_args = $(shell awk -v name=$(1) '$$1 == name { printf "STYLE=%s WP=%s WN=%
 range: | $(BUILD)/log
 	$(MAKE) $(foreach cell,$(RANGE),$(BUILD)/gds/$(cell).gds)
 
-$(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) cells/bdrv_slice_plain.spice cells/bdrv_slice_island.spice
+$(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) $(wildcard cells/bdrv_slice_*.spice)
 	$(MAKE) --no-print-directory slice NAME=bdrv_range_$* $(call range_args,bdrv_range_$*) BUILD=$(BUILD) \
 	    > $(BUILD)/log/bdrv_range_$*.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/bdrv_range_$*.log; exit 1; }
@@ -84,10 +85,33 @@ current: lef
 	done; \
 	test $$status -eq 0
 
+# Ballast check of every ballasted slice, on the GDS alone
+ballast-check: lef
+	status=0; \
+	for cell in $(BALLASTED); do \
+	    $(PYTHON) checks/ballast.py check $(BUILD)/gds/$$cell.gds || status=1; \
+	done; \
+	test $$status -eq 0
+
+# Ballast report against the RC-extracted netlists, written to
+# doc/ballast.rst. A device outside the 15 percent agreement fails the
+# report unless signoff/pending holds its unmet:ballast_agreement row.
+ballast-report: lef
+	signoff extract signoff/bdrv.toml $(BALLASTED) --out $(BUILD)/ballast/extract --to $(BUILD)/extracted
+	$(PYTHON) checks/ballast.py report \
+	    $(foreach cell,$(BALLASTED),$(BUILD)/gds/$(cell).gds $(BUILD)/extracted/$(cell).spice) \
+	    --doc doc/ballast.rst --pending signoff/pending \
+	    --date $$(date +%F) --commit $$(git rev-parse --short HEAD); \
+	status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^unmet:ballast_agreement ' signoff/pending; then \
+	    echo "ballast report: the miss stands in signoff/pending"; status=0; \
+	fi; \
+	test $$status -eq 0
+
 test: lef
 	$(MAKE) -j$(JOBS) range
 	tests/run
-	$(MAKE) --no-print-directory current
+	$(MAKE) --no-print-directory current ballast-check ballast-report
 	signoff run signoff/bdrv.toml; status=$$?; \
 	signoff run signoff/bdrv_row.toml; status_row=$$?; \
 	signoff run signoff/bdrv_range.toml; status_range=$$?; \

@@ -94,9 +94,9 @@ CCT8    CT8      IOVSS  10p
 CP8     PADP8    IOVSS  2p
 CN8     PADN8    IOVSS  2p
 
-* bdrv_range_offgrid_island
+* bdrv_range_offgrid_typea
 VI9     IOVDD  IOVDD9   0
-X9      D PADP9 PADN9 VBIAS IOVDD9 IOVSS VDD VSS bdrv_range_offgrid_island
+X9      D PADP9 PADN9 VBIAS IOVDD9 IOVSS VDD VSS bdrv_range_offgrid_typea
 RP9     PADP9    CT9     50
 RN9     PADN9    CT9     50
 CCT9    CT9      IOVSS  10p
@@ -112,9 +112,9 @@ CCT10   CT10     IOVSS  10p
 CP10    PADP10   IOVSS  2p
 CN10    PADN10   IOVSS  2p
 
-* bdrv_range_long_island
+* bdrv_range_long_typeb
 VI11    IOVDD  IOVDD11  0
-X11     D PADP11 PADN11 VBIAS IOVDD11 IOVSS VDD VSS bdrv_range_long_island
+X11     D PADP11 PADN11 VBIAS IOVDD11 IOVSS VDD VSS bdrv_range_long_typeb
 RP11    PADP11   CT11    50
 RN11    PADN11   CT11    50
 CCT11   CT11     IOVSS  10p

@@ -86,11 +86,15 @@ is not built yet is named as the one that will carry the check.
      - The formula includes the island contact term, only the typical
        variant is compared with the extraction (within 15 percent), and
        the minimum is stated as a geometric floor with no ESD claim.
-     - Ballast report tests of a case just past 15 percent, a missing
-       variant and one worked calculation (ballast report, not built
-       yet). The 1.0 um floor is enforced by the generator, with the
-       tests/run cases refuse/s_under_min_plain,
-       refuse/s_under_min_island and accept/s_at_min_island.
+     - ``make ballast-report`` in ``make test`` on bdrv_slice_island,
+       bdrv_slice_typea and bdrv_slice_typeb, written to doc/ballast.rst;
+       the island slice agrees at -4.2 percent, typea and typeb miss (B5).
+       tests/run group ballast: a hand calculation (report_hand), cases
+       just past and just inside 15 percent, worst devices in both
+       orders, a technology file with a variant or value missing, a
+       netlist with no path, an unreadable GDS. The 1.0 um floor is held
+       by the generator (refuse/s_under_min_island) and by the ballast
+       check with the planted fault ballast_gap.
    * - R7
      - About 320 core-minutes of simulation were planned, which is 160
        minutes on 2 cores against the 60 minute limit.
@@ -295,7 +299,32 @@ is not built yet is named as the one that will carry the check.
      - The styles typea and typeb were accepted and silently drawn as
        island.
      - medium
-     - Both are refused with a message until the generator draws them.
-     - Unit cases typea_not_drawn and typeb_not_drawn, tests/run cases
-       refuse/style_typea_not_drawn and refuse/style_typeb_not_drawn.
-       Their range variants stand in signoff/pending.
+     - They were refused with a message until the generator drew them,
+       and are now drawn as architecture section 4 gives them.
+     - Unit cases typea_ballasted, typeb_ballasted, odd_wn_typea and
+       odd_wn_typeb, tests/run cases accept/style_typea,
+       accept/style_typeb, refuse/wn_odd_typea and
+       refuse/s_over_max_typeb, and the range variants
+       bdrv_range_offgrid_typea and bdrv_range_long_typeb.
+   * - B5
+     - In typea and typeb the RC extraction gives 2.569 ohm between the
+       MNC drains and the islands against 2.150 ohm from the formula,
+       19.5 percent above, while the island slice of the same ballast
+       geometry agrees at -4.2 percent.
+     - medium
+     - Open. The strapped drain columns of typea and typeb are the only
+       difference in the ballast path; the extraction of that region is
+       not yet understood. The miss stands in doc/ballast.rst and in
+       signoff/pending (unmet:ballast_agreement).
+     - ``make ballast-report``, which fails when a device misses and the
+       pending row is gone.
+   * - B6
+     - The ballast report, run once on the extractions of the island range
+       variants outside CI, agrees within 15 percent only for
+       bdrv_range_wide_island and bdrv_range_floor_island; the others lie
+       21 to 182 percent above the formula. Magic's reduced netlist lumps
+       an island's contact column unevenly.
+     - low
+     - None yet. The report gates the library slices only; the range
+       variants are held to drc, lvs, pex, lef and their two rows.
+     - Not covered.

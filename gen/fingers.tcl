@@ -11,14 +11,16 @@ namespace eval bdrv {
     variable column_gap 0.38
 
 
-    # strap bands across the fingers, um
-    variable band_height 2.1
+    # strap bands across the fingers, um: target height by the number of
+    # nets the bands cycle through
+    variable band_height {2 2.1 3 1.3}
     variable band_space  0.3
     variable mid_band    0.5
 
     # metal4 islands that lift the second net of a device to metal5, um
+    # island count per band by the number of nets the bands cycle through
     variable island_width 2.0
-    variable island_count 2
+    variable island_count {2 2 3 3}
     variable island_gap   0.3
 }
 
@@ -189,12 +191,12 @@ proc bdrv::gate_bar {xs row side x0 x1} {
 # ----------------------------------------------------------------------
 
 # Rows of the strap bands over fingers from bottom to top. The bands
-# alternate between the plate net and the island net, which carry the
-# same current, so both get the same number of bands. The plate net's
-# band comes first at the side its current leaves from (exit bottom or
-# top), so the fewest plate currents cross the island bands. with_mid
-# adds a thin MID band in the middle. Returns a list of {net y0 y1}.
-proc bdrv::band_rows {bottom top with_mid exit} {
+# cycle through the nets, which carry the same current, so each gets the
+# same number of bands. The first net (the plate) takes the band at the
+# side its current leaves from (exit bottom or top), so the fewest plate
+# currents cross the other nets' bands. with_mid adds a thin MID band
+# in the middle. Returns a list of {net y0 y1}.
+proc bdrv::band_rows {bottom top with_mid exit names} {
     variable band_height
     variable band_space
     variable mid_band
@@ -203,15 +205,18 @@ proc bdrv::band_rows {bottom top with_mid exit} {
     set room [expr {$high - $low}]
     if {$with_mid} { set room [expr {$room - $mid_band - $band_space}] }
 
-    set count [expr {2 * max(1, round(($room + $band_space) / ($band_height + $band_space) / 2.0))}]
+    set cycle [llength $names]
+    set target [dict get $band_height $cycle]
+    set count [expr {$cycle * max(1, round(($room + $band_space) / ($target + $band_space) / $cycle))}]
     set height [expr {($room + $band_space) / $count - $band_space}]
 
     set nets {}
     for {set band 0} {$band < $count} {incr band} {
-        set plate_first [expr {$exit eq "bottom"}]
-        lappend nets [expr {($band % 2 == 0) == $plate_first ? "plate" : "island"}]
-        if {$with_mid && $band == $count / 2 - 1} { lappend nets mid }
+        lappend nets [lindex $names [expr {$band % $cycle}]]
     }
+    if {$exit eq "top"} { set nets [lreverse $nets] }
+    if {$with_mid} { set nets [linsert $nets [expr {$count / 2}] mid] }
+
     set rows {}
     set y $low
     foreach net $nets {
@@ -263,32 +268,34 @@ proc bdrv::cut_area {layer x0 y0 x1 y1} {
     rect $layer [expr {$x0 + 0.045}] [expr {$y0 + 0.045}] [expr {$x1 - 0.045}] [expr {$y1 - 0.045}]
 }
 
-# Strap bands over a device. Plate columns reach a metal4 plate that
-# covers the device, island columns reach metal4 islands cut out of
-# that plate and, through them, metal5 over the device. MID columns, if
-# any, are joined by their own thin band. Returns the bands, the
-# islands and the metal4 plate's outline.
-proc bdrv::draw_bands {plate island mid bottom top x0 x1 exit widths} {
-    variable island_width
-    variable island_count
-    variable island_gap
-
-    widen_columns [concat $plate $island] $bottom $top $widths
+# Strap bands over a device. nets is a list of {name columns}: the first
+# net's columns reach a metal4 plate that covers the device, every other
+# net's columns reach metal4 islands cut out of that plate and, through
+# them, metal5 islands. With metal5 set to a net, that net's islands
+# join a metal5 plate over the device, cut out around the others. MID
+# columns, if any, are joined by their own thin band. Returns the bands,
+# the islands of each net, and the plate's outline.
+proc bdrv::draw_bands {nets mid bottom top x0 x1 exit widths {metal5 ""}} {
+    set names [dict keys $nets]
+    set plate [lindex $names 0]
+    widen_columns [concat {*}[dict values $nets]] $bottom $top $widths
     set metal2 [lindex $widths 1]
     set left [expr {$x0 - $metal2 / 2}]
     set right [expr {$x1 + $metal2 / 2}]
-    set rows [band_rows $bottom $top [expr {[llength $mid] > 0}] $exit]
+    set rows [band_rows $bottom $top [expr {[llength $mid] > 0}] $exit $names]
 
     # metal3 bands and their via2
     foreach row $rows {
         lassign $row net y0 y1
         rect metal3 $left $y0 $right $y1
-        foreach x [set $net] {
-            if {$net eq "mid"} {
+        if {$net eq "mid"} {
+            foreach x $mid {
                 rect via2 [expr {$x - 0.10}] [expr {$y0 + 0.045}] [expr {$x + 0.10}] [expr {$y1 - 0.045}]
-            } else {
-                column_cuts $x $y0 $y1 $metal2
             }
+            continue
+        }
+        foreach x [dict get $nets $net] {
+            column_cuts $x $y0 $y1 $metal2
         }
     }
 
@@ -297,35 +304,73 @@ proc bdrv::draw_bands {plate island mid bottom top x0 x1 exit widths} {
     rect metal4 {*}$plate_box
     foreach row $rows {
         lassign $row net y0 y1
-        if {$net eq "plate"} { cut_area via3 $left $y0 $right $y1 }
+        if {$net eq $plate} { cut_area via3 $left $y0 $right $y1 }
     }
 
-    # islands of the second net on each of its bands, with equal plate
-    # necks between them and beside them
-    set span [expr {$right - $left}]
-    set width [expr {min($island_width, $span - 2 * $island_gap - 0.6)}]
-    set count [expr {$span >= $island_count * ($width + 2 * $island_gap) + 1.0 ? $island_count : 1}]
-    set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
-    set islands {}
-    foreach row $rows {
-        lassign $row net y0 y1
-        if {$net ne "island"} continue
-        for {set i 0} {$i < $count} {incr i} {
-            set x [expr {$left + ($i + 1) * $neck + $island_gap + $i * ($width + 2 * $island_gap)}]
-            lappend islands [list $x $y0 [expr {$x + $width}] $y1]
+    # islands of the other nets
+    set islands [band_islands $rows [lrange $names 1 end] $left $right]
+    dict for {net boxes} $islands {
+        foreach box $boxes {
+            hole metal4 $box
         }
     }
-    foreach box $islands {
-        lassign $box bx0 by0 bx1 by1
-        box values [snap [expr {$bx0 - $island_gap}]] [snap [expr {$by0 - $island_gap}]] \
-            [snap [expr {$bx1 + $island_gap}]] [snap [expr {$by1 + $island_gap}]]
-        erase metal4
+    # Under a metal5 plate the other nets' metal5 islands are widened,
+    # so that each holds more TopVia1 cuts above it
+    set upper $islands
+    if {$metal5 ne ""} {
+        rect metal5 $left [expr {$bottom + 0.08}] $right [expr {$top - 0.08}]
+        dict for {net boxes} $islands {
+            if {$net eq $metal5} continue
+            set wide {}
+            foreach box $boxes {
+                lassign $box bx0 by0 bx1 by1
+                set box [list [expr {$bx0 - 0.6}] $by0 [expr {$bx1 + 0.6}] $by1]
+                hole metal5 $box
+                lappend wide $box
+            }
+            dict set upper $net $wide
+        }
     }
-    foreach box $islands {
-        rect metal4 {*}$box
-        rect metal5 {*}$box
-        cut_area via3 {*}$box
-        cut_area via4 {*}$box
+    dict for {net boxes} $islands {
+        foreach box $boxes upper_box [dict get $upper $net] {
+            rect metal4 {*}$box
+            rect metal5 {*}$upper_box
+            cut_area via3 {*}$box
+            cut_area via4 {*}$box
+        }
     }
-    return [dict create rows $rows islands $islands plate $plate_box]
+    return [dict create rows $rows islands $upper plate $plate_box]
+}
+
+# Islands on every band of the given nets, with equal plate necks
+# between them and beside them. Returns a dict of net to boxes.
+proc bdrv::band_islands {rows names left right} {
+    variable island_width
+    variable island_count
+    variable island_gap
+    set span [expr {$right - $left}]
+    set width [expr {min($island_width, $span - 2 * $island_gap - 0.6)}]
+    set count [dict get $island_count [expr {[llength $names] + 1}]]
+    while {$count > 1 && $span < $count * ($width + 2 * $island_gap) + 1.0} { incr count -1 }
+    set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
+    set islands {}
+    foreach name $names { dict set islands $name {} }
+    foreach row $rows {
+        lassign $row net y0 y1
+        if {$net ni $names} continue
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$left + ($i + 1) * $neck + $island_gap + $i * ($width + 2 * $island_gap)}]
+            dict lappend islands $net [list $x $y0 [expr {$x + $width}] $y1]
+        }
+    }
+    return $islands
+}
+
+# Erases a layer around a box, island_gap beyond it
+proc bdrv::hole {layer box} {
+    variable island_gap
+    lassign $box x0 y0 x1 y1
+    box values [snap [expr {$x0 - $island_gap}]] [snap [expr {$y0 - $island_gap}]] \
+        [snap [expr {$x1 + $island_gap}]] [snap [expr {$y1 + $island_gap}]]
+    erase $layer
 }

@@ -31,6 +31,9 @@ namespace eval bdrv {
     variable trunk_width   3.0
     variable stack_width   1.5
     variable stack_pitch   3.0
+
+    # P+ island diode of type B (dpantenna), width and length, um
+    variable diode {8 0.78}
 }
 
 # ----------------------------------------------------------------------
@@ -39,7 +42,10 @@ namespace eval bdrv {
 
 # The pitch covers the widest of three rows: the stacked output row with
 # the VBIAS stub beyond it, the PMOS row beside the pre-driver, and the
-# level-up band. It is rounded up to the Metal2 track grid of 0.48 um.
+# level-up band. The output row is taken at its ballasted width in every
+# style, so that all four styles of the same sizes share one pitch and
+# are interchangeable in a row. It is rounded up to the Metal2 track
+# grid of 0.48 um.
 proc bdrv::pitch {params} {
     variable spine_width
     variable spine_inset
@@ -51,7 +57,8 @@ proc bdrv::pitch {params} {
 # Right end of each row, up to the clearance before the right spine
 proc bdrv::pitch_rows {params} {
     set l [dict get $params l_drawn]
-    set stacked [stacked_width [dict get $params style] $l [dict get $params s] [dict get $params nf_n]]
+    set nf_n [dict get $params nf_n]
+    set stacked [stacked_width island $l [dict get $params s] [expr {$nf_n + $nf_n % 2}]]
     return [dict create \
         output [expr {[output_left] + $stacked + 2.3}] \
         pmos   [expr {[predriver_end] + 0.2 + [row_width $l [dict get $params nf_p]] + 0.6}] \
@@ -64,6 +71,12 @@ proc bdrv::output_left {} {
     variable input_offset
     variable rail_width
     return [expr {$core_left + $input_offset + $rail_width / 2.0 + 1.0}]
+}
+
+# The type A and type B styles strap MP's drain to the MNC drain
+# diffusion, so MP's current passes the NMOS ballast
+proc bdrv::mp_to_drain {style} {
+    return [expr {$style in {typea typeb}}]
 }
 
 # Width of a plain multi-finger device from its first diffusion edge to
@@ -111,6 +124,7 @@ proc bdrv::draw_half {params width} {
     set edge [draw_edge_band $frame $pmos]
     draw_iovss_strap $frame $output
     draw_pad_trunk $output $edge
+    if {[mp_to_drain [dict get $params style]]} { draw_drain_trunk $output $pmos }
     draw_spines $frame $nmos $edge
     draw_predriver_wiring $frame $nmos $pmos $output $edge
 
@@ -146,11 +160,23 @@ proc bdrv::draw_output_row {params frame} {
     set top [dict get $row top]
     lassign [dict get $row span] x0 x1
 
-    # bands: IOVSS plate, pad islands, MID joined
+    # bands: IOVSS plate, pad islands, MID joined. In typea and typeb the
+    # MNC drain diffusions take bands of their own, lifted to a metal5
+    # plate that MP's drain current comes down on.
     set columns [dict get $row columns]
-    set pad_columns [expr {$style eq "plain" ? [dict get $columns D] : [dict get $columns ISLAND]}]
-    set bands [draw_bands [dict get $columns S] $pad_columns [dict get $columns MID] $bottom $top $x0 $x1 bottom \
-        [column_widths [expr {$l + 0.38}] 1]]
+    set widths [column_widths [expr {$l + 0.38}] 1]
+    set mid [dict get $columns MID]
+    if {$style eq "plain"} {
+        set nets [list plate [dict get $columns S] pad [dict get $columns D]]
+    } else {
+        set nets [list plate [dict get $columns S] pad [dict get $columns ISLAND]]
+    }
+    set metal5 ""
+    if {[mp_to_drain $style]} {
+        lappend nets drain [dict get $columns DRAIN]
+        set metal5 drain
+    }
+    set bands [draw_bands $nets $mid $bottom $top $x0 $x1 bottom $widths $metal5]
     lassign [dict get $bands plate] left plate_bottom right plate_top
 
     # tie row under the row, joined to the left spine
@@ -169,16 +195,24 @@ proc bdrv::draw_output_row {params frame} {
     stack 2 4 [expr {$vbias_x - 0.5}] [lindex $mnc_bar 0] [expr {$vbias_x + 0.5}] [lindex $mnc_bar 1]
     rect metal4 [expr {$vbias_x - 0.5}] 0 [expr {$vbias_x + 0.5}] [lindex $mnc_bar 1]
 
-    # pad: metal5 and TopMetal1 plates over the row
+    # pad: TopMetal1 over the row, on a metal5 plate or on the pad's own
+    # metal5 islands where the drain plate takes metal5
     set pad_plate [list $left [expr {$bottom + 0.08}] $right [expr {$top - 0.08}]]
-    rect metal5 {*}$pad_plate
-    lassign $pad_plate p0 p1 p2 p3
-    rect via5 [expr {$p0 + 0.32}] [expr {$p1 + 0.32}] [expr {$p2 - 0.32}] [expr {$p3 - 0.32}]
+    if {$metal5 eq ""} {
+        rect metal5 {*}$pad_plate
+        lassign $pad_plate p0 p1 p2 p3
+        rect via5 [expr {$p0 + 0.32}] [expr {$p1 + 0.32}] [expr {$p2 - 0.32}] [expr {$p3 - 0.32}]
+    } else {
+        foreach box [dict get $bands islands pad] {
+            rect via5 {*}$box
+        }
+    }
 
     # IOVSS plate down over the tie row to the inner strap
     rect metal4 $left [lindex $iovss 0] $right $plate_bottom
 
     return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
+        drain_plate $pad_plate \
         iovss $iovss pad_plate $pad_plate mns_bar $mns_bar drive_x $drive_x \
         vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]]]
 }
@@ -205,11 +239,24 @@ proc bdrv::draw_iovss_strap {frame output} {
 }
 
 # Stack positions along a strap of the full width: on a metal4 plate of
-# the strap's own net, or clear of it and of the metal4 rails
+# the strap's own net, spread evenly from end to end of it, or clear of
+# it and of the metal4 rails
 proc bdrv::strap_positions {width plate rails} {
+    variable stack_width
+    variable stack_pitch
     lassign $plate p0 p1
     set outside [stack_positions 2.6 [expr {$width - 2.6}] [concat [list $plate] $rails]]
-    return [concat $outside [stack_positions $p0 $p1 {}]]
+    set room [expr {$p1 - $p0 - $stack_width}]
+    set count [expr {int(ceil($room / $stack_pitch))}]
+    while {$count > 0 && $room / $count < $stack_width + 0.6} { incr count -1 }
+    if {$count == 0} {
+        return [concat $outside [list [list $p0 [expr {$p1 - $p0}]]]]
+    }
+    set inside {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend inside [expr {$p0 + $i * $room / $count}]
+    }
+    return [concat $outside $inside]
 }
 
 # Metal4 input rail of the pre-driver, as an x span
@@ -236,11 +283,14 @@ proc bdrv::stack_positions {x0 x1 keep_out} {
     return $result
 }
 
-# Via stack from a lower strap on metal `from` to TopMetal1 at x. The
-# TopVia1 stays 0.42 um inside the TopMetal1 strap (TV1.d).
+# Via stack from a lower strap on metal `from` to TopMetal1 at x, or at
+# a pair {x width}. The TopVia1 stays 0.42 um inside the TopMetal1 strap
+# (TV1.d).
 proc bdrv::strap_stack {from x y0 y1} {
     variable stack_width
-    set x1 [expr {$x + $stack_width}]
+    lassign $x x width
+    if {$width eq ""} { set width $stack_width }
+    set x1 [expr {$x + $width}]
     for {set level $from} {$level < 5} {incr level} {
         rect metal[expr {$level + 1}] $x $y0 $x1 $y1
         cut_area via$level $x $y0 $x1 $y1
@@ -313,8 +363,9 @@ proc bdrv::draw_pmos_row {params frame nmos} {
     set mp_x [expr {max($mp_x, [dict get $nmos end] + 0.2 - 0.62)}]
     set mp [fingers_plain sg13_hv_pmos [dict get $params wf] $l $nf $mp_x $row]
     lassign [dict get $mp span] x0 x1
-    set bands [draw_bands [dict get $mp sources] [dict get $mp drains] {} \
-        [dict get $mp bottom] [dict get $mp top] $x0 $x1 top [column_widths [expr {$l + 0.38}] 0]]
+    set drain_net [expr {[mp_to_drain [dict get $params style]] ? "drain" : "pad"}]
+    set bands [draw_bands [list plate [dict get $mp sources] $drain_net [dict get $mp drains]] {} \
+        [dict get $mp bottom] [dict get $mp top] $x0 $x1 top [column_widths [expr {$l + 0.38}] 0] $drain_net]
 
     set tie_y0 [expr {[dict get $mp top] + 0.72}]
     set tie [list $tie_y0 [expr {$tie_y0 + 0.48}]]
@@ -322,7 +373,8 @@ proc bdrv::draw_pmos_row {params frame nmos} {
     lassign [dict get $frame spine_right] s0 s1
     ntap_row [expr {$core_left - 0.2}] [expr {$s0 - 0.5}] {*}$tie
     rect nwell 0 $row $width [expr {[lindex $tie 1] + 0.62}]
-    return [dict create row $row inverters $inverters mp $mp bands $bands tie $tie]
+    return [dict create row $row inverters $inverters mp $mp bands $bands tie $tie \
+        drain_net $drain_net style [dict get $params style]]
 }
 
 # ----------------------------------------------------------------------
@@ -345,9 +397,14 @@ proc bdrv::draw_edge_band {frame pmos} {
     set tie [dict get $pmos tie]
     set mp [dict get $pmos mp]
 
+    # diode row above the well ties, drawn in type B only but kept in
+    # every style, so that all four share one height
+    set diode_row [list [expr {[lindex $tie 1] + 0.8}] [expr {[lindex $tie 1] + 2.6}]]
+    set pad_y0 [expr {[lindex $diode_row 1] + 1.1}]
+
     # pad strap; metal5 reaches lower than TopMetal1, which rises higher,
     # so each layer keeps a spot of its own for its port
-    set pad_top [list [expr {[lindex $tie 1] + 1.3}] [expr {[lindex $tie 1] + 1.3 + $row_strap}]]
+    set pad_top [list $pad_y0 [expr {$pad_y0 + $row_strap}]]
     set pad_lower [list [expr {[lindex $pad_top 0] - 0.8}] [expr {[lindex $pad_top 1] - 0.5}]]
     rect metal5 $lower_inset {*}[lindex $pad_lower 0] $inner [lindex $pad_lower 1]
     rect metal6 0 {*}[lindex $pad_top 0] $width [lindex $pad_top 1]
@@ -363,15 +420,27 @@ proc bdrv::draw_edge_band {frame pmos} {
     # the flipped copy
     rect metal6 0 [lindex $iovdd 0] $width $height
 
-    # MP: metal5 and TopMetal1 up into the pad strap, IOVDD plate up
-    # into its strap
+    # MP: a pad drain goes up into the pad strap on metal5 and TopMetal1;
+    # IOVDD plate up into its strap
     lassign [dict get $pmos bands plate] left plate_bottom right plate_top
     set mp_bottom [expr {[dict get $mp bottom] + 0.08}]
-    rect metal5 $left $mp_bottom $right [lindex $pad_lower 1]
-    rect metal6 $left $mp_bottom $right [lindex $pad_top 1]
-    rect via5 [expr {$left + 0.32}] [expr {$mp_bottom + 0.32}] [expr {$right - 0.32}] [lindex $pad_top 0]
+    if {[dict get $pmos drain_net] eq "pad"} {
+        rect metal5 $left $mp_bottom $right [lindex $pad_lower 1]
+        rect metal6 $left $mp_bottom $right [lindex $pad_top 1]
+        rect via5 [expr {$left + 0.32}] [expr {$mp_bottom + 0.32}] [expr {$right - 0.32}] [lindex $pad_top 0]
+    }
     rect metal4 $left $plate_top $right [lindex $iovdd 1]
     cut_area via3 $left {*}[lindex $iovdd 0] $right [lindex $iovdd 1]
+
+    # Metal3 under the IOVDD plate between MP's top band and the strap,
+    # joined to the plate along its length, so that the two layers share
+    # the current under the pad strap. It keeps the 0.6 um space of a
+    # wide line (M3.f) from the band and from the strap.
+    set top_band [lindex [dict get $pmos bands rows] end]
+    set y0 [expr {[lindex $top_band 2] + 0.6}]
+    set y1 [expr {[lindex $iovdd 0] - 0.6}]
+    rect metal3 $left $y0 $right $y1
+    cut_area via3 $left $y0 $right $y1
 
     # n+ ties up into the IOVDD plate
     for {set x [expr {$left + 0.2}]} {$x + 0.6 < $right} {set x [expr {$x + 2.0}]} {
@@ -382,8 +451,32 @@ proc bdrv::draw_edge_band {frame pmos} {
     foreach x [strap_positions $width [list $left $right] {}] {
         strap_stack 3 $x {*}[lindex $iovdd 0] [lindex $iovdd 1]
     }
+    if {[dict get $pmos style] eq "typeb"} {
+        draw_pad_diode $frame $tie $diode_row $pad_lower
+    }
     return [dict create height $height pad_top $pad_top pad_lower $pad_lower iovdd $iovdd \
         iovdd_top [list [lindex $iovdd 0] $height]]
+}
+
+# P+ island of type B: the kit's dpantenna in MP's IOVDD well, over the
+# pre-driver PMOS. Its cathode ring joins the well tie row below, and
+# its anode rises on metal2 into the pad strap.
+proc bdrv::draw_pad_diode {frame tie row pad_lower} {
+    variable core_left
+    variable diode
+    lassign $diode w l
+    set x [expr {$core_left + 0.6}]
+    set y [expr {[lindex $row 0] + 0.15}]
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::dpantenna pad_diode w $w l $l
+    rect nwell [expr {$x - 0.46}] [lindex $tie 0] [expr {$x + $w + 1.18}] [expr {$y + 1.5 + $l - 0.78 + 0.46}]
+    rect metal1 [expr {$x - 0.08}] [lindex $tie 0] [expr {$x + $w + 0.8}] [expr {$y - 0.08}]
+
+    # anode metal2 up into the pad strap
+    set anode_x0 [expr {$x + 0.43}]
+    set anode_x1 [expr {$x + $w + 0.29}]
+    rect metal2 $anode_x0 [expr {$y + 0.385}] $anode_x1 [expr {[lindex $pad_lower 0] + 0.6}]
+    stack 2 5 $anode_x0 [lindex $pad_lower 0] $anode_x1 [expr {[lindex $pad_lower 0] + 0.6}]
 }
 
 # TopMetal1 pad trunk from the output row's plate up to the pad strap,
@@ -393,6 +486,14 @@ proc bdrv::draw_pad_trunk {output edge} {
     lassign [dict get $output pad_plate] x0 y0 x1 y1
     rect metal6 $x0 $y0 $x1 $y1
     rect metal6 $x0 $y0 [expr {$x0 + $trunk_width}] [lindex [dict get $edge pad_top] 1]
+}
+
+# Metal5 drain trunk from MP's metal5 plate down to the output row's. It
+# spans the whole output row, so MP's current spreads along the row in
+# solid metal5 before it enters the plate between the pad's islands.
+proc bdrv::draw_drain_trunk {output pmos} {
+    lassign [dict get $output drain_plate] r0 rb r1 rt
+    rect metal5 $r0 [expr {$rt - 0.5}] $r1 [expr {[dict get $pmos mp bottom] + 0.5}]
 }
 
 # IOVSS spine from the inner edge to the pre-driver tie row, IOVDD spine
@@ -421,7 +522,6 @@ proc bdrv::draw_predriver_wiring {frame nmos pmos output edge} {
     set t2 [expr {$row_top + 1.15}]
     set t3 [expr {$row_top + 1.85}]
     set t4 [expr {$row_top + 2.55}]
-    set iovdd_y [lindex [dict get $edge iovdd] 0]
     set ntie [dict get $nmos tie]
     set ptie [dict get $pmos tie]
     set inverters [dict get $pmos inverters]
@@ -441,9 +541,8 @@ proc bdrv::draw_predriver_wiring {frame nmos pmos output edge} {
             stack 1 2 [expr {$xc - 0.2}] [lindex $ntie 0] [expr {$xc + 0.2}] [lindex $ntie 1]
         }
         foreach xc [columns $p 0] {
-            column_metal2 $xc [expr {[dict get $p top] - 0.03}] [expr {$iovdd_y + 0.5}]
+            column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $ptie 1]
             stack 1 2 [expr {$xc - 0.2}] [lindex $ptie 0] [expr {$xc + 0.2}] [lindex $ptie 1]
-            stack 2 3 [expr {$xc - 0.2}] $iovdd_y [expr {$xc + 0.2}] [expr {$iovdd_y + 0.5}]
         }
         dict set inverters $name drains [columns $n 1]
     }

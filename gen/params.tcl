@@ -13,7 +13,6 @@ namespace eval bdrv {
     variable s_max      3.0
     variable nf_min     2
     variable styles     {plain island typea typeb}
-    variable drawn      {plain island}
     variable ballasted  {island typea typeb}
 
     # drive of one slice, W/L of each device: floor and cap
@@ -130,14 +129,9 @@ proc bdrv::drawn_length {nm} {
 
 proc bdrv::check_style {style} {
     variable styles
-    variable drawn
     if {$style ni $styles} {
         error "STYLE: unknown style '$style', the known styles are\
                [join $styles {, }]"
-    }
-    if {$style ni $drawn} {
-        error "STYLE: style $style is not drawn by the generator yet, the\
-               drawn styles are [join $drawn {, }]"
     }
 }
 

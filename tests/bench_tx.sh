@@ -31,7 +31,7 @@ burst_edges=8
 # Cases
 # ----------------------------------------------------------------------
 
-styles=(plain island)
+styles=(plain island typea typeb)
 kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge)
 
 # Swing of the stand-in sources (V), or none where no figure may come out

@@ -71,6 +71,8 @@ accepts l_at_min            {wp 75 wn 45 wf 15 l 0.45} {l 0.45}
 accepts s_at_min            {style island s 1.0} {s 1}
 accepts odd_wn_plain        {wn 50} {nf_n 5}
 accepts odd_wp_island       {style island wp 90} {nf_p 9 nf_n 6}
+accepts typea_ballasted     {style typea}  {ballasted 1}
+accepts typeb_ballasted     {style typeb}  {ballasted 1}
 accepts l_at_max            {l 1.0} {l 1}
 accepts s_at_max            {style island s 3.0} {s 3}
 accepts nf_p_at_min         {wp 20 wn 20 wf 10 l 0.45} {nf_p 2}
@@ -94,8 +96,8 @@ refuses wf_over_drawn       {wf 16.005}         WF "maximum"
 refuses l_under_min         {l 0.445}           L  "sg13_hv_nmos"
 refuses s_under_min_plain   {s 0.995}           S  "1.0 um"
 refuses odd_wn_island       {style island wn 70} WN "odd"
-refuses typea_not_drawn     {style typea}       STYLE "not drawn"
-refuses typeb_not_drawn     {style typeb}       STYLE "not drawn"
+refuses odd_wn_typea        {style typea wn 70} WN "odd"
+refuses odd_wn_typeb        {style typeb wn 70} WN "odd"
 refuses l_over_max          {l 1.005}           L  "1.0 um"
 refuses s_over_max          {style island s 3.005} S "3.0 um"
 refuses nf_p_under_min      {wp 10 wn 20 wf 10 l 0.45} WP "minimum of 2"

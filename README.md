@@ -12,34 +12,43 @@ The library holds the cells below.
 |-------------------|----------------------------------------------------------------|---------------|
 | bdrv_slice_plain  | slice, drains contacted and strapped to the pad                | in the build  |
 | bdrv_slice_island | slice, NMOS drain reaches the pad through a ballast and island | in the build  |
-| bdrv_slice_typea  | slice, PMOS drain also passes the NMOS ballast                 | not built yet |
-| bdrv_slice_typeb  | slice, as typea with a P+ island diode in the PMOS well        | not built yet |
+| bdrv_slice_typea  | slice, PMOS drain also passes the NMOS ballast                 | in the build  |
+| bdrv_slice_typeb  | slice, as typea with a P+ island diode in the PMOS well        | in the build  |
 | bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | not built yet |
 | bdrv_term         | 100 ohm differential termination with centre tap CT            | not built yet |
 | bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | not built yet |
 
 ## 3. Slice layout
 
-The plain slice is 33.12 um wide (69 tracks of the 0.48 um Metal2 grid) and 116.34 um tall (3,853 um2). The island slice is 39.84 um wide (4,635 um2), because its ballasted drains widen the output row; the tile pitch follows the parameters until the type A and type B slices fix one pitch for every style. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap, the output row, the pre-driver NMOS, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, the pad strap and the IOVDD strap at the outer edge. The level-up stage and the two buffers after its latch fill the band around the axis.
+Every slice is 39.84 um wide (83 tracks of the 0.48 um Metal2 grid) and 121.14 um tall (4,826 um2), whatever its style: the pitch is set by the ballasted output row, so the four styles of the same sizes are interchangeable in a row. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap, the output row, the pre-driver NMOS, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, a diode row, the pad strap and the IOVDD strap at the outer edge. The level-up stage and the two buffers after its latch fill the band around the axis.
 
-In the output row each finger of the switch MNS and its finger of the cascode MNC share one diffusion (S, MNS gate, MID, MNC gate, drain), so the MID current never leaves the silicon; the MID columns are joined only by a thin band for LVS. MNS gates are contacted at the top end of the row and MNC gates (VBIAS) at the bottom end. The island style differs from the plain style only in the drains, each a ballasted drain island between a pair of MNC fingers (hvndiffres under SalBlock, 1.75 um by default).
+In the output row each finger of the switch MNS and its finger of the cascode MNC share one diffusion (S, MNS gate, MID, MNC gate, drain), so the MID current never leaves the silicon; the MID columns are joined only by a thin band for LVS. MNS gates are contacted at the top end of the row and MNC gates (VBIAS) at the bottom end. The styles differ as below.
 
-Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins of the plain slice, from its LEF, are listed below (y in um from the bottom edge); the island slice has the same rows.
+| Style  | MNC drain                                                                 | MP drain                                                         |
+|--------|---------------------------------------------------------------------------|------------------------------------------------------------------|
+| plain  | contacted columns, strapped to the pad                                    | strapped to the pad                                              |
+| island | drain diffusion, ballast, island between a finger pair; the island to the pad | strapped to the pad                                          |
+| typea  | as island                                                                 | strapped to the MNC drain diffusions, so its current passes the ballast |
+| typeb  | as island                                                                 | as typea, and a P+ island (dpantenna, 8 um by 0.78 um) in MP's well strapped to the pad |
+
+The ballast is unsalicided N+ Activ (hvndiffres under SalBlock, 1.75 um by default). In typea and typeb the MNC drain diffusions have strap bands of their own, lifted to a Metal5 plate that carries MP's drain current down from MP.
+
+Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins, from the LEF of every style, are listed below (y in um from the bottom edge).
 
 | Pin   | Layer     | Shape                                           | Direction |
 |-------|-----------|-------------------------------------------------|-----------|
 | D     | Metal2    | x 0.6 to 1.6, y 0 to 0.6                        | input     |
-| VBIAS | Metal4    | full width, y 57.67 to 58.67                    | input     |
-| PADP  | TopMetal1 | full width, y 107.64 to 110.64                  | output    |
-| PADP  | Metal5    | x 0.3 to 32.82, y 106.84 to 110.14              | output    |
+| VBIAS | Metal4    | full width, y 60.07 to 61.07                    | input     |
+| PADP  | TopMetal1 | full width, y 112.44 to 115.44                  | output    |
+| PADP  | Metal5    | x 0.3 to 39.54, y 111.64 to 114.94              | output    |
 | PADN  | TopMetal1 | full width, y 5.70 to 8.70                      | output    |
-| PADN  | Metal5    | x 0.3 to 32.82, y 6.20 to 9.50                  | output    |
-| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 112.34 to 116.34     | power     |
-| IOVSS | TopMetal1 | full width, y 43.22 to 46.22 and 70.12 to 73.12 | ground    |
-| VDD   | TopMetal1 | full width, y 66.47 to 68.37                    | power     |
-| VDD   | Metal2    | full width, y 67.02 to 67.82                    | power     |
-| VSS   | TopMetal1 | full width, y 47.97 to 49.87                    | ground    |
-| VSS   | Metal2    | full width, y 48.52 to 49.32                    | ground    |
+| PADN  | Metal5    | x 0.3 to 39.54, y 6.20 to 9.50                  | output    |
+| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 117.14 to 121.14     | power     |
+| IOVSS | TopMetal1 | full width, y 45.62 to 48.62 and 72.52 to 75.52 | ground    |
+| VDD   | TopMetal1 | full width, y 68.87 to 70.77                    | power     |
+| VDD   | Metal2    | full width, y 69.42 to 70.22                    | power     |
+| VSS   | TopMetal1 | full width, y 50.37 to 52.27                    | ground    |
+| VSS   | Metal2    | full width, y 50.92 to 51.72                    | ground    |
 
 The IOVSS straps lie at the inner edge of each half, beside the band, where the output row returns its current; the pad and IOVDD straps lie at the outer edge. A block reaches each supply strap with a TopMetal2 strap of the same net laid along it at these offsets, and draws each pad connection as a TopMetal1 or TopMetal2 wire at least 2.83 um wide.
 
@@ -53,7 +62,11 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. `make current` runs it on both slices, and `make test` includes it. Run on the build of commit 9c4215b (2026-12-20), the highest ratio is 0.947 in the plain slice and 0.949 in the island slice, both on the Metal4 IOVDD plate where it enters the IOVDD strap.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. `make current` runs it on both slices, and `make test` includes it. Run on the build of 2026-12-20 that the README's figures come from (section 7), the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, and 0.931 in typea and typeb, on a pad band of the output row.
+
+### 3.2 Ballast
+
+The ballast of every ballasted slice is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance of the RC-extracted netlist in doc/ballast.rst, which `make ballast-report` writes. `checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`. The island slice agrees with its extraction within 15 percent; typea and typeb do not yet, and stand in signoff/pending.
 
 ## 4. Use
 
@@ -65,7 +78,7 @@ which writes the GDS, .mag and LEF of every cell under build/ and copies the LEF
 
     make test
 
-which builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
+which builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1 and the ballast check and report of section 3.2, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
 
 tests/run prints one line per case (`PASS name` or `FAIL name: reason`) and a closing count. A case named in tests/known_misses, with its reason on the same line, is printed as `MISS` and counted neither way.
 
@@ -77,14 +90,14 @@ which writes build/gds, build/mag, build/lef and build/spice. The schematic in b
 
 | Parameter | Meaning                           | Default | Range                                                   |
 |-----------|-----------------------------------|---------|---------------------------------------------------------|
-| STYLE     | finger style                      | plain   | plain or island (typea and typeb are refused until drawn) |
+| STYLE     | finger style                      | plain   | plain, island, typea or typeb                           |
 | WP        | total width of MP                 | 100     | whole multiple of WF, at least 2 fingers, WP/L 20 to 167 |
 | WN        | total width of MNC and of MNS     | 60      | whole multiple of WF, at least 2 fingers, even when ballasted, WN/L 12 to 100 |
 | WF        | finger width of all three devices | 10      | 4 to 16                                                 |
 | L         | gate length of all three devices  | 0.6     | 0.45 to 1.0                                             |
 | S         | ballast length                    | 1.75    | 1.0 to 3.0, for every style                             |
 
-The pre-driver fingers (up to 4 um) share the rows of the output fingers, which sets the smallest WF, and a finger longer than 16 um would end more than 20 um from its tie row (LU.a, LU.b). The drive cap is the default's W/L, so that one slice stays within its DC current rating, and more drive is built by tiling slices. The kit's MOS generators draw the gate on the 10 nm grid, so an L off that grid is drawn rounded up (0.605 um as 0.61 um), and the schematic carries the drawn length. The tile pitch follows the parameters: it covers the widest of the cascode row (at the ballasted width for every style), the switch row, the PMOS row and the level-up band, so only slices of equal parameters share a pitch.
+The pre-driver fingers (up to 4 um) share the rows of the output fingers, which sets the smallest WF, and a finger longer than 16 um would end more than 20 um from its tie row (LU.a, LU.b). The drive cap is the default's W/L, so that one slice stays within its DC current rating, and more drive is built by tiling slices. The kit's MOS generators draw the gate on the 10 nm grid, so an L off that grid is drawn rounded up (0.605 um as 0.61 um), and the schematic carries the drawn length. The tile pitch follows the sizes: it covers the widest of the output row (at the ballasted width for every style), the PMOS row and the level-up band, so slices of equal sizes share a pitch whatever their style.
 
 ## 5. Range variants
 
@@ -98,8 +111,6 @@ and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows
 |---------------|----------|---------|----------|-----------------|------------------------|
 | range_swing   | 0.165 V  |         |          | at least 0.05 V | bdrv_range_floor_plain |
 | range_current | 11.08 mA | 7.04 mA | 15.51 mA | at most 18 mA   | bdrv_range_cap_island  |
-
-The styles typea and typeb join the list when the generator draws them, and stand in signoff/pending until then.
 
 ## 6. Tools
 
