@@ -12,6 +12,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 STYLES   := plain island typea typeb
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
 BALLASTED := $(addprefix bdrv_slice_,island typea typeb)
+BLOCKS   := bdrv_bias bdrv_term bdrv_row
 
 # ----------------------------------------------------------------------
 # Default slice parameters (um)
@@ -27,7 +28,7 @@ NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all slice lef range current ballast-check ballast-report extract test clean
+.PHONY: all slice lef range current ballast-check ballast-report rail extract test clean
 
 all: lef
 
@@ -44,12 +45,21 @@ $(BUILD)/gds/bdrv_slice_%.gds: $(GEN_SOURCES) cells/bdrv_slice_%.spice
 	$(MAKE) --no-print-directory slice STYLE=$* BUILD=$(BUILD) > $(BUILD)/log/bdrv_slice_$*.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/bdrv_slice_$*.log; exit 1; }
 
+# Bias cell and termination on the tracks of the default typeb slice.
+# Magic writes no EXTBlock for rppd, so it is added to the GDS after.
+$(BUILD)/gds/bdrv_%.gds: $(GEN_SOURCES) gen/extblock.py | $(BUILD)/log
+	BDRV_CELL='$*' BDRV_STYLE=typeb BDRV_WP='$(WP)' BDRV_WN='$(WN)' BDRV_WF='$(WF)' \
+	BDRV_L='$(L)' BDRV_S='$(S)' BDRV_BUILD='$(BUILD)' \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gen/build.tcl </dev/null > $(BUILD)/log/bdrv_$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/bdrv_$*.log; exit 1; }
+	$(PYTHON) gen/extblock.py $@
+
 $(BUILD)/log:
 	mkdir -p $@
 
 lef: | $(BUILD)/log
-	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
-	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	$(MAKE) $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
+	cp $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/lef/$(cell).lef) lef/
 
 # ----------------------------------------------------------------------
 # Range variants
@@ -108,10 +118,16 @@ ballast-report: lef
 	fi; \
 	test $$status -eq 0
 
+# Rail check: every cell on the slices' VBIAS track and height, the
+# slices on one pitch, and the row's height
+rail: lef
+	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
+	$(PYTHON) checks/rail.py $(BUILD)/lef/bdrv_row.lef $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
+
 test: lef
 	$(MAKE) -j$(JOBS) range
 	tests/run
-	$(MAKE) --no-print-directory current ballast-check ballast-report
+	$(MAKE) --no-print-directory current ballast-check ballast-report rail
 	signoff run signoff/bdrv.toml; status=$$?; \
 	signoff run signoff/bdrv_row.toml; status_row=$$?; \
 	signoff run signoff/bdrv_range.toml; status_range=$$?; \

@@ -36,7 +36,7 @@ is not built yet is named as the one that will carry the check.
      - Both arms in rppd, sized for two slices at the kit's 1.2 mA/um,
        with the EXTBlock layer that Magic omits added by the generator.
      - Termination resistance row at tt -40, 27 and 125 C, ss and ff
-       (bench term, not built yet).
+       (bench term on the extracted bdrv_term).
    * - R2
      - A 40 um MP gives at most 0.60 V of swing into 100 ohm at tt and
        0.35 V at ss, against the 0.6 V row, and the 20 um cascoded
@@ -66,8 +66,11 @@ is not built yet is named as the one that will carry the check.
      - CI runs both configurations whole. The rail fault sits in
        bdrv_row.toml, shifts the rail by one full rail pitch and must fail
        lvs, and a second entry runs the rail check.
-     - ``make test`` runs ``signoff run`` on bdrv.toml and bdrv_row.toml.
-       Rail fault and rail check (row, not built yet).
+     - ``make test`` runs ``signoff run`` on bdrv.toml, bdrv_row.toml and
+       bdrv_range.toml. The planted fault rail_pitch (the slice's rail one
+       pitch of 1.21 um off) fails lvs of bdrv_row, and rail_pitch_check
+       fails the rail check, in the faults check of bdrv_row.toml. The rail
+       check's own tests are the tests/run group rail.
    * - R5
      - The short-current case held a pad at the rail it was already driven
        to, so no current flowed beyond the load and the row passed any
@@ -112,9 +115,10 @@ is not built yet is named as the one that will carry the check.
        1.2 mA/um.
      - high
      - Each arm is sized for the rail-to-rail bound of 3.6 V / 85 ohm =
-       42 mA (35 um at 1.2 mA/um), and the pad straps for the same
-       current.
-     - Not built yet (termination cell), on the pending list.
+       42.35 mA: 49 um wide, 1.16 mA/um at the bound.
+     - bdrv_term as drawn (README section 3.3). The current check of the
+       arms at 42.35 mA stands in signoff/pending
+       (unbuilt:current_row_term) until its resistor mode runs in CI.
    * - 8.2
      - Only typeb is abutted in sign-off, although all four styles are
        promised to be interchangeable in a row.
@@ -201,9 +205,11 @@ is not built yet is named as the one that will carry the check.
      - The termination head's single row of rppd contacts carries 24 mA
        at 0.3 mA per cut, under the row's 42.35 mA.
      - medium
-     - Each arm rated for 42.35 mA, body at least 35.3 um wide, at least
-       142 contacts per head.
-     - Not built yet (bdrv_term), on the pending list.
+     - Each arm rated for 42.35 mA: body 49 um wide, 144 contacts per
+       head in the generator's single row of cuts.
+     - The contact count is read from the GDS (144 per head, README
+       section 3.3). The current check of bdrv_term at 42.35 mA stands in
+       signoff/pending until its resistor mode runs in CI.
    * - C4
      - Nothing bounded WP, WN, L or S from above, so WP 1000 um was
        accepted, and the smallest finger width gave about 23 mV of swing.

@@ -21,8 +21,31 @@ if {[catch {
         l     [env_or_empty BDRV_L] \
         s     [env_or_empty BDRV_S]]
     set params [bdrv::check_params $raw]
-    set name [bdrv::check_name [env_or_empty BDRV_NAME] [dict get $params style]]
-    bdrv::build_slice $name $params [env_or_empty BDRV_BUILD]
+    set build [env_or_empty BDRV_BUILD]
+    switch -- [env_or_empty BDRV_CELL] {
+        "" {
+            set name [bdrv::check_name [env_or_empty BDRV_NAME] [dict get $params style]]
+            bdrv::build_slice $name $params $build
+        }
+        bias {
+            lassign [bdrv::draw_slice bdrv_frame_reference $params] width height tracks
+            bdrv::build_cell bdrv_bias $build [list bdrv::draw_bias bdrv_bias $tracks $width]
+        }
+        term {
+            lassign [bdrv::draw_slice bdrv_frame_reference $params] width height tracks
+            bdrv::build_cell bdrv_term $build [list bdrv::draw_term bdrv_term $tracks]
+        }
+        row {
+            set slice bdrv_slice_[dict get $params style]
+            lassign [bdrv::draw_slice $slice $params] width height tracks
+            bdrv::draw_bias bdrv_bias $tracks $width
+            bdrv::draw_term bdrv_term $tracks
+            bdrv::build_cell bdrv_row $build [list bdrv::draw_row bdrv_row $slice $width 2 $tracks]
+        }
+        default {
+            error "CELL: unknown cell '[env_or_empty BDRV_CELL]', the cells are bias, term and row"
+        }
+    }
 } message]} {
     puts stderr "bdrv: $message"
     if {[info exists ::env(BDRV_TRACE)]} { puts stderr $::errorInfo }

@@ -13,20 +13,28 @@ proc bdrv::check_name {name style} {
     return $name
 }
 
-# Builds one slice and writes its views under build. Everything is
-# written to a scratch folder first and moved at the end, so a failed
-# build leaves no partial view behind.
+# Builds one slice and writes its views under build, with the variant
+# schematic filled from its parameters
 proc bdrv::build_slice {name params build} {
+    build_cell $name $build [list bdrv::draw_slice $name $params] $params
+}
+
+# Builds one cell: the command draw draws it into cell name and returns
+# its width and height. Everything is written to a scratch folder first
+# and moved at the end, so a failed build leaves no partial view behind.
+proc bdrv::build_cell {name build draw {params {}}} {
     if {$build eq ""} { set build build }
     set scratch [file normalize [file join $build tmp $name.[pid]]]
     file mkdir $scratch
-    if {[catch {write_views $name $params $scratch} message]} {
+    if {[catch {write_views $name $draw $params $scratch} message]} {
         file delete -force $scratch
         catch {file delete [file join $build tmp]}
         error $message $::errorInfo
     }
 
-    foreach {kind ext} {gds gds mag mag lef lef spice spice} {
+    set views {gds gds mag mag lef lef}
+    if {$params ne ""} { lappend views spice spice }
+    foreach {kind ext} $views {
         file mkdir [file join $build $kind]
         file rename -force [file join $scratch $name.$ext] [file join $build $kind $name.$ext]
     }
@@ -34,8 +42,8 @@ proc bdrv::build_slice {name params build} {
     catch {file delete [file join $build tmp]}
 }
 
-proc bdrv::write_views {name params scratch} {
-    lassign [draw_slice $name $params] width height
+proc bdrv::write_views {name draw params scratch} {
+    lassign [{*}$draw] width height
     load $name
     property LEFclass BLOCK
     puts "bdrv: $name [format %.2f $width] x [format %.2f $height] um"
@@ -47,7 +55,9 @@ proc bdrv::write_views {name params scratch} {
     save $name.mag
     lef write $name.lef -hide
     cd $here
-    write_schematic $name $params [file join $scratch $name.spice]
+    if {$params ne ""} {
+        write_schematic $name $params [file join $scratch $name.spice]
+    }
 }
 
 # ----------------------------------------------------------------------

@@ -14,9 +14,9 @@ The library holds the cells below.
 | bdrv_slice_island | slice, NMOS drain reaches the pad through a ballast and island | in the build  |
 | bdrv_slice_typea  | slice, PMOS drain also passes the NMOS ballast                 | in the build  |
 | bdrv_slice_typeb  | slice, as typea with a P+ island diode in the PMOS well        | in the build  |
-| bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | not built yet |
-| bdrv_term         | 100 ohm differential termination with centre tap CT            | not built yet |
-| bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | not built yet |
+| bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | in the build  |
+| bdrv_term         | 100 ohm differential termination with centre tap CT            | in the build  |
+| bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | in the build  |
 
 ## 3. Slice layout
 
@@ -67,6 +67,20 @@ The project's current check, checks/current.py, reads the built GDS, finds the o
 ### 3.2 Ballast
 
 The ballast of every ballasted slice is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance of the RC-extracted netlist in doc/ballast.rst, which `make ballast-report` writes. `checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`. The island slice agrees with its extraction within 15 percent; typea and typeb do not yet, and stand in signoff/pending.
+
+### 3.3 Bias cell, termination and row
+
+The bias cell and the termination are drawn on the tracks of the default slice, taken from the slice that the generator draws first in the same run, so every strap of section 3 runs through them on the same rows and they abut at either end of a row. Their pad, supply and VBIAS straps carry their pins as in a slice; bdrv_term adds CT on Metal5 at the bottom edge.
+
+| Cell      | Size (um)        | Contents                                                                                         |
+|-----------|------------------|--------------------------------------------------------------------------------------------------|
+| bdrv_bias | 39.84 by 121.14  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
+| bdrv_term | 54.24 by 121.14  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
+| bdrv_row  | 173.76 by 121.14 | bdrv_bias, two bdrv_slice_typeb and bdrv_term abutted and flattened; one D pin for both slices; VBIAS inside, with no pin |
+
+Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA within the kit's 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8) and holds at least 142 contacts at 0.3 mA per cut in the single row of cuts that the kit's rppd generator draws. Magic writes no EXTBlock for rppd, so the build adds it to the GDS (gen/extblock.py) as the resistor's poly grown by 0.18 um. The centre tap between the arms runs on Metal3 and Metal5 stripes across the middle of the cell, under the TopMetal1 straps.
+
+The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every cell of the same height, the slices on one pitch, and the row of the same height.
 
 ## 4. Use
 
