@@ -86,13 +86,19 @@ $(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) $(wildcard cells/bdr
 extract: lef
 	signoff extract signoff/bdrv.toml
 
-# DC current check of every slice at its 18 mA rating
+# DC current check of every slice at its 18 mA rating, of the termination
+# arms and of the row straps at the row's 42.35 mA
 current: lef
 	status=0; \
 	for cell in $(CELLS); do \
 	    echo "current check: $$cell"; \
 	    $(PYTHON) checks/current.py $(BUILD)/gds/$$cell.gds --current 18 || status=1; \
 	done; \
+	echo "current check: bdrv_term"; \
+	$(PYTHON) checks/current.py $(BUILD)/gds/bdrv_term.gds --path PADP:PADN --current 42.35 || status=1; \
+	echo "current check: bdrv_row"; \
+	$(PYTHON) checks/current.py $(BUILD)/gds/bdrv_row.gds --through PADP,PADN,IOVDD,IOVSS \
+	    --current 42.35 || status=1; \
 	test $$status -eq 0
 
 # Ballast check of every ballasted slice, on the GDS alone

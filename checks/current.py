@@ -1,5 +1,5 @@
 # ======================================================================
-# current.py             DC current check of the output path
+# current.py             DC current check of slices, cells and rows
 # ======================================================================
 
 import argparse
@@ -28,6 +28,10 @@ CONT_LIMIT      = 0.3
 VIA1_4_LIMIT    = 0.4
 TOPVIA1_LIMIT   = 1.4
 TOPVIA2_LIMIT   = 10.0
+
+# SG13G2 Process Specification, section 2.8: DC current of an rppd body
+# per um of its width across the flow
+RPPD_LIMIT_PER_UM = 1.2
 
 # ----------------------------------------------------------------------
 # Layers
@@ -58,10 +62,24 @@ CUTS = {
 }
 
 GATPOLY        = (5, 0)
+NSD            = (7, 0)
+PSD            = (14, 0)
 SALBLOCK       = (28, 0)
 NWELL          = (31, 0)
+EXTBLOCK       = (111, 0)
+POLYRES        = (128, 0)
 LABEL_DATATYPE = 25
 BALLAST_KEY    = "hvndiffres/active"
+
+# rppd bodies lie in the GatPoly plane and touch their heads there
+PLANES = {"rppd": "GatPoly"}
+
+# The extraction file gives plain poly no sheet value. rppd heads are
+# salicided like rsil, so the rsil figure stands in for them; it only
+# sets how the current spreads along a head.
+RPPD_KEY         = "pres/active"
+HEAD_KEY         = "nres/active"
+POLY_CONTACT_KEY = "pc"
 
 # The extraction file treats silicided diffusion as a device terminal
 # and gives it no sheet value, so the usual silicided figure of about
@@ -81,6 +99,7 @@ ARRAY_GAP_UM    = 0.5
 GRID_UM         = 1.0
 TABLE_ROWS      = 10
 TYPICAL_VARIANT = "(),(lvs)"
+SHARED_VARIANT  = "*"
 
 
 class CheckError(Exception):
@@ -91,7 +110,7 @@ class CheckError(Exception):
 # Technology file
 # ----------------------------------------------------------------------
 
-def read_tech(path):
+def read_tech(path, poly=False):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -106,10 +125,34 @@ def read_tech(path):
     sheets["Ballast"] = need(resist, BALLAST_KEY, "resist", path) / 1000.0
     cut_ohms = {name: need(contact, spec[3], "contact", path) / 1000.0
                 for name, spec in CUTS.items()}
+
+    # Poly of the path mode. The kit gives its resistor sheets in the
+    # 'variants *' block, which Magic applies to every variant.
+    if poly:
+        shared = variant_block(lines, SHARED_VARIANT)
+        shared_resist = parse_block(shared, path, allow_none=True)[0] if shared else {}
+        for name, key in (("rppd", RPPD_KEY), ("GatPoly", HEAD_KEY)):
+            value = resist.get(key, shared_resist.get(key))
+            if value is None:
+                raise CheckError(f"technology file {path} gives no 'resist {key}' in its "
+                                 f"variants {TYPICAL_VARIANT} block nor in its "
+                                 f"variants {SHARED_VARIANT} block")
+            sheets[name] = value / 1000.0
+        cut_ohms["PolyCont"] = need(contact, POLY_CONTACT_KEY, "contact", path) / 1000.0
     return sheets, cut_ohms
 
 
 def typical_block(lines, path):
+    block = variant_block(lines, TYPICAL_VARIANT)
+    if block is None:
+        raise CheckError(f"technology file {path} has no complete "
+                         f"'variants {TYPICAL_VARIANT}' block in its extract section")
+    return block
+
+
+def variant_block(lines, variant):
+    """Numbered lines of the extract section's block for one variant list,
+    or None."""
     inside_extract = False
     start = None
     for number, line in enumerate(lines):
@@ -125,13 +168,14 @@ def typical_block(lines, path):
             return list(enumerate(lines[start:number], start + 1))
         elif keyword == "end":
             break
-        elif keyword == "variants" and "".join(words[1:]) == TYPICAL_VARIANT:
+        elif keyword == "variants" and "".join(words[1:]) == variant:
             start = number + 1
-    raise CheckError(f"technology file {path} has no complete "
-                     f"'variants {TYPICAL_VARIANT}' block in its extract section")
+    return None
 
 
-def parse_block(block, path):
+def parse_block(block, path, allow_none=False):
+    """Resist and contact values of one block. With allow_none, a 'None'
+    value (a type that is no electrical node) is passed over."""
     resist, contact = {}, {}
     for number, line in block:
         words = line.split()
@@ -140,6 +184,8 @@ def parse_block(block, path):
         if words[0] not in ("resist", "contact") or len(words) not in (3, 4):
             raise CheckError(f"technology file {path}, line {number}: "
                              f"unparsed line '{line.strip()}'")
+        if allow_none and words[2] == "None":
+            continue
         try:
             value = float(words[2])
         except ValueError:
@@ -342,7 +388,7 @@ def overlaps(low_side, high_side):
             b += 1
 
 
-def build_mesh(layout, cell, sheets, cut_ohms):
+def build_mesh(layout, cell, sheets, cut_ohms, poly=False):
     mesh = Mesh()
     min_segment = round(SEGMENT_MIN_UM / layout.dbu)
 
@@ -356,21 +402,45 @@ def build_mesh(layout, cell, sheets, cut_ohms):
     for name, (spec, _, _) in WIRES.items():
         if name != "Activ":
             mesh.add_region(name, region_of(layout, cell, spec), sheets[name], min_segment)
+    if poly:
+        polyres = region_of(layout, cell, POLYRES)
+        mesh.add_region("GatPoly", region_of(layout, cell, GATPOLY) - polyres,
+                        sheets["GatPoly"], min_segment)
+        mesh.add_region("rppd", rppd_bodies(layout, cell, polyres, salblock),
+                        sheets["rppd"], min_segment)
     index = BoxIndex(mesh.boxes, mesh.layer, round(GRID_UM / layout.dbu))
 
     # Resistors and cuts
-    pairs = touching_pairs(list(zip(mesh.layer, mesh.boxes)), list(zip(mesh.layer, mesh.boxes)))
+    planes = [PLANES.get(layer, layer) for layer in mesh.layer]
+    pairs = touching_pairs(list(zip(planes, mesh.boxes)), list(zip(planes, mesh.boxes)))
     cuts = []
     for name, (spec, below, above, _, _) in CUTS.items():
         for polygon in region_of(layout, cell, spec).each():
             box = box_tuple(polygon.bbox())
             lower = index.best_overlap(below, box)
             upper = index.best_overlap(above, box)
+            ohms = cut_ohms[name]
+            if lower is None and name == "Cont" and poly:
+                lower = index.best_overlap("GatPoly", box)
+                ohms = cut_ohms["PolyCont"]
             if lower is not None and upper is not None:
-                cuts.append((name, lower, upper, 1.0 / cut_ohms[name], box))
+                cuts.append((name, lower, upper, 1.0 / ohms, box))
 
     mesh.freeze(pairs, cuts)
     return mesh, index, gates
+
+
+def rppd_bodies(layout, cell, polyres, salblock):
+    """PolyRes that Magic reads as rppd: under EXTBlock, SalBlock and pSD,
+    without nSD."""
+    bodies = (polyres & region_of(layout, cell, EXTBLOCK) & salblock
+              & region_of(layout, cell, PSD)) - region_of(layout, cell, NSD)
+    others = polyres - bodies
+    if not others.is_empty():
+        box = next(iter(others.each())).bbox().to_dtype(layout.dbu)
+        raise CheckError(f"PolyRes at {box} is no rppd body; the check has the sheet "
+                         f"value of rppd only")
+    return bodies
 
 
 # ----------------------------------------------------------------------
@@ -395,8 +465,12 @@ class UnionFind:
 
 
 def build_nets(mesh, index, labels):
+    """Nets of the conductors; a resistor body is a net of its own, apart
+    from its heads."""
     nets = UnionFind(len(mesh.boxes))
-    for first, second in zip(mesh.first.tolist(), mesh.second.tolist()):
+    body = mesh.layer == "rppd"
+    inside = body[mesh.first] == body[mesh.second]
+    for first, second in zip(mesh.first[inside].tolist(), mesh.second[inside].tolist()):
         nets.join(first, second)
     for lower, upper in zip(mesh.lower.tolist(), mesh.upper.tolist()):
         nets.join(lower, upper)
@@ -558,6 +632,71 @@ def conductance_matrix(mesh, position, size):
 
 
 # ----------------------------------------------------------------------
+# Feeds at the cell edges
+# ----------------------------------------------------------------------
+
+def labelled(names, net):
+    found = [root for root, name in names.items() if name == net]
+    if not found:
+        raise CheckError(f"no net is labelled {net}")
+    return found
+
+
+def edge_segments(mesh, bbox, side):
+    if side == "left":
+        return mesh.boxes[:, 0] == bbox.left
+    return mesh.boxes[:, 2] == bbox.right
+
+
+def net_at_edge(mesh, roots, names, net, edges, side):
+    segments = np.isin(roots, labelled(names, net)) & edges[side]
+    if not segments.any():
+        raise CheckError(f"net {net} does not reach the {side} edge of the cell")
+    return segments
+
+
+def solve_feed(mesh, members, sources, ground, current):
+    """Node voltages with the current fed into each source, all segments
+    of one source a single node, and the ground segments at 0 V."""
+    first = np.concatenate([mesh.first, mesh.lower])
+    second = np.concatenate([mesh.second, mesh.upper])
+    if (members[first] != members[second]).any():
+        raise CheckError("solve failed: the fed conductors touch conductors outside them")
+    fed = np.logical_or.reduce(sources)
+    if (fed & ground).any():
+        raise CheckError("solve failed: one segment is both fed and grounded")
+
+    free = np.flatnonzero(members & ~ground & ~fed)
+    position = np.full(len(mesh.boxes), -1, dtype=np.int64)
+    position[free] = np.arange(len(free))
+    for number, source in enumerate(sources):
+        position[source] = len(free) + number
+    right = np.zeros(len(free) + len(sources))
+    right[len(free):] = current
+
+    matrix = conductance_matrix(mesh, position, len(right))
+    try:
+        values = scipy.sparse.linalg.splu(matrix).solve(right)
+    except (RuntimeError, ValueError) as error:
+        raise CheckError(f"solve failed ({error})")
+    if not np.all(np.isfinite(values)):
+        raise CheckError("solve failed: node voltages are not finite")
+
+    voltages = np.zeros(len(mesh.boxes))
+    known = position >= 0
+    voltages[known] = values[position[known]]
+    return voltages
+
+
+def path_groups(mesh, roots):
+    """Net roots joined across the resistor bodies, one group per segment."""
+    groups = UnionFind(len(mesh.boxes))
+    for first, second in zip(roots[mesh.first].tolist(), roots[mesh.second].tolist()):
+        groups.join(first, second)
+    return np.array([groups.find(root) for root in roots.tolist()], dtype=np.int64)
+
+
+# ----------------------------------------------------------------------
 # Wires
 # ----------------------------------------------------------------------
 
@@ -575,7 +714,8 @@ def judge_wires(mesh, roots, nets, cases, dbu):
     first_owns = extent(mesh.boxes[mesh.first], along) <= extent(mesh.boxes[mesh.second], along)
     owner = np.where(first_owns, mesh.first, mesh.second)
     other = np.where(first_owns, mesh.second, mesh.first)
-    limited = np.array([WIRES[layer][2] is not None for layer in mesh.layer.tolist()])
+    limited = np.array([layer in WIRES and WIRES[layer][2] is not None
+                        for layer in mesh.layer.tolist()], dtype=bool)
     keep = limited[owner] & np.isin(roots[owner], list(nets))
     if not keep.any():
         return []
@@ -671,10 +811,55 @@ def box_gap(first, second):
 
 
 # ----------------------------------------------------------------------
+# Resistor bodies
+# ----------------------------------------------------------------------
+
+def judge_bodies(mesh, roots, names, members, cases, dbu):
+    """Each rppd body against its current per um of width, the current
+    and width taken where a head meets the body."""
+    body = mesh.layer == "rppd"
+    rim = np.flatnonzero((body[mesh.first] != body[mesh.second]) & members[mesh.first])
+    inner = np.where(body[mesh.first[rim]], mesh.first[rim], mesh.second[rim])
+    outer = np.where(body[mesh.first[rim]], mesh.second[rim], mesh.first[rim])
+    inflows = np.array([mesh.conductance[rim] * (voltages[outer] - voltages[inner])
+                        for voltages in cases.values()]).reshape(len(cases), -1)
+
+    heads = defaultdict(lambda: defaultdict(list))
+    for k, (segment, head) in enumerate(zip(inner.tolist(), outer.tolist())):
+        heads[int(mesh.polygon[segment])][int(roots[head])].append(k)
+
+    rows = []
+    names_of_cases = list(cases)
+    for polygon, by_head in heads.items():
+        segments = np.flatnonzero(body & (mesh.polygon == polygon))
+        boxes = mesh.boxes[segments]
+        place = np.concatenate([boxes[:, :2].min(axis=0), boxes[:, 2:].max(axis=0)])
+        worst = None
+        for head, rims in by_head.items():
+            width = mesh.length[rim[rims]].sum() * dbu
+            flows = inflows[:, rims].sum(axis=1)
+            case = int(np.argmax(np.abs(flows)))
+            ratio = abs(flows[case]) / (RPPD_LIMIT_PER_UM * width)
+            if worst is None or ratio > worst["ratio"]:
+                others = [net_name(other, names, {}) for other in by_head if other != head]
+                ends = [net_name(head, names, {})] + others
+                if flows[case] < 0:
+                    ends.reverse()
+                worst = {"net": "-".join(ends), "layer": "rppd", "place": place,
+                         "size": f"{width:.3f} um", "current": abs(flows[case]),
+                         "limit": RPPD_LIMIT_PER_UM * width, "ratio": ratio,
+                         "case": names_of_cases[case]}
+        rows.append(worst)
+    return rows
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
 def net_name(net, names, middles):
+    if isinstance(net, str):
+        return net
     if net in names:
         return names[net]
     if net in middles:
@@ -709,18 +894,47 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+def net_pair(value):
+    first, colon, second = value.partition(":")
+    if not colon or not first or not second or ":" in second:
+        raise argparse.ArgumentTypeError(f"'{value}' is not NETA:NETB")
+    if first == second:
+        raise argparse.ArgumentTypeError(f"'{value}' names one net twice")
+    return first, second
+
+
+def net_list(value):
+    nets = value.split(",")
+    if not all(nets):
+        raise argparse.ArgumentTypeError(f"'{value}' holds an empty net name")
+    if len(set(nets)) != len(nets):
+        raise argparse.ArgumentTypeError(f"'{value}' names a net twice")
+    return nets
+
+
 def arguments():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     parser = Parser(prog="checks/current.py",
-                    description="DC current check of the bdrv output path")
-    parser.add_argument("gds", help="flat slice GDS")
-    parser.add_argument("--current", type=float, default=DEFAULT_CURRENT, metavar="MA",
-                        help="rated DC current of the slice in mA (default 18)")
+                    description="DC current check of bdrv slices, cells and rows")
+    parser.add_argument("gds", help="flat slice, cell or row GDS")
+    parser.add_argument("--current", type=float, metavar="MA",
+                        help="rated DC current in mA (default 18 for the output path; "
+                             "required with --path and --through)")
     parser.add_argument("--tech", metavar="FILE",
                         default=os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "magic",
                                              "ihp-sg13g2-extract.tech"),
                         help="Magic extraction file of the kit")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--path", type=net_pair, metavar="NETA:NETB",
+                      help="current from NETA to NETB, both at the same cell edge, "
+                           "through conductors and rppd bodies")
+    mode.add_argument("--through", type=net_list, metavar="NET[,NET...]",
+                      help="current along each net from one cell edge to the other")
     options = parser.parse_args()
+    if options.current is None:
+        if options.path or options.through:
+            parser.error("--current must be given with --path and --through")
+        options.current = DEFAULT_CURRENT
     if not options.current > 0:
         parser.error("--current must be above 0 mA")
     return options
@@ -735,8 +949,7 @@ def check(options):
     # Mesh and nets
     mesh, index, gates = build_mesh(layout, cell, sheets, cut_ohms)
     roots, names = build_nets(mesh, index, labels_of(layout, cell))
-    print(f"mesh: {len(mesh.boxes)} segments, {len(mesh.first)} resistors, "
-          f"{len(mesh.lower)} cuts")
+    print_mesh(mesh)
 
     # Output devices
     devices = classify(find_fingers(layout, cell, mesh, gates, roots), names)
@@ -756,6 +969,103 @@ def check(options):
 
     # Ratios
     rows = judge_wires(mesh, roots, nets, cases, dbu) + judge_cuts(mesh, roots, nets, cases, dbu)
+    return verdict(rows, names, middles, dbu)
+
+
+def check_path(options):
+    start, end = options.path
+    sheets, cut_ohms = read_tech(options.tech, poly=True)
+    layout, cell = read_layout(options.gds)
+    dbu = layout.dbu
+    print(f"cell: {cell.name}, {options.current:g} mA from {start} to {end}, "
+          f"both at one cell edge")
+
+    # Mesh, nets and path
+    mesh, index, _ = build_mesh(layout, cell, sheets, cut_ohms, poly=True)
+    roots, names = build_nets(mesh, index, labels_of(layout, cell))
+    print_mesh(mesh)
+    groups = path_groups(mesh, roots)
+    members = np.isin(groups, groups[np.isin(roots, labelled(names, start))])
+    if not (members & np.isin(roots, labelled(names, end))).any():
+        raise CheckError(f"no path from {start} to {end} through conductors and rppd bodies")
+    bodies = np.unique(mesh.polygon[members & (mesh.layer == "rppd")])
+    print(f"path: {len(np.unique(roots[members])) - len(bodies)} nets, "
+          f"{len(bodies)} rppd bodies")
+
+    # Solves fed at each edge
+    bbox = cell.bbox()
+    edges = {side: edge_segments(mesh, bbox, side) for side in ("left", "right")}
+    cases = {}
+    for side in edges:
+        sources = net_at_edge(mesh, roots, names, start, edges, side)
+        ground = net_at_edge(mesh, roots, names, end, edges, side) & members
+        for group in np.unique(groups[sources]).tolist():
+            if not (ground & (groups == group)).any():
+                raise CheckError(f"no path from {start} to {end} at the {side} edge")
+        cases[side] = solve_feed(mesh, members, [sources], ground, options.current)
+
+    # Ratios
+    nets = set(np.unique(roots[members]).tolist())
+    rows = (judge_wires(mesh, roots, nets, cases, dbu) + judge_cuts(mesh, roots, nets, cases, dbu)
+            + judge_bodies(mesh, roots, names, members, cases, dbu))
+    if not rows:
+        raise CheckError(f"no conductor with a limit lies between {start} and {end}")
+    return verdict(rows, names, {}, dbu)
+
+
+def check_through(options):
+    sheets, cut_ohms = read_tech(options.tech)
+    layout, cell = read_layout(options.gds)
+    dbu = layout.dbu
+    print(f"cell: {cell.name}, {options.current:g} mA along each of "
+          f"{', '.join(options.through)}, edge to edge")
+
+    # Mesh and nets
+    mesh, index, _ = build_mesh(layout, cell, sheets, cut_ohms)
+    roots, names = build_nets(mesh, index, labels_of(layout, cell))
+    print_mesh(mesh)
+    bbox = cell.bbox()
+    edges = {side: edge_segments(mesh, bbox, side) for side in ("left", "right")}
+    ends = {net: {side: net_at_edge(mesh, roots, names, net, edges, side) for side in edges}
+            for net in options.through}
+
+    # Every part of a net must reach both edges, or its solve is singular.
+    nets = set()
+    for net in options.through:
+        for root in labelled(names, net):
+            part = roots == root
+            for side in edges:
+                if not (part & edges[side]).any():
+                    box = mesh.boxes[part]
+                    place = " ".join(f"{value * dbu:.3f}" for value in
+                                     np.concatenate([box[:, :2].min(axis=0),
+                                                     box[:, 2:].max(axis=0)]))
+                    raise CheckError(f"net {net} has a part ({place}) that does not "
+                                     f"reach the {side} edge of the cell")
+            nets.add(root)
+    members = np.isin(roots, list(nets))
+
+    # Solves in both directions
+    cases = {}
+    for entry, leave in (("left", "right"), ("right", "left")):
+        sources = [ends[net][entry] for net in options.through]
+        ground = np.logical_or.reduce([ends[net][leave] for net in options.through])
+        cases[f"{entry}-{leave}"] = solve_feed(mesh, members, sources, ground,
+                                               options.current)
+
+    # Ratios
+    rows = judge_wires(mesh, roots, nets, cases, dbu) + judge_cuts(mesh, roots, nets, cases, dbu)
+    if not rows:
+        raise CheckError(f"no conductor with a limit lies on {', '.join(options.through)}")
+    return verdict(rows, names, {}, dbu)
+
+
+def print_mesh(mesh):
+    print(f"mesh: {len(mesh.boxes)} segments, {len(mesh.first)} resistors, "
+          f"{len(mesh.lower)} cuts")
+
+
+def verdict(rows, names, middles, dbu):
     rows.sort(key=lambda row: -row["ratio"])
     print_table(rows, names, middles, dbu)
     over = sum(1 for row in rows if row["ratio"] > 1.0)
@@ -769,6 +1079,10 @@ def check(options):
 def main():
     options = arguments()
     try:
+        if options.path:
+            return check_path(options)
+        if options.through:
+            return check_through(options)
         return check(options)
     except CheckError as error:
         print(f"current: ERROR {error}")

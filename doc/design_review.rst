@@ -116,9 +116,8 @@ is not built yet is named as the one that will carry the check.
      - high
      - Each arm is sized for the rail-to-rail bound of 3.6 V / 85 ohm =
        42.35 mA: 49 um wide, 1.16 mA/um at the bound.
-     - bdrv_term as drawn (README section 3.3). The current check of the
-       arms at 42.35 mA stands in signoff/pending
-       (unbuilt:current_row_term) until its resistor mode runs in CI.
+     - The current check of bdrv_term at 42.35 mA in ``make current``
+       (see C3), and the termination rows term_r and term_bw.
    * - 8.2
      - Only typeb is abutted in sign-off, although all four styles are
        promised to be interchangeable in a row.
@@ -181,11 +180,16 @@ is not built yet is named as the one that will carry the check.
        straps carried part of the 42.35 mA row current by their sheet
        resistance, over their own limits.
      - high
-     - The TopMetal1 row straps (PADP, PADN, IOVDD, IOVSS) are 3 um
-       and their lower straps stop 0.3 um short of the cell edges, so
-       TopMetal1 alone carries the row current between cells.
-     - Drawn in every slice. The current check at 42.35 mA along the row
-       straps waits for bdrv_row and bdrv_term (signoff/pending).
+     - The TopMetal1 row straps (PADP, PADN, IOVDD, IOVSS) are 3 um and
+       their lower straps stop 0.3 um short of the cell edges. Inside a
+       cell a pad strap's Metal5 joins TopMetal1 in one place only (MP's
+       plates, or a 2 um spot), because Metal5 joined at two places apart
+       shares the row current (first found by the check at 1.21 and 1.32,
+       and on the row's own Metal5 pin drawn over the whole row).
+     - ``make current``: checks/current.py --through PADP,PADN,IOVDD,IOVSS
+       at 42.35 mA on bdrv_row (highest ratio 0.941, on TopMetal1), and the
+       tests/run group current (through_shares, through_metal2_inside,
+       through_metal2_past and the cases that must stop it).
    * - C2
      - The generator accepted WF 16 um with the default finger counts, a
        slice of about 20.7 mA at ff, -40 C into 100 ohm against the 18 mA
@@ -206,10 +210,12 @@ is not built yet is named as the one that will carry the check.
        at 0.3 mA per cut, under the row's 42.35 mA.
      - medium
      - Each arm rated for 42.35 mA: body 49 um wide, 144 contacts per
-       head in the generator's single row of cuts.
-     - The contact count is read from the GDS (144 per head, README
-       section 3.3). The current check of bdrv_term at 42.35 mA stands in
-       signoff/pending until its resistor mode runs in CI.
+       head in the generator's single row of cuts, and centre tap stripes
+       over the whole head with 116 Via2 cuts per head.
+     - ``make current``: checks/current.py --path PADP:PADN at 42.35 mA on
+       bdrv_term (highest ratio 0.980, the head contacts), and the tests/run
+       group current (path_shares, path_rppd_inside, path_rppd_past and
+       the cases that must stop it).
    * - C4
      - Nothing bounded WP, WN, L or S from above, so WP 1000 um was
        accepted, and the smallest finger width gave about 23 mV of swing.

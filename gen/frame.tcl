@@ -46,21 +46,24 @@ proc bdrv::slice_tracks {half band height hb width} {
 # ----------------------------------------------------------------------
 
 # In a cell without output devices the tracks join nothing by themselves.
-# This joins each pad strap's metal5 to its TopMetal1, each VDD and VSS
+# This joins each pad strap's metal5 to its TopMetal1 at one 2 um spot
+# (see pad_spot), each VDD and VSS
 # rail to its TopMetal1, and the two IOVDD straps by a metal3 spine at the
-# right edge. VDD and VSS stacks keep clear of the spans in keep_out.
-proc bdrv::frame_joins {tracks width {keep_out {}}} {
+# right edge. VDD and VSS stacks lie within range (default: 2.6 um from
+# either edge) and keep clear of the spans in keep_out.
+proc bdrv::frame_joins {tracks width {keep_out {}} {range {}}} {
+    if {$range eq ""} { set range [list 2.6 [expr {$width - 2.6}]] }
     variable lower_inset
     foreach net {PADP PADN} {
         lassign [dict get $tracks $net metal5] m0 m1
         lassign [dict get $tracks $net metal6] t0 t1
-        set y0 [expr {max($m0, $t0)}]
-        set y1 [expr {min($m1, $t1)}]
-        rect via5 1.0 [expr {$y0 + 0.32}] [expr {$width - 1.0}] [expr {$y1 - 0.32}]
+        set x [expr {$width / 2.0}]
+        rect via5 [expr {$x - 1.0}] [expr {max($m0, $t0) + 0.32}] [expr {$x + 1.0}] \
+            [expr {min($m1, $t1) - 0.32}]
     }
     foreach net {VDD VSS} {
         lassign [dict get $tracks $net metal2] y0 y1
-        foreach x [stack_positions 2.6 [expr {$width - 2.6}] $keep_out] {
+        foreach x [stack_positions {*}$range $keep_out] {
             stack 2 6 $x $y0 [expr {$x + 1.5}] $y1
         }
     }
@@ -77,12 +80,14 @@ proc bdrv::frame_joins {tracks width {keep_out {}}} {
 # ----------------------------------------------------------------------
 
 # Paints every track over the cell width as a pin; VBIAS only where
-# directions names it, because a row keeps it inside. Pad straps keep their
-# metal5 0.3 um short of the cell edges, so that TopMetal1 alone carries
-# the row current between cells. directions gives the class of VBIAS,
-# PADP and PADN; supplies are inout. A port is made from a spot where only
-# its own label lies, and an inner shape's port before the one over it.
-proc bdrv::frame_pins {tracks width directions} {
+# directions names it, because a row keeps it inside. Pad straps keep
+# their metal5 0.3 um short of the cell edges, so that TopMetal1 alone
+# carries the row current between cells; a row labels the metal5 of one
+# of its cells, pad_span, rather than join them all. directions gives the
+# class of VBIAS, PADP and PADN; supplies are inout. A port is made from a
+# spot where only its own label lies, and an inner shape's port before
+# the one over it.
+proc bdrv::frame_pins {tracks width directions {pad_span {}}} {
     set spot [expr {$width / 2.0}]
     if {[dict exists $directions VBIAS]} {
         lassign [dict get $tracks VBIAS] y0 y1
@@ -105,11 +110,12 @@ proc bdrv::frame_pins {tracks width directions} {
     }
 
     set inset 0.3
+    if {$pad_span eq ""} { set pad_span [list $inset [expr {$width - $inset}]] }
     foreach net {PADP PADN} {
         lassign [dict get $tracks $net metal5] m0 m1
         lassign [dict get $tracks $net metal6] t0 t1
         set class [dict get $directions $net]
-        pin $net metal5 $inset $m0 [expr {$width - $inset}] $m1 $class signal
+        pin $net metal5 [lindex $pad_span 0] $m0 [lindex $pad_span 1] $m1 $class signal
         set y [expr {$t1 > $m1 ? $t1 - 0.2 : $t0 + 0.1}]
         pin $net metal6 0 $t0 $width $t1 $class signal [list $spot $y]
     }

@@ -408,8 +408,9 @@ proc bdrv::draw_edge_band {frame pmos} {
     set pad_lower [list [expr {[lindex $pad_top 0] - 0.8}] [expr {[lindex $pad_top 1] - 0.5}]]
     rect metal5 $lower_inset {*}[lindex $pad_lower 0] $inner [lindex $pad_lower 1]
     rect metal6 0 {*}[lindex $pad_top 0] $width [lindex $pad_top 1]
-    rect via5 [expr {$lower_inset + 0.5}] [expr {[lindex $pad_top 0] + 0.32}] \
-        [expr {$inner - 0.5}] [lindex $pad_lower 1]
+    if {[dict get $pmos drain_net] ne "pad"} {
+        pad_spot $width [lindex $pad_top 0] [lindex $pad_lower 1]
+    }
 
     # IOVDD strap
     set iovdd [list [expr {[lindex $pad_top 1] + $top_space}] [expr {[lindex $pad_top 1] + $top_space + $row_strap}]]
@@ -477,6 +478,15 @@ proc bdrv::draw_pad_diode {frame tie row pad_lower} {
     set anode_x1 [expr {$x + $w + 0.29}]
     rect metal2 $anode_x0 [expr {$y + 0.385}] $anode_x1 [expr {[lindex $pad_lower 0] + 0.6}]
     stack 2 5 $anode_x0 [lindex $pad_lower 0] $anode_x1 [expr {[lindex $pad_lower 0] + 0.6}]
+}
+
+# Joins a pad strap's metal5 to its TopMetal1 over 2 um at the cell's
+# centre, where MP's plates do not join them already. Metal5 joined to
+# TopMetal1 at two places apart would share the current that runs along
+# a row, over its own limit.
+proc bdrv::pad_spot {width y0 y1} {
+    set x [expr {$width / 2.0}]
+    rect via5 [expr {$x - 1.0}] [expr {$y0 + 0.32}] [expr {$x + 1.0}] $y1
 }
 
 # TopMetal1 pad trunk from the output row's plate up to the pad strap,

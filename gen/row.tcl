@@ -35,7 +35,9 @@ proc bdrv::draw_row {name slice slice_width count tracks} {
     flatten -nolabels $name
     load $name
     pin D metal2 [expr {[lindex $d_pins 0] - $rail}] 0 [expr {[lindex $d_pins 0] + $rail}] 0.6 input signal
-    frame_pins $tracks $width {PADP inout PADN inout}
+    set first [expr {[lindex $d_pins 0] - $d_x}]
+    frame_pins $tracks $width {PADP inout PADN inout} \
+        [list [expr {$first + 0.3}] [expr {$first + $slice_width - 0.3}]]
     set term_x [expr {$width - $term_width}]
     pin CT metal5 [expr {$term_x + 0.5}] 0 [expr {$term_x + 1.3}] 1.2 inout signal
     return [list $width [dict get $tracks height]]

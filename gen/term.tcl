@@ -9,9 +9,9 @@ namespace eval bdrv {
     variable term_arm {49 8.57}
     variable term_width 54.24
 
-    # centre tap stripes on metal3 and metal5, each under the 30 um slit
-    # limit: count, width, space
-    variable term_stripes {3 12.0 1.0}
+    # centre tap stripes on metal3 and metal5 over the heads, each under
+    # the 30 um slit limit: count and space
+    variable term_stripes {2 1.0}
 }
 
 # ----------------------------------------------------------------------
@@ -41,15 +41,31 @@ proc bdrv::draw_term {name tracks} {
     term_to_pad [dict get $lower span] [dict get $lower bottom] $padn_y1
 
     # centre tap between the inner heads, and its pin on the bottom edge
-    set stripes [term_stripes $x [lindex [dict get $lower top] 1] [lindex [dict get $upper bottom] 0]]
+    # the stripes keep the wide-line space (M3.f, 0.6 um) from the frame's
+    # IOVDD spine at the right edge
+    lassign [dict get $lower span] s0 s1
+    set stripes [term_stripes [list $s0 [expr {min($s1, $width - 2.3 - 0.7)}]] \
+        [lindex [dict get $lower top] 1] [lindex [dict get $upper bottom] 0]]
     term_pin $x [dict get $lower top] $stripes
 
-    # guard rings to the inner IOVSS straps
-    set tie_x [expr {$width - 4.3}]
+    # guard rings to the inner IOVSS straps, at the left margin beside
+    # the stripes
+    set tie_x 0.6
     term_ring $tie_x [dict get $lower ring_top] [lindex [dict get $tracks IOVSS] 0]
     term_ring $tie_x [dict get $upper ring_bottom] [lindex [dict get $tracks IOVSS] 1]
 
-    frame_joins $tracks $width [list [list [lindex $stripes 0 0] [lindex $stripes end 1]]]
+    # Pad straps twice as wide on TopMetal1, inwards, so that their
+    # metal5 takes little of a row's current passing along the row
+    lassign [dict get $tracks PADP metal6] t0 t1
+    rect metal6 0 [expr {$t0 - 3.0}] $width $t1
+    lassign [dict get $tracks PADN metal6] t0 t1
+    rect metal6 0 $t0 $width [expr {$t1 + 3.0}]
+    foreach {net edge} [list PADP [expr {[lindex [dict get $tracks PADP metal6] 0] - 3.0}] \
+                             PADN [expr {[lindex [dict get $tracks PADN metal6] 1] + 3.0}]] {
+        term_wide_strap [dict get $upper span] [dict get $lower span] $net $edge $tracks
+    }
+
+    frame_joins $tracks $width {} {0.5 2.0}
     flatten -nolabels $name
     load $name
     frame_pins $tracks $width {VBIAS inout PADP inout PADN inout}
@@ -89,15 +105,18 @@ proc bdrv::term_to_pad {span head strap_edge} {
 }
 
 # Centre tap stripes on metal3 and metal5 from the lower arm's inner
-# head (y0) to the upper arm's (y1). Each head meets the stripes through
-# via2 along it and a metal4 pad under each stripe. Returns the stripes'
-# x spans.
-proc bdrv::term_stripes {x y0 y1} {
+# head (y0) to the upper arm's (y1), covering the heads' whole span, so
+# that no head strip carries current along itself. Each head meets the
+# stripes through via2 along it and a metal4 pad under each stripe.
+# Returns the stripes' x spans.
+proc bdrv::term_stripes {span y0 y1} {
     variable term_stripes
-    lassign $term_stripes count stripe space
+    lassign $term_stripes count space
+    lassign $span x0 x1
+    set stripe [expr {($x1 - $x0 - ($count - 1) * $space) / $count}]
     set stripes {}
     for {set i 0} {$i < $count} {incr i} {
-        set left [expr {$x + 1.0 + $i * ($stripe + $space)}]
+        set left [expr {$x0 + $i * ($stripe + $space)}]
         lappend stripes [list $left [expr {$left + $stripe}]]
     }
     foreach span $stripes {
@@ -114,6 +133,22 @@ proc bdrv::term_stripes {x y0 y1} {
         rect via2 $s0 [expr {$y1 + 0.045}] $s1 [expr {$y1 + 0.37 - 0.045}]
     }
     return $stripes
+}
+
+# TopVia1 from the metal4 and metal5 plates of a head to the widened
+# TopMetal1 pad strap, over the part that the widening adds
+proc bdrv::term_wide_strap {upper lower net edge tracks} {
+    if {$net eq "PADP"} {
+        lassign $upper x0 x1
+        set m0 [lindex [dict get $tracks PADP metal5] 0]
+        rect metal5 $x0 [expr {$edge + 0.1}] $x1 $m0
+        rect via5 $x0 [expr {$edge + 0.42}] $x1 [expr {$m0 - 0.1}]
+    } else {
+        lassign $lower x0 x1
+        set m1 [lindex [dict get $tracks PADN metal5] 1]
+        rect metal5 $x0 $m1 $x1 [expr {$edge - 0.1}]
+        rect via5 $x0 [expr {$m1 + 0.1}] $x1 [expr {$edge - 0.42}]
+    }
 }
 
 # CT pin on the bottom edge: metal4 from the first stripe's lower end,

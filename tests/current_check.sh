@@ -18,7 +18,7 @@ build_timeout_seconds=300
 default_tolerance=0.01
 limit_tolerance=0.0005
 
-keys='fixture|options|tech|slice|status|over|message|tolerance|row'
+keys='fixture|options|tech|slice|status|over|message|tolerance|row|match'
 
 # ----------------------------------------------------------------------
 # Case files
@@ -75,6 +75,11 @@ tech_file() {
                 "$kit_tech" > "$dir/no_via1.tech" \
                 && shorter "$dir/no_via1.tech" && echo "$dir/no_via1.tech"
             ;;
+        no_rppd)
+            awk '!($1 == "resist" && $2 == "pres/active")' \
+                "$kit_tech" > "$dir/no_rppd.tech" \
+                && shorter "$dir/no_rppd.tech" && echo "$dir/no_rppd.tech"
+            ;;
         *)
             return 1
             ;;
@@ -111,6 +116,24 @@ case_gds() {
 # ratio case
 table_rows() {
     awk '/^net / { inside = 1; next } /^current: / { inside = 0 } inside' "$1"
+}
+
+# The printed row with the net, layer and size of one expected row,
+# wherever it stands in the table
+matching_row() {
+    local expected=$1 printed
+    local -a e p
+    read -r -a e <<< "$expected"
+    shift
+    for printed in "$@"; do
+        read -r -a p <<< "$printed"
+        if [ "${p[0]:-}" = "${e[0]}" ] && [ "${p[1]:-}" = "${e[1]}" ] \
+            && [ "${p[6]:-}" = "${e[2]}" ] && [ "${p[7]:-}" = "${e[3]}" ]; then
+            echo "$printed"
+            return 0
+        fi
+    done
+    return 1
 }
 
 # One expected row (net layer size unit current limit) against one
@@ -167,7 +190,7 @@ run_case() {
     local name=$1 file=$cases/$1 dir=$work_root/$1
     local fixture options tech slice statuses over message tolerance
     local gds tech_path status last problem expected printed
-    local -a option_words expected_rows printed_rows
+    local -a option_words expected_rows matched_rows printed_rows
     mkdir -p "$dir"
 
     problem=$(unparsed_lines "$file")
@@ -184,6 +207,7 @@ run_case() {
     message=$(case_values "$file" message)
     tolerance=$(case_values "$file" tolerance)
     mapfile -t expected_rows < <(case_values "$file" row)
+    mapfile -t matched_rows < <(case_values "$file" match)
 
     if [ -z "$statuses" ] || { [ -z "$fixture" ] && [ -z "$slice" ]; }; then
         echo "FAIL current/$name: the case gives no status, or neither fixture nor slice"
@@ -231,6 +255,17 @@ run_case() {
         printed=${printed_rows[k]:-}
         if [ -z "$printed" ]; then
             echo "FAIL current/$name: no table row $((k + 1))"
+            return
+        fi
+        problem=$(compare_row "$expected" "$printed" "${tolerance:-$default_tolerance}")
+        if [ -n "$problem" ]; then
+            echo "FAIL current/$name: $problem"
+            return
+        fi
+    done
+    for expected in "${matched_rows[@]}"; do
+        if ! printed=$(matching_row "$expected" "${printed_rows[@]}"); then
+            echo "FAIL current/$name: no table row for $expected"
             return
         fi
         problem=$(compare_row "$expected" "$printed" "${tolerance:-$default_tolerance}")

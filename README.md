@@ -62,7 +62,7 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. `make current` runs it on both slices, and `make test` includes it. Run on the build of 2026-12-20 that the README's figures come from (section 7), the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, and 0.931 in typea and typeb, on a pad band of the output row.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. Run on the build of 2026-12-20 that the README's figures come from (section 7), the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, and 0.931 in typea and typeb, on a pad band of the output row.
 
 ### 3.2 Ballast
 
