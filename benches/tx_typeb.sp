@@ -46,9 +46,10 @@ CPADN   PADN   IOVSS  2p
 * Transient
 * ======================================================================
 
-* tstep also bounds the step at 10 ps. A 50 ps bound would make the run
-* four times faster but moves the delay by up to 4 ps at ff.
-.tran 10p 122n
+* The step is bounded at 50 ps, which keeps the run four times shorter
+* than the 10 ps of tstep alone; the delay moves by at most 4.3 ps (ff)
+* and the current by less than its fifth digit.
+.tran 10p 122n 0 50p
 
 * ======================================================================
 * Swing and delay
