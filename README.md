@@ -62,7 +62,7 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. Run on the build of 2026-12-20 that the README's figures come from (section 7), the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, and 0.931 in typea and typeb, on a pad band of the output row.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-20 at commit 45e1f82 the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row, on the 3 um TopMetal1 pad straps.
 
 ### 3.2 Ballast
 
@@ -119,12 +119,12 @@ The generator must give a clean slice for every parameter set that it accepts. A
 
     make range
 
-and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The signoff run of 2026-12-20 (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, both on the RC-extracted netlists.
+and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The CI run of 2026-12-20 at commit 45e1f82 (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, on the RC-extracted netlists.
 
 | Row           | tt       | ss      | ff       | Limit           | Variant                |
 |---------------|----------|---------|----------|-----------------|------------------------|
-| range_swing   | 0.165 V  |         |          | at least 0.05 V | bdrv_range_floor_plain |
-| range_current | 11.08 mA | 7.04 mA | 15.51 mA | at most 18 mA   | bdrv_range_cap_island  |
+| range_swing   | 0.166 V  |         |          | at least 0.05 V | bdrv_range_floor_plain |
+| range_current | 11.49 mA | 7.21 mA | 16.16 mA | at most 18 mA   | bdrv_range_fine_plain  |
 
 ## 6. Tools
 
@@ -140,38 +140,54 @@ The build and tests need:
 
 ## 7. First figures
 
-The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD until bdrv_term and bdrv_bias exist. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge) and the average IOVDD current over 8 bits of 1010 at 100 Mb/s. The figures below come from `signoff run signoff/bdrv.toml` on 2026-12-20 at commit 9c4215b (verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge) and the average IOVDD current over 8 bits of 1010 at 100 Mb/s. The figures below come from the CI run of 2026-12-20 at commit 45e1f82 (`signoff run signoff/bdrv.toml`, verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
-| Corner            | Swing, plain | Swing, island | Delay, plain | Delay, island | Current, plain | Current, island | Limits                                   |
-|-------------------|--------------|---------------|--------------|---------------|----------------|-----------------|------------------------------------------|
-| tt, 27 C, 3.3 V   | 1.111 V      | 1.107 V       | 0.838 ns     | 0.845 ns      | 11.15 mA       | 11.11 mA        | at least 0.6 V, at most 1.2 ns and 18 mA |
-| ss, 125 C, 3.0 V  | 0.708 V      | 0.706 V       | 1.369 ns     | 1.375 ns      | 7.00 mA        | 6.99 mA         | at least 0.6 V, at most 2.5 ns and 18 mA |
-| ff, -40 C, 3.6 V  | 1.560 V      | 1.550 V       | 0.593 ns     | 0.599 ns      | 15.81 mA       | 15.72 mA        | at least 0.6 V, at most 2.5 ns and 18 mA |
+| Corner           | Style  | Swing   | Delay    | Current  |
+|------------------|--------|---------|----------|----------|
+| tt, 27 C, 3.3 V  | plain  | 1.110 V | 0.838 ns | 11.14 mA |
+| tt, 27 C, 3.3 V  | island | 1.106 V | 0.846 ns | 11.10 mA |
+| tt, 27 C, 3.3 V  | typea  | 1.097 V | 0.852 ns | 11.01 mA |
+| tt, 27 C, 3.3 V  | typeb  | 1.097 V | 0.852 ns | 11.01 mA |
+| ss, 125 C, 3.0 V | plain  | 0.707 V | 1.368 ns | 7.00 mA  |
+| ss, 125 C, 3.0 V | island | 0.706 V | 1.374 ns | 6.98 mA  |
+| ss, 125 C, 3.0 V | typea  | 0.702 V | 1.383 ns | 6.95 mA  |
+| ss, 125 C, 3.0 V | typeb  | 0.702 V | 1.384 ns | 6.95 mA  |
+| ff, -40 C, 3.6 V | plain  | 1.558 V | 0.598 ns | 15.79 mA |
+| ff, -40 C, 3.6 V | island | 1.548 V | 0.604 ns | 15.70 mA |
+| ff, -40 C, 3.6 V | typea  | 1.529 V | 0.611 ns | 15.51 mA |
+| ff, -40 C, 3.6 V | typeb  | 1.529 V | 0.611 ns | 15.51 mA |
 
-The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half. Without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss, which is finding B3 of the design review.
+The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt) and a current of at most 18 mA. At tt over the datasheet temperatures typeb gives 1.240, 1.097 and 0.914 V of swing and 0.755, 0.852 and 1.001 ns of delay at -40, 27 and 125 C (limits 0.6 V and 1.5 ns). The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half; without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss (finding B3 of the design review).
+
+The bias cell and termination benches give, in the same run:
+
+| Row              | tt        | ss        | ff        | tt, -40 to 125 C     | Limit             |
+|------------------|-----------|-----------|-----------|----------------------|-------------------|
+| bias_drop        | 0 mV      | 0 mV      | 0 mV      | 0 mV                 | at most 50 mV     |
+| bias_current     | 0 uA      | 0 uA      | 0 uA      | 0 uA                 | at most 100 uA    |
+| bias_startup     | 1.35 us   | 1.40 us   | 1.31 us   | 1.34 to 1.36 us      | at most 5 us      |
+| bias_ripple      | 146 mV    | 96 mV     | 196 mV    | 126 to 164 mV        | at most 50 mV     |
+| term_r           | 100.3 ohm | 111.2 ohm | 90.6 ohm  | 99.6 to 101.9 ohm    | 85 to 115 ohm     |
+| term_bw          | 1.55 GHz  | 1.40 GHz  | 1.72 GHz  | 1.53 to 1.56 GHz     | at least 1 GHz    |
+
+VBIAS draws only gate leakage, so its drop and current round to zero. The ripple misses by three times: the cascode gates of 8 slices couple about 80 mV into VBIAS at each edge of D, more than an ideal 10 pF would hold, so it stands in signoff/pending for a design change (decoupling in every slice or a lower VBIAS impedance) rather than a larger bias cell.
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine, one command at a time on an otherwise idle machine; the slice rows on 2026-12-19 for the slices of 33.12 um by 109.86 um, the range rows and the whole-CI rows on 2026-12-20 at commit 7eeb245. Core-minutes are user plus system time.
+CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20, the whole-CI rows at the commits named. Core-minutes are user plus system time.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
-| build, both slices                      | `make`                                               | 3.3 s      | 0.05         |
 | build, one slice                        | `make slice STYLE=island`                            | 2.1 s      | 0.03         |
-| extract, both slices                    | `signoff extract signoff/bdrv.toml`                  | 4.2 s      | 0.12         |
-| drc, both slices                        | `signoff run signoff/bdrv.toml --only drc`           | 12.9 s     | 0.50         |
-| lvs, both slices                        | `signoff run signoff/bdrv.toml --only lvs`           | 3.0 s      | 0.09         |
-| pex, both slices                        | `signoff run signoff/bdrv.toml --only pex`           | 5.0 s      | 0.15         |
-| tx bench, one corner (tt, ss, ff)       | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 34 to 40 s | 0.58 to 0.67 |
-| spec, two benches at three corners      | `signoff run signoff/bdrv.toml --only spec`          | 44.7 s     | 3.92         |
-| build, 13 range variants                | `make -j8 range`                                     | 3.6 s      | 0.37         |
+| tx bench, one corner, one style         | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 32 s       | 0.5          |
+| bias bench, one corner (8 slices)       | one run inside `signoff run signoff/bdrv.toml`       | 60 to 106 s (loaded) | 1 to 1.8 |
 | range sign-off, whole                   | `signoff run signoff/bdrv_range.toml`                | 117.5 s    | 5.19         |
-| range bench, one corner                 | DC run inside the range sign-off                     | 100 s      | 1.7          |
-| own tests                               | `tests/run`                                          | 15.4 s     | 0.68         |
-| whole CI on a clean clone               | `bash .ci/run`                                       | 212 s      | 12.4         |
-| whole CI, pinned to 2 cores             | `taskset -c 0,1 bash .ci/run`                        | 388 s      | 11.8         |
+| whole CI, commit 7eeb245 (two styles)   | `bash .ci/run`                                       | 212 s      | 12.4         |
+| same, pinned to 2 cores                 | `taskset -c 0,1 bash .ci/run`                        | 388 s      | 11.8         |
+| whole CI, commit 1e50ae3 (10 ps tx step) | `bash .ci/run`                                      | 607 s      | 45.5         |
+| whole CI, commit 45e1f82                | `bash .ci/run`                                       | 459 s      | 26.5         |
 
-Simulation is about 9.1 core-minutes so far (3.9 for the tx benches, 5.2 for the range bench), so the plan's estimates for characterisation and the later benches still stand.
+Bounding the tx benches' step at 50 ps (commit 45e1f82) cut the whole CI run from 45.5 to 26.5 core-minutes. On 2 cores the 26.5 core-minutes, most of them simulation that runs in parallel, should come to about 15 minutes; that is an estimate, not yet measured at this commit.
 
 ## 9. Repository
 
