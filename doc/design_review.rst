@@ -44,10 +44,10 @@ is not built yet is named as the one that will carry the check.
      - high
      - MP 100 um, MNC and MNS 60 um each, sized at ss 125 C, with the area
        limit raised to 6,000 um2.
-     - Rows swing_plain and swing_island at tt, ss and ff on the extracted
-       netlists (benches tx_plain and tx_island): 0.692 V and 0.693 V at
-       ss in the signoff run of 2026-12-19. The typeb rows at tt -40, 27
-       and 125 C wait for tx_typeb (not built yet).
+     - Rows swing_STYLE of all four styles at tt, ss and ff on the
+       extracted netlists (benches tx_plain, tx_island, tx_typea,
+       tx_typeb): 0.702 to 0.707 V at ss, and swing_temps_typeb 0.914 V at
+       tt, 125 C, in the CI run of 2026-12-20 at commit 45e1f82.
    * - R3
      - Terminated pads settle near 33 and 67 percent of IOVDD, so the 10
        and 90 percent slew points are never crossed and the Liberty tables
@@ -106,8 +106,8 @@ is not built yet is named as the one that will carry the check.
        bits of 1010, datasheet temperatures only at tt for typeb, bias
        and termination, and the kit comparison at tt only.
      - CI time of every landing and the core-minute table of the README:
-       3.4 core-minutes for a whole CI run on 2026-12-19, 2.2 of them
-       simulation.
+       26.5 core-minutes for a whole CI run at commit 45e1f82, after the tx
+       benches' step was bounded at 50 ps (45.5 core-minutes before).
    * - 8.1
      - The termination arm is rated for two slices while a row may hold
        eight. Eight slices drive about 32 mA through arms drawn for about
