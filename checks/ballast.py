@@ -2,7 +2,7 @@
 # ballast.py             Ballast report and check of the island drains
 # ======================================================================
 
-import argparse
+import functools
 import os
 import re
 import sys
@@ -14,6 +14,9 @@ import scipy.sparse
 import scipy.sparse.csgraph
 import scipy.sparse.linalg
 import klayout.db as db
+
+from common import (CheckError, Parser, guarded, need, parse_block, read_layout, region_of,
+                    required_block, tech_lines)
 
 # ----------------------------------------------------------------------
 # Layers
@@ -68,75 +71,19 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf
                     re.IGNORECASE)
 
 
-class BallastError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------
 # Technology file
 # ----------------------------------------------------------------------
 
 def read_variants(path):
     """Sheet (ohm/sq) and contact (ohm per cut) values of each variant."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BallastError(f"technology file {path} is unreadable ({error})")
-
+    lines = tech_lines(path)
     values = {}
     for bound, spec in VARIANTS:
-        resist, contact = parse_block(variant_block(lines, spec, path), path)
+        resist, contact = parse_block(required_block(lines, spec, path), path)
         values[bound] = (need(resist, SHEET_KEY, "resist", spec, path) / 1000.0,
                          need(contact, CONTACT_KEY, "contact", spec, path) / 1000.0)
     return values
-
-
-def variant_block(lines, spec, path):
-    inside_extract = False
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0]
-        if keyword == "extract":
-            inside_extract = True
-        elif not inside_extract:
-            continue
-        elif keyword in ("variants", "end") and start is not None:
-            return list(enumerate(lines[start:number], start + 1))
-        elif keyword == "end":
-            break
-        elif keyword == "variants" and "".join(words[1:]) == spec:
-            start = number + 1
-    raise BallastError(f"technology file {path} has no complete "
-                       f"'variants {spec}' block in its extract section")
-
-
-def parse_block(block, path):
-    resist, contact = {}, {}
-    for number, line in block:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] not in ("resist", "contact") or len(words) not in (3, 4):
-            raise BallastError(f"technology file {path}, line {number}: "
-                               f"unparsed line '{line.strip()}'")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise BallastError(f"technology file {path}, line {number}: "
-                               f"unparsed value '{words[2]}'")
-        (resist if words[0] == "resist" else contact)[words[1]] = value
-    return resist, contact
-
-
-def need(table, key, kind, spec, path):
-    if key not in table:
-        raise BallastError(f"technology file {path} gives no '{kind} {key}' "
-                           f"in its variants {spec} block")
-    return table[key]
 
 
 # ----------------------------------------------------------------------
@@ -201,24 +148,7 @@ class Gds:
         return value * self.dbu
 
     def region(self, spec):
-        index = self.layout.find_layer(*spec)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged()
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise BallastError(f"no GDS at {path}")
-    drawing = db.Layout()
-    try:
-        drawing.read(path)
-    except RuntimeError as error:
-        raise BallastError(f"GDS {path} is unreadable ({error})")
-    tops = drawing.top_cells()
-    if len(tops) != 1:
-        raise BallastError(f"GDS {path} holds {len(tops)} top cells, not one")
-    return drawing, tops[0]
+        return region_of(self.layout, self.cell, spec)
 
 
 def find_devices(gds):
@@ -258,7 +188,7 @@ def find_islands(gds):
     salblock = gds.region(SALBLOCK)
     ballasts = list((activ & salblock).each())
     if not ballasts:
-        raise BallastError(f"no ballasted device in {gds.cell.name}: "
+        raise CheckError(f"no ballasted device in {gds.cell.name}: "
                            f"no Activ lies under SalBlock")
 
     silicided = activ - gates - salblock
@@ -279,12 +209,12 @@ def finger_chain(gds, ballast, pieces, gate_pieces):
     box = ballast.bbox()
     place = f"ballast at x {gds.um(box.center().x):.3f} um, y {gds.um(box.center().y):.3f} um"
     if not ballast.is_box():
-        raise BallastError(f"{place} is not a rectangle")
+        raise CheckError(f"{place} is not a rectangle")
 
     left = touching(pieces, db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1))
     right = touching(pieces, db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1))
     if len(left) != 1 or len(right) != 1:
-        raise BallastError(f"{place} does not lie between two pieces of silicided Activ")
+        raise CheckError(f"{place} does not lie between two pieces of silicided Activ")
 
     # The drain is the side with a gate beyond it
     sides = []
@@ -298,10 +228,10 @@ def finger_chain(gds, ballast, pieces, gate_pieces):
         sides.append((piece, [gate_pieces[k].bbox() for k in found]))
     drains = [side for side in sides if side[1]]
     if len(drains) != 1:
-        raise BallastError(f"{place} has a gate beyond {len(drains)} of its two sides, not one")
+        raise CheckError(f"{place} has a gate beyond {len(drains)} of its two sides, not one")
     gates = drains[0][1]
     if len(gates) != 1:
-        raise BallastError(f"the drain beside the {place} meets {len(gates)} gates, not one")
+        raise CheckError(f"the drain beside the {place} meets {len(gates)} gates, not one")
     island = [side[0] for side in sides if not side[1]][0]
     return island, gates[0]
 
@@ -348,7 +278,7 @@ def row_device(gds, devices, island):
              if any(other.box.bottom < box.top and other.box.top > box.bottom
                     for other in device.islands)]
     if len(found) != 1:
-        raise BallastError(f"island at x {gds.um(box.center().x):.3f} um, "
+        raise CheckError(f"island at x {gds.um(box.center().x):.3f} um, "
                            f"y {gds.um(box.center().y):.3f} um has no contact and "
                            f"{len(found)} devices in its row, not one")
     return found[0]
@@ -360,9 +290,9 @@ def island_net(gds, nets, silicided, island):
     place = f"island at x {gds.um(point.x):.3f} um, y {gds.um(point.y):.3f} um"
     net = nets.probe_net(silicided, point)
     if net is None or not net.name:
-        raise BallastError(f"{place} reaches no labelled net")
+        raise CheckError(f"{place} reaches no labelled net")
     if "," in net.name:
-        raise BallastError(f"{place} reaches a net labelled {net.name}")
+        raise CheckError(f"{place} reaches a net labelled {net.name}")
     return net.name
 
 
@@ -383,7 +313,7 @@ class Netlist:
         for name, first, second, line in self.channels:
             on_pad = [node for node in (first, second) if base_net(node) == pad]
             if len(on_pad) == 2:
-                raise BallastError(f"netlist {self.path}, line {line}: {name} has both "
+                raise CheckError(f"netlist {self.path}, line {line}: {name} has both "
                                    f"channel nodes on {pad}")
             nodes.extend(on_pad)
         return nodes
@@ -395,12 +325,12 @@ def base_net(node):
 
 def read_netlist(netlist, path, cell):
     if not os.path.exists(path):
-        raise BallastError(f"no netlist at {path}")
+        raise CheckError(f"no netlist at {path}")
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise BallastError(f"netlist {path} is unreadable ({error})")
+        raise CheckError(f"netlist {path} is unreadable ({error})")
 
     inside = found = False
     for number, card in cards(lines):
@@ -414,7 +344,7 @@ def read_netlist(netlist, path, cell):
         elif inside:
             parse_card(netlist, words, number, path)
     if not found:
-        raise BallastError(f"netlist {path} holds no subcircuit {cell}")
+        raise CheckError(f"netlist {path} holds no subcircuit {cell}")
 
 
 def cards(lines):
@@ -438,7 +368,7 @@ def parse_card(netlist, words, number, path):
     if letter == "R" and len(words) >= 4:
         ohms = spice_value(words[3])
         if ohms is None or not ohms > 0:
-            raise BallastError(f"netlist {path}, line {number}: resistor {words[0]} "
+            raise CheckError(f"netlist {path}, line {number}: resistor {words[0]} "
                                f"has no positive value ('{words[3]}')")
         netlist.resistors.append((words[1], words[2], ohms))
         return
@@ -447,7 +377,7 @@ def parse_card(netlist, words, number, path):
         if positional[-1].lower() == FINGER_MODEL and len(positional) >= 4:
             netlist.channels.append((words[0], positional[0], positional[2], number))
         return
-    raise BallastError(f"netlist {path}, line {number}: unparsed card '{' '.join(words)[:60]}'")
+    raise CheckError(f"netlist {path}, line {number}: unparsed card '{' '.join(words)[:60]}'")
 
 
 def spice_value(text):
@@ -509,7 +439,7 @@ def two_terminal(resistors, first, second):
     current[0] = 1.0
     voltages = np.atleast_1d(scipy.sparse.linalg.spsolve(reduced, current))
     if not np.all(np.isfinite(voltages)):
-        raise BallastError("solve failed: node voltages are not finite")
+        raise CheckError("solve failed: node voltages are not finite")
     return float(voltages[0])
 
 
@@ -529,7 +459,7 @@ def count(items, noun):
 
 def single(values, what, device, unit=None):
     if len(set(values)) != 1:
-        raise BallastError(f"{device.name} has unequal {what} ({span(values, unit)}), "
+        raise CheckError(f"{device.name} has unequal {what} ({span(values, unit)}), "
                            f"which the formula does not cover; the ballast check names them")
     return values[0]
 
@@ -538,7 +468,7 @@ def measure(gds, device):
     um = lambda value: f"{gds.um(value):.3f} um"
     fingers = device.fingers
     if not all(island.cuts for island in device.islands):
-        raise BallastError(f"{device.name} has an island without contacts, which the "
+        raise CheckError(f"{device.name} has an island without contacts, which the "
                            f"formula does not cover; the ballast check names it")
     return {
         "width":   gds.um(single([finger.width for finger in fingers],
@@ -566,7 +496,7 @@ def report_rows(gds, netlist, variants):
         # Extracted
         drains = netlist.drains(device.pad)
         if len(drains) != sizes["fingers"]:
-            raise BallastError(f"netlist {netlist.path} holds {len(drains)} {FINGER_MODEL} "
+            raise CheckError(f"netlist {netlist.path} holds {len(drains)} {FINGER_MODEL} "
                                f"fingers on {device.pad}, the GDS {sizes['fingers']} "
                                f"fingers of {device.name}")
         rest = {node for a, b, _ in netlist.resistors for node in (a, b)
@@ -575,7 +505,7 @@ def report_rows(gds, netlist, variants):
         near, far = drain_side(netlist.resistors, set(drains), rest, device.pad)
         extracted = two_terminal(netlist.resistors, near, far)
         if extracted is None:
-            raise BallastError(f"netlist {netlist.path} has no resistive path between the "
+            raise CheckError(f"netlist {netlist.path} has no resistive path between the "
                                f"drains of {device.name} and its islands")
 
         difference = (extracted - formula["typical"]) / formula["typical"]
@@ -708,7 +638,7 @@ def write_document(options, variants, rows, status):
         with open(options.doc, "w") as handle:
             handle.write("\n".join(lines[:-1]) + "\n")
     except OSError as error:
-        raise BallastError(f"cannot write {options.doc} ({error})")
+        raise CheckError(f"cannot write {options.doc} ({error})")
 
 
 def pending_reason(path):
@@ -720,8 +650,8 @@ def pending_reason(path):
                 if key == PENDING_KEY and reason.strip():
                     return reason.strip().rstrip(".") + "."
     except OSError as error:
-        raise BallastError(f"cannot read {path} ({error})")
-    raise BallastError(f"{path} holds no {PENDING_KEY} row with a reason")
+        raise CheckError(f"cannot read {path} ({error})")
+    raise CheckError(f"{path} holds no {PENDING_KEY} row with a reason")
 
 
 def paragraph(text):
@@ -799,19 +729,13 @@ def print_devices(gds):
 # Main
 # ----------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(self.format_usage().rstrip())
-        print(f"ballast: ERROR {message}")
-        sys.exit(2)
-
-
 def arguments():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     tech = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech")
-    parser = Parser(prog="checks/ballast.py",
+    parser = Parser(prog="checks/ballast.py", check_name="ballast",
                     description="Ballast report and check of the bdrv island drains")
-    tools = parser.add_subparsers(dest="tool", required=True, parser_class=Parser)
+    tools = parser.add_subparsers(dest="tool", required=True,
+                                  parser_class=functools.partial(Parser, check_name="ballast"))
 
     report = tools.add_parser("report", help="R_ballast against the RC-extracted netlist")
     report.add_argument("pairs", nargs="+", metavar="GDS NETLIST",
@@ -876,14 +800,8 @@ def run_check(options):
 
 def main():
     options = arguments()
-    prefix = f"ballast {options.tool}"
-    try:
-        return run_report(options) if options.tool == "report" else run_check(options)
-    except BallastError as error:
-        print(f"{prefix}: ERROR {error}")
-    except Exception as error:
-        print(f"{prefix}: ERROR the {options.tool} crashed ({type(error).__name__}: {error})")
-    return 2
+    action = run_report if options.tool == "report" else run_check
+    return guarded(f"ballast {options.tool}", options.tool, action, options)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ import scipy.sparse
 import scipy.sparse.linalg
 import klayout.db as db
 
+from common import (CheckError, Parser, guarded, need, parse_block, read_layout, region_of,
+                    required_block, tech_lines, variant_block)
+
 # ----------------------------------------------------------------------
 # Limits
 # ----------------------------------------------------------------------
@@ -102,28 +105,19 @@ TYPICAL_VARIANT = "(),(lvs)"
 SHARED_VARIANT  = "*"
 
 
-class CheckError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------
 # Technology file
 # ----------------------------------------------------------------------
 
 def read_tech(path, poly=False):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"technology file {path} is unreadable ({error})")
+    lines = tech_lines(path)
+    resist, contact = parse_block(required_block(lines, TYPICAL_VARIANT, path), path)
 
-    resist, contact = parse_block(typical_block(lines, path), path)
-
-    sheets = {name: need(resist, key, "resist", path) / 1000.0
+    sheets = {name: need(resist, key, "resist", TYPICAL_VARIANT, path) / 1000.0
               for name, (_, key, _) in WIRES.items() if key is not None}
     sheets["Activ"] = SILICIDED_ACTIV_OHMS
-    sheets["Ballast"] = need(resist, BALLAST_KEY, "resist", path) / 1000.0
-    cut_ohms = {name: need(contact, spec[3], "contact", path) / 1000.0
+    sheets["Ballast"] = need(resist, BALLAST_KEY, "resist", TYPICAL_VARIANT, path) / 1000.0
+    cut_ohms = {name: need(contact, spec[3], "contact", TYPICAL_VARIANT, path) / 1000.0
                 for name, spec in CUTS.items()}
 
     # Poly of the path mode. The kit gives its resistor sheets in the
@@ -138,94 +132,14 @@ def read_tech(path, poly=False):
                                  f"variants {TYPICAL_VARIANT} block nor in its "
                                  f"variants {SHARED_VARIANT} block")
             sheets[name] = value / 1000.0
-        cut_ohms["PolyCont"] = need(contact, POLY_CONTACT_KEY, "contact", path) / 1000.0
+        cut_ohms["PolyCont"] = need(contact, POLY_CONTACT_KEY, "contact", TYPICAL_VARIANT,
+                                    path) / 1000.0
     return sheets, cut_ohms
-
-
-def typical_block(lines, path):
-    block = variant_block(lines, TYPICAL_VARIANT)
-    if block is None:
-        raise CheckError(f"technology file {path} has no complete "
-                         f"'variants {TYPICAL_VARIANT}' block in its extract section")
-    return block
-
-
-def variant_block(lines, variant):
-    """Numbered lines of the extract section's block for one variant list,
-    or None."""
-    inside_extract = False
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0]
-        if keyword == "extract":
-            inside_extract = True
-        elif not inside_extract:
-            continue
-        elif keyword in ("variants", "end") and start is not None:
-            return list(enumerate(lines[start:number], start + 1))
-        elif keyword == "end":
-            break
-        elif keyword == "variants" and "".join(words[1:]) == variant:
-            start = number + 1
-    return None
-
-
-def parse_block(block, path, allow_none=False):
-    """Resist and contact values of one block. With allow_none, a 'None'
-    value (a type that is no electrical node) is passed over."""
-    resist, contact = {}, {}
-    for number, line in block:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] not in ("resist", "contact") or len(words) not in (3, 4):
-            raise CheckError(f"technology file {path}, line {number}: "
-                             f"unparsed line '{line.strip()}'")
-        if allow_none and words[2] == "None":
-            continue
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise CheckError(f"technology file {path}, line {number}: "
-                             f"unparsed value '{words[2]}'")
-        (resist if words[0] == "resist" else contact)[words[1]] = value
-    return resist, contact
-
-
-def need(table, key, kind, path):
-    if key not in table:
-        raise CheckError(f"technology file {path} gives no '{kind} {key}' "
-                         f"in its variants {TYPICAL_VARIANT} block")
-    return table[key]
 
 
 # ----------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"GDS {path} is unreadable ({error})")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"GDS {path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
-
-
-def region_of(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
 
 def labels_of(layout, cell):
     labels = []
@@ -603,12 +517,7 @@ def solve(mesh, roots, names, nets, columns, side, edge):
 
     matrix = conductance_matrix(mesh, position, len(unknown))
     right = np.column_stack([columns[state][unknown] for state in STATES])
-    try:
-        values = scipy.sparse.linalg.splu(matrix).solve(right)
-    except (RuntimeError, ValueError) as error:
-        raise CheckError(f"solve failed ({error})")
-    if not np.all(np.isfinite(values)):
-        raise CheckError("solve failed: node voltages are not finite")
+    values = factored_solve(matrix, right)
 
     voltages = {}
     for column, state in enumerate(STATES):
@@ -629,6 +538,16 @@ def conductance_matrix(mesh, position, size):
     keep = rows >= 0
     matrix = scipy.sparse.coo_matrix((values[keep], (rows[keep], cols[keep])), shape=(size, size))
     return matrix.tocsc()
+
+
+def factored_solve(matrix, right):
+    try:
+        values = scipy.sparse.linalg.splu(matrix).solve(right)
+    except (RuntimeError, ValueError) as error:
+        raise CheckError(f"solve failed ({error})")
+    if not np.all(np.isfinite(values)):
+        raise CheckError("solve failed: node voltages are not finite")
+    return values
 
 
 # ----------------------------------------------------------------------
@@ -675,12 +594,7 @@ def solve_feed(mesh, members, sources, ground, current):
     right[len(free):] = current
 
     matrix = conductance_matrix(mesh, position, len(right))
-    try:
-        values = scipy.sparse.linalg.splu(matrix).solve(right)
-    except (RuntimeError, ValueError) as error:
-        raise CheckError(f"solve failed ({error})")
-    if not np.all(np.isfinite(values)):
-        raise CheckError("solve failed: node voltages are not finite")
+    values = factored_solve(matrix, right)
 
     voltages = np.zeros(len(mesh.boxes))
     known = position >= 0
@@ -887,13 +801,6 @@ def print_table(rows, names, middles, dbu):
 # Main
 # ----------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(self.format_usage().rstrip())
-        print(f"current: ERROR {message}")
-        sys.exit(2)
-
-
 def net_pair(value):
     first, colon, second = value.partition(":")
     if not colon or not first or not second or ":" in second:
@@ -914,7 +821,7 @@ def net_list(value):
 
 def arguments():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    parser = Parser(prog="checks/current.py",
+    parser = Parser(prog="checks/current.py", check_name="current",
                     description="DC current check of bdrv slices, cells and rows")
     parser.add_argument("gds", help="flat slice, cell or row GDS")
     parser.add_argument("--current", type=float, metavar="MA",
@@ -1078,17 +985,13 @@ def verdict(rows, names, middles, dbu):
 
 def main():
     options = arguments()
-    try:
-        if options.path:
-            return check_path(options)
-        if options.through:
-            return check_through(options)
-        return check(options)
-    except CheckError as error:
-        print(f"current: ERROR {error}")
-    except Exception as error:
-        print(f"current: ERROR the check crashed ({type(error).__name__}: {error})")
-    return 2
+    if options.path:
+        action = check_path
+    elif options.through:
+        action = check_through
+    else:
+        action = check
+    return guarded("current", "check", action, options)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ kit_tech=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tec
 slice_gds=$repo/build/gds/bdrv_slice_island.gds
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-ballast.XXXXXX")}
 mkdir -p "$work_root" || exit 1
+. "$repo/tests/cases_lib.sh" || exit 1
 
-jobs=$(nproc)
 timeout_seconds=60
 build_timeout_seconds=300
 extract_timeout_seconds=300
@@ -23,33 +23,6 @@ doc_date=2000-01-01
 doc_commit=fixture
 
 keys='tool|fixture|gds|netlist|tech|status|message|worst|row|failure|failures'
-
-# ----------------------------------------------------------------------
-# Case files
-# ----------------------------------------------------------------------
-
-# Every value of one key, one a line
-case_values() {
-    awk -v key="$2" '
-        /^[[:space:]]*(#|$)/ { next }
-        {
-            name = $1
-            sub(/:$/, "", name)
-            if (name != key) next
-            sub(/^[^:]*:[[:space:]]*/, "")
-            sub(/[[:space:]]+$/, "")
-            print
-        }
-    ' "$1"
-}
-
-# Lines that are neither comments nor one of the known keys
-unparsed_lines() {
-    awk -v keys="^($keys):" '
-        /^[[:space:]]*(#|$)/ { next }
-        $1 !~ keys { printf "line %d unparsed; ", NR }
-    ' "$1"
-}
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -63,33 +36,17 @@ tech_file() {
             echo "$kit_tech"
             ;;
         no_high)
-            awk '$1 == "variants" { high = ($2 == "(hrhc),(hrlc)") } !high' \
-                "$kit_tech" > "$dir/no_high.tech" \
-                && shorter "$dir/no_high.tech" && echo "$dir/no_high.tech"
+            tech_copy "$dir" no_high '$1 == "variants" { high = ($2 == "(hrhc),(hrlc)") } !high'
             ;;
         no_low_contact)
-            awk '$1 == "variants" { low = ($2 == "(lrhc),(lrlc)") }
-                 !(low && $1 == "contact" && $2 == "alldiffcont")' \
-                "$kit_tech" > "$dir/no_low_contact.tech" \
-                && shorter "$dir/no_low_contact.tech" && echo "$dir/no_low_contact.tech"
+            tech_copy "$dir" no_low_contact \
+                '$1 == "variants" { low = ($2 == "(lrhc),(lrlc)") }
+                 !(low && $1 == "contact" && $2 == "alldiffcont")'
             ;;
         *)
             return 1
             ;;
     esac
-}
-
-# A broken copy that lost no line would test the kit's own file
-shorter() {
-    [ "$(wc -l < "$1")" -lt "$(wc -l < "$kit_tech")" ]
-}
-
-# Run a fixture script of the case folder into the case's work folder
-fixture_script() {
-    local dir=$1 output=$2 words
-    read -r -a words <<< "$3"
-    (cd "$cases" && timeout "$timeout_seconds" "$python" -B "${words[0]}" "$output" \
-        "${words[@]:1}" >> "$dir/fixture.log" 2>&1 < /dev/null)
 }
 
 # Layout of a case: a fixture, a truncated fixture, a built slice, the
@@ -308,15 +265,12 @@ run_case() {
     # Run
     timeout "$timeout_seconds" "${command[@]}" > "$dir/tool.out" 2> "$dir/tool.err" < /dev/null
     status=$?
-    if [ "$status" -eq 124 ]; then
-        echo "FAIL ballast/$name: the $tool_name timed out after $timeout_seconds s"
+    problem=$(status_problem "$status" "$statuses" "$dir/tool.out" "$tool_name")
+    if [ -n "$problem" ]; then
+        echo "FAIL ballast/$name: $problem"
         return
     fi
     last=$(tail -n 1 "$dir/tool.out")
-    if [[ " $statuses " != *" $status "* ]]; then
-        echo "FAIL ballast/$name: exit $status, expected $statuses ($last)"
-        return
-    fi
     prefix="ballast $tool_name"
     problem=$(judge_verdict "$status" "$last" "$prefix" "$message" "$worst" "$failures")
     if [ -n "$problem" ]; then
@@ -366,41 +320,6 @@ run_case() {
 # Main
 # ----------------------------------------------------------------------
 
-if [ ! -x "$python" ] && ! command -v "$python" > /dev/null; then
-    echo "FAIL ballast/setup: no Python at $python"
-    exit 0
-fi
-if [ ! -f "$kit_tech" ]; then
-    echo "FAIL ballast/setup: no kit technology file at $kit_tech"
-    exit 0
-fi
-
-# Cases run in parallel, each into its own result file, which are then
-# printed in name order.
-names=()
-for file in "$cases"/*; do
-    case $file in
-        *.py) continue ;;
-    esac
-    [ -f "$file" ] && names+=("$(basename "$file")")
-done
-if [ "${#names[@]}" -eq 0 ]; then
-    echo "FAIL ballast/setup: no cases under tests/cases/ballast"
-    exit 0
-fi
-
-for name in "${names[@]}"; do
-    run_case "$name" > "$work_root/$name.result" &
-    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
-        wait -n
-    done
-done
-wait
-
-for name in "${names[@]}"; do
-    if [ -s "$work_root/$name.result" ]; then
-        head -n 1 "$work_root/$name.result"
-    else
-        echo "FAIL ballast/$name: the case gave no result"
-    fi
-done
+require_python ballast || exit 0
+require_kit_tech ballast || exit 0
+run_cases ballast

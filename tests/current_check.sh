@@ -11,41 +11,14 @@ python=${PYTHON_EXE:-/opt/eda/bin/python3}
 kit_tech=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-current.XXXXXX")}
 mkdir -p "$work_root" || exit 1
+. "$repo/tests/cases_lib.sh" || exit 1
 
-jobs=$(nproc)
 timeout_seconds=60
 build_timeout_seconds=300
 default_tolerance=0.01
 limit_tolerance=0.0005
 
 keys='fixture|options|tech|slice|status|over|message|tolerance|row|match'
-
-# ----------------------------------------------------------------------
-# Case files
-# ----------------------------------------------------------------------
-
-# Every value of one key, one a line
-case_values() {
-    awk -v key="$2" '
-        /^[[:space:]]*(#|$)/ { next }
-        {
-            name = $1
-            sub(/:$/, "", name)
-            if (name != key) next
-            sub(/^[^:]*:[[:space:]]*/, "")
-            sub(/[[:space:]]+$/, "")
-            print
-        }
-    ' "$1"
-}
-
-# Lines that are neither comments nor one of the known keys
-unparsed_lines() {
-    awk -v keys="^($keys):" '
-        /^[[:space:]]*(#|$)/ { next }
-        $1 !~ keys { printf "line %d unparsed; ", NR }
-    ' "$1"
-}
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -65,20 +38,16 @@ tech_file() {
             mkdir -p "$dir/tech.d" && echo "$dir/tech.d"
             ;;
         no_typical)
-            awk '$1 == "variants" { typical = ($2 == "(),(lvs)") } !typical' \
-                "$kit_tech" > "$dir/no_typical.tech" \
-                && shorter "$dir/no_typical.tech" && echo "$dir/no_typical.tech"
+            tech_copy "$dir" no_typical \
+                '$1 == "variants" { typical = ($2 == "(),(lvs)") } !typical'
             ;;
         no_via1)
-            awk '$1 == "variants" { typical = ($2 == "(),(lvs)") }
-                 !(typical && $1 == "contact" && $2 == "via1")' \
-                "$kit_tech" > "$dir/no_via1.tech" \
-                && shorter "$dir/no_via1.tech" && echo "$dir/no_via1.tech"
+            tech_copy "$dir" no_via1 \
+                '$1 == "variants" { typical = ($2 == "(),(lvs)") }
+                 !(typical && $1 == "contact" && $2 == "via1")'
             ;;
         no_rppd)
-            awk '!($1 == "resist" && $2 == "pres/active")' \
-                "$kit_tech" > "$dir/no_rppd.tech" \
-                && shorter "$dir/no_rppd.tech" && echo "$dir/no_rppd.tech"
+            tech_copy "$dir" no_rppd '!($1 == "resist" && $2 == "pres/active")'
             ;;
         *)
             return 1
@@ -86,14 +55,9 @@ tech_file() {
     esac
 }
 
-# A broken copy that lost no line would test the kit's own file
-shorter() {
-    [ "$(wc -l < "$1")" -lt "$(wc -l < "$kit_tech")" ]
-}
-
 # Layout of a case: a fixture script's GDS, a built slice, or none
 case_gds() {
-    local dir=$1 fixture=$2 slice=$3 words
+    local dir=$1 fixture=$2 slice=$3
     if [ -n "$slice" ]; then
         (cd "$repo" && timeout "$build_timeout_seconds" make -s slice STYLE="$slice" \
             BUILD="$dir/build" > "$dir/build.log" 2>&1 < /dev/null) || return 1
@@ -101,9 +65,7 @@ case_gds() {
     elif [ "$fixture" = none ]; then
         echo "$dir/missing.gds"
     else
-        read -r -a words <<< "$fixture"
-        (cd "$cases" && timeout "$timeout_seconds" "$python" -B "${words[0]}" "$dir/fixture.gds" \
-            "${words[@]:1}" > "$dir/fixture.log" 2>&1 < /dev/null) || return 1
+        fixture_script "$dir" "$dir/fixture.gds" "$fixture" || return 1
         echo "$dir/fixture.gds"
     fi
 }
@@ -229,15 +191,12 @@ run_case() {
     timeout "$timeout_seconds" "$python" "$check" "$gds" --tech "$tech_path" \
         "${option_words[@]}" > "$dir/check.out" 2> "$dir/check.err" < /dev/null
     status=$?
-    if [ "$status" -eq 124 ]; then
-        echo "FAIL current/$name: the check timed out after $timeout_seconds s"
+    problem=$(status_problem "$status" "$statuses" "$dir/check.out" check)
+    if [ -n "$problem" ]; then
+        echo "FAIL current/$name: $problem"
         return
     fi
     last=$(tail -n 1 "$dir/check.out")
-    if [[ " $statuses " != *" $status "* ]]; then
-        echo "FAIL current/$name: exit $status, expected $statuses ($last)"
-        return
-    fi
     problem=$(judge_verdict "$status" "$last" "$over" "$message")
     if [ -n "$problem" ]; then
         echo "FAIL current/$name: $problem"
@@ -282,41 +241,6 @@ run_case() {
 # Main
 # ----------------------------------------------------------------------
 
-if [ ! -x "$python" ] && ! command -v "$python" > /dev/null; then
-    echo "FAIL current/setup: no Python at $python"
-    exit 0
-fi
-if [ ! -f "$kit_tech" ]; then
-    echo "FAIL current/setup: no kit technology file at $kit_tech"
-    exit 0
-fi
-
-# Cases run in parallel, each into its own result file, which are then
-# printed in name order.
-names=()
-for file in "$cases"/*; do
-    case $file in
-        *.py) continue ;;
-    esac
-    [ -f "$file" ] && names+=("$(basename "$file")")
-done
-if [ "${#names[@]}" -eq 0 ]; then
-    echo "FAIL current/setup: no cases under tests/cases/current"
-    exit 0
-fi
-
-for name in "${names[@]}"; do
-    run_case "$name" > "$work_root/$name.result" &
-    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
-        wait -n
-    done
-done
-wait
-
-for name in "${names[@]}"; do
-    if [ -s "$work_root/$name.result" ]; then
-        head -n 1 "$work_root/$name.result"
-    else
-        echo "FAIL current/$name: the case gave no result"
-    fi
-done
+require_python current || exit 0
+require_kit_tech current || exit 0
+run_cases current

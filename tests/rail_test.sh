@@ -7,42 +7,14 @@ set -u
 repo=$(cd "$(dirname "$0")/.." && pwd)
 cases=$repo/tests/cases/rail
 check=$repo/checks/rail.py
-fixture=$cases/slice_lef.py
 python=${PYTHON_EXE:-/opt/eda/bin/python3}
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-rail.XXXXXX")}
 mkdir -p "$work_root" || exit 1
+. "$repo/tests/cases_lib.sh" || exit 1
 
-jobs=$(nproc)
 timeout_seconds=60
 
 keys='lef|options|status|finding|message'
-
-# ----------------------------------------------------------------------
-# Case files
-# ----------------------------------------------------------------------
-
-# Every value of one key, one a line
-case_values() {
-    awk -v key="$2" '
-        /^[[:space:]]*(#|$)/ { next }
-        {
-            name = $1
-            sub(/:$/, "", name)
-            if (name != key) next
-            sub(/^[^:]*:[[:space:]]*/, "")
-            sub(/[[:space:]]+$/, "")
-            print
-        }
-    ' "$1"
-}
-
-# Lines that are neither comments nor one of the known keys
-unparsed_lines() {
-    awk -v keys="^($keys):" '
-        /^[[:space:]]*(#|$)/ { next }
-        $1 !~ keys { printf "line %d unparsed; ", NR }
-    ' "$1"
-}
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -56,8 +28,7 @@ case_lef() {
     kind=${words[0]:-}
     case $kind in
         fixture)
-            timeout "$timeout_seconds" "$python" -B "$fixture" "$dir/cell_$k.lef" \
-                "${words[@]:1}" >> "$dir/fixture.log" 2>&1 < /dev/null || return 1
+            fixture_script "$dir" "$dir/cell_$k.lef" "slice_lef.py ${words[*]:1}" || return 1
             [ -f "$dir/cell_$k.lef" ] || return 1
             echo "$dir/cell_$k.lef"
             ;;
@@ -130,7 +101,7 @@ judge_output() {
 
 run_case() {
     local name=$1 file=$cases/$1 dir=$work_root/$1
-    local options statuses message status last problem path k
+    local options statuses message status problem path k
     local -a lef_specs expected_findings option_words paths=()
     mkdir -p "$dir"
 
@@ -168,13 +139,9 @@ run_case() {
     timeout "$timeout_seconds" "$python" "$check" "${paths[@]}" "${option_words[@]}" \
         > "$dir/check.out" 2> "$dir/check.err" < /dev/null
     status=$?
-    if [ "$status" -eq 124 ]; then
-        echo "FAIL rail/$name: the check timed out after $timeout_seconds s"
-        return
-    fi
-    last=$(tail -n 1 "$dir/check.out")
-    if [[ " $statuses " != *" $status "* ]]; then
-        echo "FAIL rail/$name: exit $status, expected $statuses ($last)"
+    problem=$(status_problem "$status" "$statuses" "$dir/check.out" check)
+    if [ -n "$problem" ]; then
+        echo "FAIL rail/$name: $problem"
         return
     fi
     problem=$(judge_output "$dir/check.out" "$status" "$message" "${expected_findings[@]}")
@@ -190,37 +157,5 @@ run_case() {
 # Main
 # ----------------------------------------------------------------------
 
-if [ ! -x "$python" ] && ! command -v "$python" > /dev/null; then
-    echo "FAIL rail/setup: no Python at $python"
-    exit 0
-fi
-
-# Cases run in parallel, each into its own result file, which are then
-# printed in name order.
-names=()
-for file in "$cases"/*; do
-    case $file in
-        *.py) continue ;;
-    esac
-    [ -f "$file" ] && names+=("$(basename "$file")")
-done
-if [ "${#names[@]}" -eq 0 ]; then
-    echo "FAIL rail/setup: no cases under tests/cases/rail"
-    exit 0
-fi
-
-for name in "${names[@]}"; do
-    run_case "$name" > "$work_root/$name.result" &
-    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
-        wait -n
-    done
-done
-wait
-
-for name in "${names[@]}"; do
-    if [ -s "$work_root/$name.result" ]; then
-        head -n 1 "$work_root/$name.result"
-    else
-        echo "FAIL rail/$name: the case gave no result"
-    fi
-done
+require_python rail || exit 0
+run_cases rail

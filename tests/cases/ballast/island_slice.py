@@ -3,19 +3,13 @@
 # ======================================================================
 
 import argparse
+import os
+import sys
 
-import klayout.db as db
-
-LAYERS = {
-    "Activ":    (1, 0),
-    "GatPoly":  (5, 0),
-    "Cont":     (6, 0),
-    "Metal1":   (8, 0),
-    "Metal2":   (10, 0),
-    "Via1":     (19, 0),
-    "SalBlock": (28, 0),
-    "Label2":   (10, 25),
-}
+# The drawing module is shared with the fixtures of the other checks
+# and lies one folder up.
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from fixture_drawing import Drawing
 
 # Finger row across x (um)
 SOURCE = 0.5
@@ -29,36 +23,6 @@ CONT_PITCH = 0.34
 CONT_END   = 0.16
 VIA1       = 0.19
 ROW_BOTTOM = 2.0
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-
-class Drawing:
-    """One flat cell drawn in um, with the PADN half mirrored below y 0."""
-
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.mirror = False
-
-    def box(self, layer, x0, y0, x1, y1):
-        if self.mirror:
-            y0, y1 = -y1, -y0
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
-
-    def label(self, text, x, y):
-        if self.mirror:
-            y = -y
-        index = self.layout.layer(*LAYERS["Label2"])
-        self.cell.shapes(index).insert(db.DText(text, x, y))
-
-    def write(self, path):
-        self.layout.write(path)
-
 
 # ----------------------------------------------------------------------
 # One half
@@ -96,7 +60,7 @@ def draw_half(drawing, options, pad):
         x += SPACE
 
     drawing.box("Metal2", 0, strap[0], x, strap[1])
-    drawing.label(pad, x / 2, sum(strap) / 2)
+    drawing.label("Metal2", pad, x / 2, sum(strap) / 2)
 
 
 def draw_gate(drawing, x, bottom, top):

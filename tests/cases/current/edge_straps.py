@@ -3,49 +3,24 @@
 # ======================================================================
 
 import argparse
+import os
+import sys
 
-import klayout.db as db
+# The drawing module is shared with the fixtures of the other checks
+# and lies one folder up.
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from fixture_drawing import Drawing
 
-# Wire: drawing layer, label layer
-WIRES = {
-    "Metal2":    ((10, 0),  (10, 25)),
-    "Metal3":    ((30, 0),  (30, 25)),
-    "Metal5":    ((67, 0),  (67, 25)),
-    "TopMetal1": ((126, 0), (126, 25)),
-}
+# Strap layers
+WIRES = ("Metal2", "Metal3", "Metal5", "TopMetal1")
 
 # Cut between two wires: layer, size, pitch
 CUTS = {
-    ("Metal2", "Metal3"):    ((29, 0),  0.19, 0.48),
-    ("Metal5", "TopMetal1"): ((125, 0), 0.42, 0.84),
+    ("Metal2", "Metal3"):    ("Via2",    0.19, 0.48),
+    ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.84),
 }
 
 VIA_COLUMNS = 2
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-
-class Drawing:
-    """One flat cell drawn in um."""
-
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, spec, x0, y0, x1, y1):
-        index = self.layout.layer(*spec)
-        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
-
-    def label(self, spec, text, x, y):
-        index = self.layout.layer(*spec)
-        self.cell.shapes(index).insert(db.DText(text, x, y))
-
-    def write(self, path):
-        self.layout.write(path)
-
 
 # ----------------------------------------------------------------------
 # Main
@@ -73,21 +48,21 @@ if __name__ == "__main__":
 
     # Straps, each labelled at its left end
     for net, layer, bottom, top, inset in options.strap:
-        drawing.box(WIRES[layer][0], inset, bottom, options.width - inset, top)
-        drawing.label(WIRES[layer][1], net, inset + 0.5, (bottom + top) / 2)
+        drawing.box(layer, inset, bottom, options.width - inset, top)
+        drawing.label(layer, net, inset + 0.5, (bottom + top) / 2)
 
     # Cuts in the middle of the cell where two straps of one net overlap
     for net, lower, bottom, top, _ in options.strap:
         for other, upper, other_bottom, other_top, _ in options.strap:
             if other != net or (lower, upper) not in CUTS:
                 continue
-            spec, size, pitch = CUTS[(lower, upper)]
+            cut, size, pitch = CUTS[(lower, upper)]
             low, high = max(bottom, other_bottom), min(top, other_top)
             rows = int((high - low - size) / pitch)
             for column in range(VIA_COLUMNS):
                 for row in range(rows):
                     x = options.width / 2 + (column - VIA_COLUMNS / 2) * pitch
                     y = low + pitch / 2 + row * pitch
-                    drawing.box(spec, x, y, x + size, y + size)
+                    drawing.box(cut, x, y, x + size, y + size)
 
     drawing.write(options.gds)

@@ -3,19 +3,13 @@
 # ======================================================================
 
 import argparse
+import os
+import sys
 
-import klayout.db as db
-
-LAYERS = {
-    "GatPoly":  (5, 0),
-    "Cont":     (6, 0),
-    "Metal1":   (8, 0),
-    "pSD":      (14, 0),
-    "SalBlock": (28, 0),
-    "EXTBlock": (111, 0),
-    "PolyRes":  (128, 0),
-    "Label1":   (8, 25),
-}
+# The drawing module is shared with the fixtures of the other checks
+# and lies one folder up.
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from fixture_drawing import Drawing
 
 CONT       = 0.16
 CONT_PITCH = 0.34
@@ -26,31 +20,6 @@ TAB_MARGIN = 2.0
 # Straps (y in um): PADN below the strips, the bottom heads under it
 PADN_STRAP = (0.0, 10.0)
 BODY_START = 10.0
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-
-class Drawing:
-    """One flat cell drawn in um."""
-
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
-
-    def label(self, text, x, y):
-        index = self.layout.layer(*LAYERS["Label1"])
-        self.cell.shapes(index).insert(db.DText(text, x, y))
-
-    def write(self, path):
-        self.layout.write(path)
-
 
 # ----------------------------------------------------------------------
 # Strips
@@ -72,11 +41,7 @@ def draw_strip(drawing, left, width, length):
 
     columns = int((width - 0.4 - CONT) / CONT_PITCH) + 1
     for head in (bottom_head, top):
-        for column in range(columns):
-            for row in range(CONT_ROWS):
-                x = left + 0.2 + column * CONT_PITCH
-                y = head + 0.2 + row * CONT_PITCH
-                drawing.box("Cont", x, y, x + CONT, y + CONT)
+        drawing.cut_grid("Cont", CONT, left + 0.2, head + 0.2, columns, CONT_ROWS, CONT_PITCH)
 
 
 # ----------------------------------------------------------------------
@@ -103,9 +68,9 @@ if __name__ == "__main__":
     # Straps
     inset = options.padn_inset
     drawing.box("Metal1", inset, PADN_STRAP[0], options.width - inset, PADN_STRAP[1])
-    drawing.label("PADN", options.width / 2, sum(PADN_STRAP) / 2)
+    drawing.label("Metal1", "PADN", options.width / 2, sum(PADN_STRAP) / 2)
     drawing.box("Metal1", 0, strap_bottom, options.width, strap_bottom + options.padp_strap)
-    drawing.label("PADP", options.width / 2, strap_bottom + options.padp_strap / 2)
+    drawing.label("Metal1", "PADP", options.width / 2, strap_bottom + options.padp_strap / 2)
 
     # Strips, each with a Metal1 tab from its top head to the PADP strap
     for left, width, length in options.strip:

@@ -24,5 +24,5 @@ if __name__ == "__main__":
         drawing.box("Metal2", 0, bottom, WIDTH, top)
     drawing.box("Metal2", LEFT - 1.0, PLATE[0], LEFT + 1.6, PLATE[1])
     drawing.cut_grid("Via1", tiny_slice.VIA1, LEFT - 0.8, VIA_Y, 6, 1, 0.4)
-    drawing.label("PADP", 1.0, sum(WIDE) / 2)
+    drawing.label("Metal2", "PADP", 1.0, sum(WIDE) / 2)
     drawing.write(sys.argv[1])

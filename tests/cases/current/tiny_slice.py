@@ -3,60 +3,16 @@
 # ======================================================================
 
 import argparse
+import os
+import sys
 
-import klayout.db as db
-
-LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "Metal2":  (10, 0),
-    "pSD":     (14, 0),
-    "Via1":    (19, 0),
-    "NWell":   (31, 0),
-    "Label2":  (10, 25),
-}
+# The drawing module is shared with the fixtures of the other checks
+# and lies one folder up.
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from fixture_drawing import Drawing
 
 CONT = 0.16
 VIA1 = 0.19
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-
-class Drawing:
-    """One flat cell drawn in um, with the PADN half mirrored below y 0."""
-
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.mirror = False
-
-    def box(self, layer, x0, y0, x1, y1):
-        if self.mirror:
-            y0, y1 = -y1, -y0
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
-
-    def label(self, text, x, y):
-        if self.mirror:
-            y = -y
-        index = self.layout.layer(*LAYERS["Label2"])
-        self.cell.shapes(index).insert(db.DText(text, x, y))
-
-    def cut_grid(self, layer, size, x0, y0, columns, rows, pitch):
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-
-    def write(self, path):
-        self.layout.write(path)
-
 
 # ----------------------------------------------------------------------
 # One half
@@ -73,12 +29,12 @@ def draw_half(drawing, options, pad, strap_width):
 
     # Straps
     drawing.box("Metal2", 0, 0.0, width, 2.0)
-    drawing.label("IOVSS", width / 2, 1.0)
+    drawing.label("Metal2", "IOVSS", width / 2, 1.0)
     if strap_width > 0:
         drawing.box("Metal2", 0, 8.5, width, 8.5 + strap_width)
-        drawing.label(pad, width / 2, 8.5 + strap_width / 2)
+        drawing.label("Metal2", pad, width / 2, 8.5 + strap_width / 2)
     drawing.box("Metal2", 0, 13.5, width, 15.5)
-    drawing.label("IOVDD", width / 2, 14.5)
+    drawing.label("Metal2", "IOVDD", width / 2, 14.5)
 
     # Devices
     if "MNS" not in drop:

@@ -1,0 +1,122 @@
+# ======================================================================
+# cases_lib.sh           Case files and case runner of the check tests
+# ======================================================================
+
+# Sourced by the test scripts of the checks. The functions read the
+# script's settings (cases, work_root, python, timeout_seconds, keys,
+# kit_tech) and call its run_case.
+
+# ----------------------------------------------------------------------
+# Case files
+# ----------------------------------------------------------------------
+
+# Every value of one key, one a line
+case_values() {
+    awk -v key="$2" '
+        /^[[:space:]]*(#|$)/ { next }
+        {
+            name = $1
+            sub(/:$/, "", name)
+            if (name != key) next
+            sub(/^[^:]*:[[:space:]]*/, "")
+            sub(/[[:space:]]+$/, "")
+            print
+        }
+    ' "$1"
+}
+
+# Lines that are neither comments nor one of the known keys
+unparsed_lines() {
+    awk -v keys="^($keys):" '
+        /^[[:space:]]*(#|$)/ { next }
+        $1 !~ keys { printf "line %d unparsed; ", NR }
+    ' "$1"
+}
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+# A copy of the kit's technology file through an awk program, in the
+# case folder. A copy that lost no line would test the kit's own file.
+tech_copy() {
+    local dir=$1 kind=$2 program=$3
+    awk "$program" "$kit_tech" > "$dir/$kind.tech" \
+        && [ "$(wc -l < "$dir/$kind.tech")" -lt "$(wc -l < "$kit_tech")" ] \
+        && echo "$dir/$kind.tech"
+}
+
+# Run a fixture script of the case folder into the case's work folder
+fixture_script() {
+    local dir=$1 output=$2 words
+    read -r -a words <<< "$3"
+    (cd "$cases" && timeout "$timeout_seconds" "$python" -B "${words[0]}" "$output" \
+        "${words[@]:1}" >> "$dir/fixture.log" 2>&1 < /dev/null)
+}
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+# Exit status of a run against the statuses the case allows; prints the
+# problem, or nothing
+status_problem() {
+    local status=$1 statuses=$2 out=$3 what=$4
+    if [ "$status" -eq 124 ]; then
+        echo "the $what timed out after $timeout_seconds s"
+    elif [[ " $statuses " != *" $status "* ]]; then
+        echo "exit $status, expected $statuses ($(tail -n 1 "$out"))"
+    fi
+}
+
+# ----------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------
+
+require_python() {
+    if [ ! -x "$python" ] && ! command -v "$python" > /dev/null; then
+        echo "FAIL $1/setup: no Python at $python"
+        return 1
+    fi
+}
+
+require_kit_tech() {
+    if [ ! -f "$kit_tech" ]; then
+        echo "FAIL $1/setup: no kit technology file at $kit_tech"
+        return 1
+    fi
+}
+
+# Cases run in parallel, each into its own result file, which are then
+# printed in name order.
+run_cases() {
+    local group=$1 file name jobs
+    local -a names=()
+    jobs=$(nproc)
+    for file in "$cases"/*; do
+        case $file in
+            *.py) continue ;;
+        esac
+        [ -f "$file" ] && names+=("$(basename "$file")")
+    done
+    if [ "${#names[@]}" -eq 0 ]; then
+        echo "FAIL $group/setup: no cases under tests/cases/$group"
+        return 0
+    fi
+
+    for name in "${names[@]}"; do
+        run_case "$name" > "$work_root/$name.result" &
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
+            wait -n
+        done
+    done
+    wait
+
+    for name in "${names[@]}"; do
+        if [ -s "$work_root/$name.result" ]; then
+            head -n 1 "$work_root/$name.result"
+        else
+            echo "FAIL $group/$name: the case gave no result"
+        fi
+    done
+}
