@@ -28,9 +28,9 @@ NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all slice lef range current ballast-check ballast-report rail extract test clean
+.PHONY: all views slice lef lib characterise range current ballast-check ballast-report rail extract test clean
 
-all: lef
+all: lef lib
 
 # ----------------------------------------------------------------------
 # Layout
@@ -57,9 +57,33 @@ $(BUILD)/gds/bdrv_%.gds: $(GEN_SOURCES) gen/extblock.py | $(BUILD)/log
 $(BUILD)/log:
 	mkdir -p $@
 
-lef: | $(BUILD)/log
+# The build and the checks read build/; only lef and lib copy the views
+# into the repository, so that signoff's rebuilt check compares the
+# committed ones with a fresh build.
+views: | $(BUILD)/log
 	$(MAKE) $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
+
+lef: views
 	cp $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/lef/$(cell).lef) lef/
+
+# ----------------------------------------------------------------------
+# Liberty and Verilog
+# ----------------------------------------------------------------------
+
+TCLSH    ?= tclsh
+LIB_TT   := bdrv_tt_1p2V_3p3V_27C.lib
+
+# Characterised on the netlists that signoff simulates, extracted into a
+# folder of our own so that a sign-off run's folder is never emptied
+characterise: views
+	signoff extract signoff/bdrv.toml $(CELLS) bdrv_bias --out $(BUILD)/char/extract --to $(BUILD)/extracted
+	$(TCLSH) char/characterise.tcl -netlists $(BUILD)/extracted -lef $(BUILD)/lef \
+	    -work $(BUILD)/char/runs -out $(BUILD)/lib -jobs $(JOBS)
+	$(TCLSH) char/verilog.tcl $(BUILD)/lib/$(LIB_TT) $(BUILD)/verilog
+
+lib: characterise
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) cells/
 
 # ----------------------------------------------------------------------
 # Range variants
@@ -83,12 +107,12 @@ $(BUILD)/gds/bdrv_range_%.gds: $(GEN_SOURCES) $(RANGE_LIST) $(wildcard cells/bdr
 # Extraction and tests
 # ----------------------------------------------------------------------
 
-extract: lef
+extract: views
 	signoff extract signoff/bdrv.toml
 
 # DC current check of every slice at its 18 mA rating, of the termination
 # arms and of the row straps at the row's 42.35 mA
-current: lef
+current: views
 	status=0; \
 	for cell in $(CELLS); do \
 	    echo "current check: $$cell"; \
@@ -102,7 +126,7 @@ current: lef
 	test $$status -eq 0
 
 # Ballast check of every ballasted slice, on the GDS alone
-ballast-check: lef
+ballast-check: views
 	status=0; \
 	for cell in $(BALLASTED); do \
 	    $(PYTHON) checks/ballast.py check $(BUILD)/gds/$$cell.gds || status=1; \
@@ -112,7 +136,7 @@ ballast-check: lef
 # Ballast report against the RC-extracted netlists, written to
 # doc/ballast.rst. A device outside the 15 percent agreement fails the
 # report unless signoff/pending holds its unmet:ballast_agreement row.
-ballast-report: lef
+ballast-report: views
 	signoff extract signoff/bdrv.toml $(BALLASTED) --out $(BUILD)/ballast/extract --to $(BUILD)/extracted
 	$(PYTHON) checks/ballast.py report \
 	    $(foreach cell,$(BALLASTED),$(BUILD)/gds/$(cell).gds $(BUILD)/extracted/$(cell).spice) \
@@ -126,12 +150,13 @@ ballast-report: lef
 
 # Rail check: every cell on the slices' VBIAS track and height, the
 # slices on one pitch, and the row's height
-rail: lef
+rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
 	$(PYTHON) checks/rail.py $(BUILD)/lef/bdrv_row.lef $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
 
-test: lef
+test: views
 	$(MAKE) -j$(JOBS) range
+	$(MAKE) --no-print-directory characterise
 	tests/run
 	$(MAKE) --no-print-directory current ballast-check ballast-report rail
 	signoff run signoff/bdrv.toml; status=$$?; \
