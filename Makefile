@@ -28,7 +28,7 @@ NAME  ?=
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all views slice lef lib characterise range current ballast-check ballast-report rail extract test clean
+.PHONY: all views slice lef lib characterise range current ballast-check ballast-report rail extract datasheet test clean
 
 all: lef lib
 
@@ -164,6 +164,19 @@ test: views
 	signoff run signoff/bdrv_range.toml; status_range=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	test $$status -eq 0 -a $$status_row -eq 0 -a $$status_range -eq 0
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+
+# Written from the sign-off run of signoff/bdrv.toml that make test
+# leaves in build/signoff/bdrv; the waveform reruns its tx_typeb deck.
+DATASHEET_RUN ?= $(BUILD)/signoff/bdrv
+
+datasheet: views
+	$(PYTHON) gen/pictures.py $(DATASHEET_RUN) --gds $(BUILD)/gds --out doc/img
+	$(PYTHON) gen/datasheet.py $(DATASHEET_RUN) --commit $$(git describe --always --dirty --abbrev=7) \
+	    --out doc/datasheet.rst
 
 clean:
 	rm -rf $(BUILD)
