@@ -1,4 +1,4 @@
-tx_typeb: swing, delay and current of bdrv_slice_typeb
+tx_typeb: swing, delay, current, rate and short current of bdrv_slice_typeb
 * ======================================================================
 * tx_typeb.sp            Transmit bench of the type B slice
 * ======================================================================
@@ -17,12 +17,28 @@ VVBIAS  VBIAS  IOVDD  0
 
 * D is high and low for 20 ns each, for the swing and delay, and then
 * toggles every 10 ns for the 1010 burst.
-VD      D      0      pwl(
+VD      D0     0      pwl(
 +       0       0       2n      0       2.1n    {vdd}   22n     {vdd}   22.1n   0
 +       42n     0       42.1n   {vdd}   52n     {vdd}   52.1n   0
 +       62n     0       62.1n   {vdd}   72n     {vdd}   72.1n   0
 +       82n     0       82.1n   {vdd}   92n     {vdd}   92.1n   0
 +       102n    0       102.1n  {vdd}   112n    {vdd}   112.1n  0)
+
+* From 122 ns D runs 8 bits of 1010 at each rate of the list, back to
+* back and rising first.
+*                                   start       rise  fall  width      period     pulses
+VR400   D1     D0     pulse(0 {vdd} 122n        0.1n  0.1n  2.4n       5n         4)
+VR500   D2     D1     pulse(0 {vdd} 142n        0.1n  0.1n  1.9n       4n         4)
+VR600   D3     D2     pulse(0 {vdd} 158n        0.1n  0.1n  1.566667n  3.333333n  4)
+VR700   D4     D3     pulse(0 {vdd} 171.333333n 0.1n  0.1n  1.328571n  2.857143n  4)
+VR800   D5     D4     pulse(0 {vdd} 182.761905n 0.1n  0.1n  1.15n      2.5n       4)
+VR1000  D6     D5     pulse(0 {vdd} 192.761905n 0.1n  0.1n  0.9n       2n         4)
+VR1200  D7     D6     pulse(0 {vdd} 200.761905n 0.1n  0.1n  0.733333n  1.666667n  4)
+VR1500  D8     D7     pulse(0 {vdd} 207.428571n 0.1n  0.1n  0.566667n  1.333333n  4)
+
+* Static D for the short-circuit points: the gain is 0 through the
+* transient and 1 for D high.
+ESTATIC D      D8     VDD    VSS    0
 
 * ======================================================================
 * Device under test
@@ -43,13 +59,21 @@ CPADP   PADP   IOVSS  2p
 CPADN   PADN   IOVSS  2p
 
 * ======================================================================
-* Transient
+* Pad holds
 * ======================================================================
 
-* The step is bounded at 50 ps, which keeps the run four times shorter
-* than the 10 ps of tstep alone; the delay moves by at most 4.3 ps (ff)
-* and the current by less than its fifth digit.
-.tran 10p 122n 0 50p
+* Each switch ties one pad to the rail opposite its driven level for one
+* short-circuit point. All are open through the transient, where their
+* 1e12 ohm adds nothing that the figures show.
+.model pad_hold sw vt=0.5 vh=0 ron=1m roff=1e12
+SPADNUP    PADN      IOVDD  PADNUP    0  pad_hold
+SPADPUP    PADP      IOVDD  PADPUP    0  pad_hold
+SPADPDOWN  PADP      IOVSS  PADPDOWN  0  pad_hold
+SPADNDOWN  PADN      IOVSS  PADNDOWN  0  pad_hold
+VPADNUP    PADNUP    0      0
+VPADPUP    PADPUP    0      0
+VPADPDOWN  PADPDOWN  0      0
+VPADNDOWN  PADNDOWN  0      0
 
 * ======================================================================
 * Swing and delay
@@ -80,5 +104,115 @@ CPADN   PADN   IOVSS  2p
 * VIOVDD also feeds VBIAS, so the cascode gates are counted as well.
 .meas tran iovdd_avg  avg i(VIOVDD) from=42n to=122n
 .meas tran current_ma param='-iovdd_avg*1e3'
+
+* ======================================================================
+* Rate
+* ======================================================================
+
+* The swing of a burst is the smaller of its high and low peaks over the
+* last 1010 period of D, both keeping their sign. Any full period of the
+* settled pattern holds both peaks, so the window need not follow the
+* slice's delay.
+*
+* At tt the last two periods of a burst agree within 0.1 percent up to
+* 800 Mb/s and 0.4 percent at 1000 Mb/s. At 1200 and 1500 Mb/s the
+* peaks still shrink by 1 to 2 percent a period, so those swings read a
+* little high.
+.meas tran high_400   max par('v(PADP)-v(PADN)') from=137n        to=142n
+.meas tran low_400    min par('v(PADP)-v(PADN)') from=137n        to=142n
+.meas tran high_500   max par('v(PADP)-v(PADN)') from=154n        to=158n
+.meas tran low_500    min par('v(PADP)-v(PADN)') from=154n        to=158n
+.meas tran high_600   max par('v(PADP)-v(PADN)') from=168n        to=171.333333n
+.meas tran low_600    min par('v(PADP)-v(PADN)') from=168n        to=171.333333n
+.meas tran high_700   max par('v(PADP)-v(PADN)') from=179.904762n to=182.761905n
+.meas tran low_700    min par('v(PADP)-v(PADN)') from=179.904762n to=182.761905n
+.meas tran high_800   max par('v(PADP)-v(PADN)') from=190.261905n to=192.761905n
+.meas tran low_800    min par('v(PADP)-v(PADN)') from=190.261905n to=192.761905n
+.meas tran high_1000  max par('v(PADP)-v(PADN)') from=198.761905n to=200.761905n
+.meas tran low_1000   min par('v(PADP)-v(PADN)') from=198.761905n to=200.761905n
+.meas tran high_1200  max par('v(PADP)-v(PADN)') from=205.761905n to=207.428571n
+.meas tran low_1200   min par('v(PADP)-v(PADN)') from=205.761905n to=207.428571n
+.meas tran high_1500  max par('v(PADP)-v(PADN)') from=211.428571n to=212.761905n
+.meas tran low_1500   min par('v(PADP)-v(PADN)') from=211.428571n to=212.761905n
+
+.meas tran swing_400  param='min(high_400, -low_400)'
+.meas tran swing_500  param='min(high_500, -low_500)'
+.meas tran swing_600  param='min(high_600, -low_600)'
+.meas tran swing_700  param='min(high_700, -low_700)'
+.meas tran swing_800  param='min(high_800, -low_800)'
+.meas tran swing_1000 param='min(high_1000, -low_1000)'
+.meas tran swing_1200 param='min(high_1200, -low_1200)'
+.meas tran swing_1500 param='min(high_1500, -low_1500)'
+
+* rate_mbps is the highest rate of the list whose burst reaches 80
+* percent of swing_v, so it is no search between the listed rates, and
+* a rate that passes above one that fails still counts. A slice whose
+* swing_v is not positive passes none and reads 0.
+.meas tran rate_floor param='0.8*swing_v'
+.meas tran rate_mbps  param='swing_v <= 0 ? 0 :
++ swing_1500 >= rate_floor ? 1500 : swing_1200 >= rate_floor ? 1200 :
++ swing_1000 >= rate_floor ? 1000 : swing_800  >= rate_floor ? 800  :
++ swing_700  >= rate_floor ? 700  : swing_600  >= rate_floor ? 600  :
++ swing_500  >= rate_floor ? 500  : swing_400  >= rate_floor ? 400  : 0'
+
+* ======================================================================
+* Analyses
+* ======================================================================
+
+* Every analysis starts from this block, and the .meas lines above are
+* taken on its transient. A .tran line beside it would run the
+* transient a second time.
+.control
+
+* The step is bounded at 50 ps, which keeps the run four times shorter
+* than the 10 ps of tstep alone; the delay moves by at most 4.3 ps (ff)
+* and the current by less than its fifth digit.
+tran 10p 213n 0 50p
+
+* PADN held at IOVDD, D high
+alter ESTATIC gain = 1
+alter VPADNUP dc = 1
+op
+let short_padn_high = i(VIOVSS)*1e3
+print short_padn_high
+alter VPADNUP dc = 0
+
+* PADP held at IOVSS, D high
+alter VPADPDOWN dc = 1
+op
+let short_padp_high = -i(VIOVDD)*1e3
+print short_padp_high
+alter VPADPDOWN dc = 0
+
+* PADP held at IOVDD, D low
+alter ESTATIC gain = 0
+alter VPADPUP dc = 1
+op
+let short_padp_low = i(VIOVSS)*1e3
+print short_padp_low
+alter VPADPUP dc = 0
+
+* PADN held at IOVSS, D low
+alter VPADNDOWN dc = 1
+op
+let short_padn_low = -i(VIOVDD)*1e3
+print short_padn_low
+alter VPADNDOWN dc = 0
+
+* Each op opens a plot of its own, op1 to op4 after the transient's
+* tran1, so the earlier points are named by their plots. The vector
+* starts from the first point, so no slot holds a value that no point
+* gave.
+let short = op1.short_padn_high*unitvec(4)
+let short[1] = op2.short_padp_high
+let short[2] = op3.short_padp_low
+let short[3] = short_padn_low
+let short_ma = vecmax(short)
+print short_ma
+
+* With .meas lines in the deck, batch ngspice runs one more operating
+* point after a block that ends without quit.
+quit
+.endc
 
 .end

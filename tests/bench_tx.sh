@@ -1,6 +1,6 @@
 #!/bin/bash
 # ======================================================================
-# bench_tx.sh            Swing, delay and current of the tx benches
+# bench_tx.sh            Figures of the tx benches on stand-in slices
 # ======================================================================
 set -u
 
@@ -27,12 +27,31 @@ burst_ns=80
 burst_high=0.5
 burst_edges=8
 
+# Rates of the decks' 1010 bursts (Mb/s), their ramps (ns) and the part
+# of the settled swing that a burst must reach
+rates=(400 500 600 700 800 1000 1200 1500)
+ramp_ns=0.1
+rate_fraction=0.8
+rate_tolerance=0.5
+
+# ngspice's step error on the lag's curve takes up to 1.3 mV off a burst
+# at 1200 Mb/s, against 0.2 mV at reltol=1e-5.
+burst_tolerance=0.002
+
+# Each held pad is one point of the short current (pad, level of D)
+short_points=("padn high" "padp high" "padp low" "padn low")
+short_tolerance=0.01
+
+# One transient and one operating point for each held pad
+analyses=5
+
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 
 styles=(plain island typea typeb)
-kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge)
+kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge
+       rate_inside rate_past short_first short_last short_stuck short_swapped)
 
 # Swing of the stand-in sources (V), or none where no figure may come out
 declare -A source_swing=(
@@ -45,6 +64,12 @@ declare -A source_swing=(
     [fall_later]=1.0
     [rise_later]=1.0
     [edge_charge]=1.0
+    [rate_inside]=1.0
+    [rate_past]=1.0
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
 )
 
 # Delay of the stand-ins (ns), none where no figure may come out, and -
@@ -59,10 +84,16 @@ declare -A source_delay=(
     [fall_later]=1.1
     [rise_later]=1.1
     [edge_charge]=-
+    [rate_inside]=-
+    [rate_past]=-
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
 )
 
-# IOVDD current of the stand-ins at D high and at D low (mA), or none
-# where no figure may come out
+# IOVDD current of the stand-ins at D high and at D low (mA), none
+# where no figure may come out, and - where it is not checked
 declare -A source_current=(
     [high_larger]="7.0 3.0"
     [low_larger]="3.0 9.0"
@@ -73,12 +104,62 @@ declare -A source_current=(
     [fall_later]="5.0 3.0"
     [rise_later]="3.0 5.0"
     [edge_charge]="2.0 2.0"
+    [rate_inside]="3.0 3.0"
+    [rate_past]="3.0 3.0"
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
 )
 
 # Capacitance that the stand-ins charge from IOVDD through every swing of
 # D (pF)
 declare -A source_edge_pf=(
     [edge_charge]=20
+)
+
+# Lag of the stand-ins' level behind D (ns), 0 where it follows D at
+# once, none where no figure may come out, and - where the rate is not
+# checked
+declare -A source_lag=(
+    [high_larger]=0
+    [low_larger]=0
+    [stuck]=0
+    [swapped]=0
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]=0
+    [rise_later]=0
+    [edge_charge]=0
+    [rate_inside]=0.72
+    [rate_past]=0.75
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
+)
+
+# Pads of the stand-ins for the short current: wiring (normal, stuck at
+# D high, or swapped), conductances of the PADP pull-up and pull-down
+# and of the PADN pull-up and pull-down (mS), the static current from
+# IOVDD and the core current from VDD, both into IOVSS (mA); none where
+# no figure may come out, and - where it is not checked
+declare -A source_short=(
+    [high_larger]=-
+    [low_larger]=-
+    [stuck]=-
+    [swapped]=-
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]=-
+    [rise_later]=-
+    [edge_charge]=-
+    [rate_inside]=-
+    [rate_past]=-
+    [short_first]="normal 5.5 4.5 3.5 6.5 2.0 1.0"
+    [short_last]="normal 4.5 5.5 6.5 3.5 2.0 1.0"
+    [short_stuck]="stuck 5.5 0 0 6.5 2.0 1.0"
+    [short_swapped]="swapped 5.5 4.5 3.5 6.5 2.0 1.0"
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -100,9 +181,11 @@ run_case() {
     command -v ngspice > /dev/null || { echo "FAIL $name: ngspice not found"; return; }
     command -v timeout > /dev/null || { echo "FAIL $name: timeout not found"; return; }
 
-    # signoff drops a deck's own models and cells, which this test does not mimic
-    if grep -q -i -E '^[[:space:]]*([.](lib|inc|include|model)[[:space:]]|[.]subckt[[:space:]]+bdrv_)' "$deck"; then
-        echo "FAIL $name: benches/tx_$style.sp holds its own models or cells"
+    # signoff drops a deck's kit model files and its own copies of cells,
+    # which this test does not mimic; a .model line, as for the pad holds,
+    # stays in the deck.
+    if grep -q -i -E '^[[:space:]]*([.](lib|inc|include)[[:space:]]|[.]subckt[[:space:]]+bdrv_)' "$deck"; then
+        echo "FAIL $name: benches/tx_$style.sp loads model files or holds its own cells"
         return
     fi
 
@@ -138,21 +221,163 @@ run_case() {
         return
     fi
 
+    check_analyses "$name" "$kind" "$run" "$status" "$error"
     check_figure "$name" swing_v "${source_swing[$kind]}" "$swing_tolerance" \
         "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
     check_figure "$name" delay_ns "${source_delay[$kind]}" "$delay_tolerance" 1 \
         "$run" "$status" "$error"
     check_figure "$name" current_ma "$(burst_current "$kind")" "$current_tolerance" 1 \
         "$run" "$status" "$error"
+    check_rate "$name" "$kind" "$run" "$status" "$error"
+    check_short "$name" "$kind" "$run" "$status" "$error"
+}
+
+# Count of the analyses that ngspice ran, where the stand-in lets it run
+check_analyses() {
+    local name=$1 kind=$2 run=$3 status=$4 error=$5 count
+    [ "${source_swing[$kind]}" = none ] && return
+    if [ "$status" -ne 0 ]; then
+        echo "FAIL $name/analyses: ngspice exited $status ($error)"
+        return
+    fi
+    count=$(grep -c '^Doing analysis at TEMP' "$run/stdout")
+    if [ "$count" -eq "$analyses" ]; then
+        echo "PASS $name/analyses"
+    else
+        echo "FAIL $name/analyses: ngspice ran $count analyses, $analyses expected"
+    fi
+}
+
+# Swing of each burst and the highest rate that passes. A stand-in whose
+# settled swing is not positive passes no rate.
+check_rate() {
+    local name=$1 kind=$2 run=$3 status=$4 error=$5
+    local lag=${source_lag[$kind]} swing=${source_swing[$kind]} rate ratio expected=0
+    local scale="$((load_ohms))/$((load_ohms + 2 * series_ohms))"
+    case $lag in
+        -)
+            return
+            ;;
+        none)
+            check_figure "$name" rate_mbps none 0 1 "$run" "$status" "$error"
+            return
+            ;;
+    esac
+
+    for rate in "${rates[@]}"; do
+        ratio=$(burst_ratio "$rate" "$lag")
+        if awk -v lag="$lag" 'BEGIN { exit !(lag > 0) }'; then
+            check_figure "$name" "swing_$rate" "$(awk -v swing="$swing" -v ratio="$ratio" \
+                'BEGIN { printf "%.6f", swing * ratio }')" "$burst_tolerance" "$scale" \
+                "$run" "$status" "$error"
+        fi
+        if awk -v swing="$swing" -v ratio="$ratio" -v fraction="$rate_fraction" \
+            'BEGIN { exit !(swing > 0 && ratio >= fraction) }'; then
+            expected=$rate
+        fi
+    done
+    check_figure "$name" rate_mbps "$expected" "$rate_tolerance" 1 "$run" "$status" "$error"
+}
+
+# Peak of a stand-in's level in a settled 1010 burst, over its settled
+# swing. The ramps of D turn the lag's response to a square wave into
+# its mean over one ramp width, and the peak is the highest such mean.
+burst_ratio() {
+    local rate=$1 lag=$2
+    awk -v bit="$(awk -v rate="$rate" 'BEGIN { printf "%.9f", 1000 / rate }')" \
+        -v tau="$lag" -v ramp="$ramp_ns" '
+        function tanh(x) { return (exp(2 * x) - 1) / (exp(2 * x) + 1) }
+        BEGIN {
+            if (tau <= 0) { printf "%.6f", 1; exit }
+            peak = tanh(bit / (2 * tau))
+            step = 1 + peak
+            start = -tau * log(2 / (step * (1 + exp((ramp - bit) / tau))))
+            if (start < 0) start = 0
+            if (start > ramp) start = ramp
+            area = (ramp - 2 * start) - step * tau * exp(-bit / tau) * (exp((ramp - start) / tau) - 1) \
+                + step * tau * (1 - exp(-start / tau))
+            printf "%.6f", area / ramp
+        }'
+}
+
+# Every held pad and the largest of them
+check_short() {
+    local name=$1 kind=$2 run=$3 status=$4 error=$5
+    local spec=${source_short[$kind]} point pad level value largest="" figure
+    case $spec in
+        -)
+            return
+            ;;
+        none)
+            for figure in short_padn_high short_padp_high short_padp_low short_padn_low short_ma; do
+                check_figure "$name" "$figure" none 0 1 "$run" "$status" "$error"
+            done
+            return
+            ;;
+    esac
+
+    for point in "${short_points[@]}"; do
+        read -r pad level <<< "$point"
+        value=$(short_current "$spec" "$pad" "$level")
+        check_figure "$name" "short_${pad}_$level" "$value" "$short_tolerance" 1 \
+            "$run" "$status" "$error"
+        largest=$(awk -v value="$value" -v largest="$largest" \
+            'BEGIN { printf "%.6f", (largest == "" || value > largest) ? value : largest }')
+    done
+    check_figure "$name" short_ma "$largest" "$short_tolerance" 1 "$run" "$status" "$error"
+}
+
+# Rail current of one held pad (mA). The pad is held at the rail opposite
+# the level that D asks of it, and the current is that of the other rail.
+# The other pad reaches the held one through both arms of the load.
+short_current() {
+    local spec=$1 pad=$2 level=$3 wiring up_p down_p up_n down_n static core
+    read -r wiring up_p down_p up_n down_n static core <<< "$spec"
+    awk -v wiring="$wiring" -v up_p="$up_p" -v down_p="$down_p" -v up_n="$up_n" \
+        -v down_n="$down_n" -v static="$static" -v core="$core" -v pad="$pad" -v level="$level" \
+        -v iovdd="$iovdd" -v load_ms="$(awk -v ohms="$load_ohms" 'BEGIN { print 1000 / ohms }')" '
+        BEGIN {
+            high = (level == "high")
+
+            # Conductance of each pull-up and pull-down that D turns on
+            if (wiring == "stuck") {
+                p_up = up_p; p_down = 0; n_up = 0; n_down = down_n
+            } else {
+                p_up = up_p * high; p_down = down_p * (1 - high)
+                n_up = up_n * (1 - high); n_down = down_n * high
+            }
+            if (wiring == "swapped") {
+                swap = p_up; p_up = n_up; n_up = swap
+                swap = p_down; p_down = n_down; n_down = swap
+            }
+
+            # Held pad and the other one
+            if (pad == "padp") {
+                held_up = p_up; held_down = p_down; other_up = n_up; other_down = n_down
+                held = high ? 0 : iovdd
+            } else {
+                held_up = n_up; held_down = n_down; other_up = p_up; other_down = p_down
+                held = high ? iovdd : 0
+            }
+            other = (other_up * iovdd + load_ms * held) / (other_up + other_down + load_ms)
+
+            if (held == iovdd)
+                current = held_down * held + other_down * other + core
+            else
+                current = held_up * (iovdd - held) + other_up * (iovdd - other)
+            printf "%.6f", current + static
+        }'
 }
 
 # Mean IOVDD current of a stand-in over the burst (mA), or none
 burst_current() {
     local kind=$1 high low
-    if [ "${source_current[$kind]}" = none ]; then
-        echo none
-        return
-    fi
+    case ${source_current[$kind]} in
+        none | -)
+            echo "${source_current[$kind]}"
+            return
+            ;;
+    esac
     read -r high low <<< "${source_current[$kind]}"
     awk -v high="$high" -v low="$low" -v share="$burst_high" -v edges="$burst_edges" \
         -v window="$burst_ns" -v edge_pf="${source_edge_pf[$kind]:-0}" -v vdd="$vdd" \
