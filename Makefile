@@ -76,7 +76,7 @@ LIB_TT   := bdrv_tt_1p2V_3p3V_27C.lib
 # Characterised on the netlists that signoff simulates, extracted into a
 # folder of our own so that a sign-off run's folder is never emptied
 characterise: views
-	signoff extract signoff/bdrv.toml $(CELLS) bdrv_bias --out $(BUILD)/char/extract --to $(BUILD)/extracted
+	signoff extract signoff/bdrv.toml $(CELLS) bdrv_bias bdrv_term --out $(BUILD)/char/extract --to $(BUILD)/extracted
 	$(TCLSH) char/characterise.tcl -netlists $(BUILD)/extracted -lef $(BUILD)/lef \
 	    -work $(BUILD)/char/runs -out $(BUILD)/lib -jobs $(JOBS)
 	$(TCLSH) char/verilog.tcl $(BUILD)/lib/$(LIB_TT) $(BUILD)/verilog

@@ -8,9 +8,7 @@ kit_tx: swing, delay, current, rate and short current of two sg13g2_IOPadOut16mA
 * ======================================================================
 
 * signoff writes header.spice (models, temperature, vdd, iovdd) and
-* cells.spice into the run folder. It refuses a command bench whose run
-* never opens cells.spice, so that file is read although no slice is
-* placed here.
+* cells.spice, which holds bdrv_term, into the run folder.
 .include header.spice
 .include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
@@ -63,9 +61,9 @@ XKITN   VSS VDD IOVSS IOVDD DN PADN sg13g2_IOPadOut16mA
 * Standard load
 * ======================================================================
 
-* Ideal 50 ohm arms, as in the slice benches
-RTERMP  PADP   CT     50
-RTERMN  PADN   CT     50
+* The kit cells have no VBIAS, so the termination's VBIAS strap is held
+* at IOVDD, where the bias cell holds it in a row.
+XTERM   PADP PADN CT IOVDD IOVSS IOVDD VDD VSS bdrv_term
 CCT     CT     IOVSS  10p
 CPADP   PADP   IOVSS  2p
 CPADN   PADN   IOVSS  2p

@@ -12,9 +12,6 @@ VVSS    VSS    0      0
 VIOVDD  IOVDD  0      {iovdd}
 VIOVSS  IOVSS  0      0
 
-* VBIAS is held at IOVDD by a source until the bias cell exists.
-VVBIAS  VBIAS  IOVDD  0
-
 * D is high and low for 20 ns each, for the swing and delay, and then
 * toggles every 10 ns for the 1010 burst.
 VD      D0     0      pwl(
@@ -46,14 +43,15 @@ ESTATIC D      D8     VDD    VSS    0
 
 XDUT    D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_island
 
+* The bias cell feeds VBIAS and abuts the slice as in a row, so its pad
+* straps join PADP and PADN.
+XBIAS   VBIAS IOVDD IOVSS VDD VSS PADP PADN bdrv_bias
+
 * ======================================================================
 * Standard load
 * ======================================================================
 
-* Ideal 50 ohm arms stand in for the termination cell, which does not
-* exist yet.
-RTERMP  PADP   CT     50
-RTERMN  PADN   CT     50
+XTERM   PADP PADN CT IOVDD IOVSS VBIAS VDD VSS bdrv_term
 CCT     CT     IOVSS  10p
 CPADP   PADP   IOVSS  2p
 CPADN   PADN   IOVSS  2p

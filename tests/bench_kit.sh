@@ -53,7 +53,8 @@ number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
 
 # signoff writes header.spice and cells.spice into the run folder of a
 # command bench. The header is written here as signoff writes it at tt,
-# 27 C, and no slice is needed.
+# 27 C, and the cells are the ideal stand-ins of the bias cell and
+# termination.
 write_run_folder() {
     local run=$1 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models osdi
     {
@@ -69,7 +70,7 @@ write_run_folder() {
         echo ".param vdd=1.2"
         echo ".param iovdd=3.3"
     } > "$run/header.spice"
-    echo "* no cells" > "$run/cells.spice"
+    cp "$repo/tests/cases/blocks_standin.sp" "$run/cells.spice"
 
     {
         echo "set num_threads=1"

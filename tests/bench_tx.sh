@@ -6,6 +6,7 @@ set -u
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
 cases=$repo/tests/cases/bench
+blocks=$repo/tests/cases/blocks_standin.sp
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-bench.XXXXXX")}
 mkdir -p "$work_root" || exit 1
 
@@ -178,6 +179,7 @@ run_case() {
 
     [ -f "$standin" ] || { echo "FAIL $name: tests/cases/bench/${style}_$kind.sp is missing"; return; }
     [ -f "$deck" ] || { echo "FAIL $name: benches/tx_$style.sp is missing"; return; }
+    [ -f "$blocks" ] || { echo "FAIL $name: tests/cases/blocks_standin.sp is missing"; return; }
     command -v ngspice > /dev/null || { echo "FAIL $name: ngspice not found"; return; }
     command -v timeout > /dev/null || { echo "FAIL $name: timeout not found"; return; }
 
@@ -196,7 +198,7 @@ run_case() {
     {
         printf '%s\n' "$title"
         printf '.param vdd=%s iovdd=%s\n' "$vdd" "$iovdd"
-        cat "$standin"
+        cat "$standin" "$blocks"
         tail -n +2 "$deck"
     } > "$run/deck.sp"
 

@@ -103,6 +103,27 @@ def solvable_netlist(source, target, cell):
     if ports != PORTS:
         raise CheckError(f"subcircuit {cell} has ports '{ports}', expected '{PORTS}'")
 
+    write_raised(lines, target)
+
+
+# Neighbour cells of the bench (bias cell and termination), copied with
+# the same raised resistors
+def neighbour_netlists(sources, folder):
+    targets = []
+    for index, source in enumerate(sources):
+        if not os.path.isfile(source):
+            raise CheckError(f"no netlist at {source}")
+        with open(source) as handle:
+            lines = handle.read().splitlines()
+        if not any(line.split()[:1] and line.split()[0].lower() == ".subckt" for line in lines):
+            raise CheckError(f"netlist {source} holds no subcircuit")
+        target = os.path.join(folder, f"neighbour{index}.spice")
+        write_raised(lines, target)
+        targets.append(target)
+    return targets
+
+
+def write_raised(lines, target):
     raised = []
     for line in lines:
         words = line.split()
@@ -301,7 +322,9 @@ def bench_swing(options, corner, folder):
         raise CheckError(f"bench deck {options.deck} is empty")
     title = lines[0]
     netlist = os.path.join(folder, "slice.spice")
-    deck = "\n".join([title, header(corner), f'.include "{netlist}"'] + lines[1:]) + "\n"
+    includes = [f'.include "{path}"' for path in
+                [netlist] + neighbour_netlists(options.include, folder)]
+    deck = "\n".join([title, header(corner)] + includes + lines[1:]) + "\n"
     with open(os.path.join(folder, "bench.sp"), "w") as handle:
         handle.write(deck)
     output = run_ngspice(options.ngspice, folder, "bench.sp", title)
@@ -390,6 +413,8 @@ def arguments():
     parser.add_argument("--ngspice", default="ngspice")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--deck", help="transient bench that prints swing_v")
+    parser.add_argument("--include", action="append", default=[],
+                        help="netlist of another cell of the bench deck")
     source.add_argument("--swing", type=float, help="swing to compare instead of a bench run (V)")
     return parser.parse_args()
 

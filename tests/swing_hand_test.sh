@@ -49,6 +49,20 @@ case_netlist() {
     esac
 }
 
+# Bias cell and termination that the bench deck places beside the slice:
+# extracted beside an extracted slice, ideal beside a stand-in. A missing
+# file is passed on, so that the check fails on it.
+case_neighbours() {
+    case $1 in
+        extracted)
+            echo "$repo/build/extracted/bdrv_bias.spice $repo/build/extracted/bdrv_term.spice"
+            ;;
+        *)
+            echo "$repo/tests/cases/blocks_standin.sp"
+            ;;
+    esac
+}
+
 # ngspice of a case: the real one, or a wrapper that spoils its output
 case_ngspice() {
     local dir=$1 kind=$2 real
@@ -84,7 +98,7 @@ case_ngspice() {
 run_case() {
     local name=$1 file=$cases/$1 dir=$work_root/$1
     local fixture netlist_kind ngspice_kind swing deck statuses message
-    local netlist ngspice status problem
+    local netlist ngspice status problem neighbour
     local -a command
     mkdir -p "$dir"
 
@@ -136,6 +150,9 @@ run_case() {
              --limits "$repo/signoff/bdrv.limits.toml" --ngspice "$ngspice")
     if [ -n "$deck" ]; then
         command+=(--deck "$repo/$deck")
+        for neighbour in $(case_neighbours "$netlist_kind"); do
+            command+=(--include "$neighbour")
+        done
     else
         command+=(--swing "$swing")
     fi
