@@ -12,7 +12,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 STYLES   := plain island typea typeb
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
 BALLASTED := $(addprefix bdrv_slice_,island typea typeb)
-BLOCKS   := bdrv_bias bdrv_term bdrv_row
+BLOCKS   := bdrv_bias bdrv_term bdrv_row bdrv_row_pairs
 
 # ----------------------------------------------------------------------
 # Default slice parameters (um)
@@ -149,10 +149,10 @@ ballast-report: views
 	test $$status -eq 0
 
 # Rail check: every cell on the slices' VBIAS track and height, the
-# slices on one pitch, and the row's height
+# slices on one pitch, and the rows' height
 rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
-	$(PYTHON) checks/rail.py $(BUILD)/lef/bdrv_row.lef $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
+	$(PYTHON) checks/rail.py $(foreach cell,bdrv_row bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
 
 test: views
 	$(MAKE) -j$(JOBS) range

@@ -40,10 +40,21 @@ if {[catch {
             lassign [bdrv::draw_slice $slice $params] width height tracks
             bdrv::draw_bias bdrv_bias $tracks $width
             bdrv::draw_term bdrv_term $tracks
-            bdrv::build_cell bdrv_row $build [list bdrv::draw_row bdrv_row $slice $width 2 $tracks]
+            set cells [bdrv::row_cells [list bdrv_bias $slice $slice bdrv_term] $width]
+            bdrv::build_cell bdrv_row $build [list bdrv::draw_row bdrv_row $cells $tracks]
+        }
+        row_pairs {
+            lassign [bdrv::draw_styles $raw] width tracks
+            bdrv::draw_bias bdrv_bias $tracks $width
+            bdrv::draw_term bdrv_term $tracks
+            set names [concat bdrv_term bdrv_bias \
+                [lmap style $bdrv::style_pairs {string cat bdrv_slice_ $style}] bdrv_term]
+            bdrv::build_cell bdrv_row_pairs $build [list bdrv::draw_row bdrv_row_pairs \
+                [bdrv::row_cells $names $width] $tracks {CT_LEFT CT_RIGHT}]
         }
         default {
-            error "CELL: unknown cell '[env_or_empty BDRV_CELL]', the cells are bias, term and row"
+            error "CELL: unknown cell '[env_or_empty BDRV_CELL]', the cells are bias, term, row\
+                   and row_pairs"
         }
     }
 } message]} {

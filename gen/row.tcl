@@ -1,44 +1,109 @@
 # ======================================================================
-# row.tcl                Abutted row of bias, slices and termination
+# row.tcl                Abutted rows of bias, slices and termination
 # ======================================================================
 
-# Draws a row in cell `name`: bdrv_bias (as wide as a slice), count
-# slices of the drawn slice cell, then bdrv_term, each already drawn in
-# memory, abutted left to
-# right and flattened. The D pins of the slices are joined by a metal2
-# strap along the bottom edge to one D pin, and VBIAS stays inside the
-# row with no pin. Returns the width and height.
-proc bdrv::draw_row {name slice slice_width count tracks} {
-    variable d_x
-    variable rail_width
+namespace eval bdrv {
+    # slice order of the style test row, in which every ordered pair of
+    # styles, each style beside itself included, abuts exactly once
+    variable style_pairs {
+        plain plain island plain typea plain typeb island island
+        typea island typeb typea typea typeb typeb plain
+    }
+}
+
+# ----------------------------------------------------------------------
+# Cells of a row
+# ----------------------------------------------------------------------
+
+# Draws the slice of every style at the sizes of raw, each under its
+# library name. Returns the pitch and the tracks, which all styles share.
+proc bdrv::draw_styles {raw} {
+    variable styles
+    foreach style $styles {
+        set params [check_params [dict replace $raw style $style]]
+        lassign [draw_slice bdrv_slice_$style $params] width height tracks
+    }
+    return [list $width $tracks]
+}
+
+# Cell names and widths, left to right, of a row of the given cells;
+# bdrv_bias is as wide as a slice
+proc bdrv::row_cells {names slice_width} {
+    variable term_width
+    set cells {}
+    foreach cell $names {
+        lappend cells $cell [expr {$cell eq "bdrv_term" ? $term_width : $slice_width}]
+    }
+    return $cells
+}
+
+# ----------------------------------------------------------------------
+# Row
+# ----------------------------------------------------------------------
+
+# Draws a row in cell `name` from cells, the names and widths from
+# row_cells, each already drawn in memory, abutted left to right and
+# flattened. The D pins of the slices are joined by a metal2 strap along
+# the bottom edge to one D pin, and VBIAS stays inside the row with no
+# pin. Every bdrv_term keeps its centre tap as a pin, named in order
+# from taps. Returns the width and height.
+proc bdrv::draw_row {name cells tracks {taps CT}} {
     random seed 1
     cellname create ${name}_draw
     load ${name}_draw
 
-    variable term_width
-    set cells [concat [list bdrv_bias $slice_width] [lrepeat $count $slice $slice_width] \
-        [list bdrv_term $term_width]]
-    set x 0
-    set d_pins {}
-    foreach {cell cell_width} $cells {
-        box values [snap $x] 0 [snap $x] 0
-        getcell $cell
-        if {$cell eq $slice} { lappend d_pins [expr {$x + $d_x}] }
-        set x [expr {$x + $cell_width}]
-    }
-    set width $x
-
-    # one D for every slice
-    set rail [expr {$rail_width / 2.0}]
-    rect metal2 [expr {[lindex $d_pins 0] - $rail}] 0 [expr {[lindex $d_pins end] + $rail}] 0.6
+    lassign [row_place $cells] width slices terms
+    row_strap $slices
 
     flatten -nolabels $name
     load $name
-    pin D metal2 [expr {[lindex $d_pins 0] - $rail}] 0 [expr {[lindex $d_pins 0] + $rail}] 0.6 input signal
-    set first [expr {[lindex $d_pins 0] - $d_x}]
+    row_pins $tracks $width $slices $terms $taps
+    return [list $width [dict get $tracks height]]
+}
+
+# Places the cells side by side. Returns the row width, the x and width
+# of every slice, and the x of every bdrv_term.
+proc bdrv::row_place {cells} {
+    set x 0
+    set slices {}
+    set terms {}
+    foreach {cell cell_width} $cells {
+        box values [snap $x] 0 [snap $x] 0
+        getcell $cell
+        if {[string match bdrv_slice_* $cell]} { lappend slices [list $x $cell_width] }
+        if {$cell eq "bdrv_term"} { lappend terms $x }
+        set x [expr {$x + $cell_width}]
+    }
+    return [list $x $slices $terms]
+}
+
+# One D for every slice: metal2 from the first D pin to the last
+proc bdrv::row_strap {slices} {
+    variable d_x
+    variable rail_width
+    set rail [expr {$rail_width / 2.0}]
+    set first [expr {[lindex $slices 0 0] + $d_x}]
+    set last [expr {[lindex $slices end 0] + $d_x}]
+    rect metal2 [expr {$first - $rail}] 0 [expr {$last + $rail}] 0.6
+}
+
+# D on the first slice, the frame's tracks with the pad labels on the
+# first slice, and a CT pin on every bdrv_term
+proc bdrv::row_pins {tracks width slices terms taps} {
+    variable d_x
+    variable rail_width
+    if {[llength $taps] != [llength $terms]} {
+        error "row: [llength $terms] bdrv_term cells, but the tap pins are '$taps'"
+    }
+
+    set rail [expr {$rail_width / 2.0}]
+    lassign [lindex $slices 0] first slice_width
+    set d [expr {$first + $d_x}]
+    pin D metal2 [expr {$d - $rail}] 0 [expr {$d + $rail}] 0.6 input signal
     frame_pins $tracks $width {PADP inout PADN inout} \
         [list [expr {$first + 0.3}] [expr {$first + $slice_width - 0.3}]]
-    set term_x [expr {$width - $term_width}]
-    pin CT metal5 [expr {$term_x + 0.5}] 0 [expr {$term_x + 1.3}] 1.2 inout signal
-    return [list $width [dict get $tracks height]]
+
+    foreach tap $taps term_x $terms {
+        pin $tap metal5 [expr {$term_x + 0.5}] 0 [expr {$term_x + 1.3}] 1.2 inout signal
+    }
 }
