@@ -8,7 +8,7 @@ Design review
 The findings R1 to R7 are those of "Design review of the first-release
 plan", written before design work began.
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
-findings B1 to B4 were found while the first slices were built. The
+findings B1 to B8 were found while the cells were built. The
 findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
 random parameter sets accepted by the generator showed in drc and lvs.
@@ -56,8 +56,12 @@ is not built yet is named as the one that will carry the check.
      - Liberty and the logic check use a capacitive load of 0.5 to 10 pF
        with no termination. The terminated swing is judged by the spec
        benches only.
-     - signoff logic, liberty and arcs on every slice at tt, ss and ff
-       (characteriser, not built yet).
+     - signoff logic, liberty and arcs of bdrv.toml on every slice at tt,
+       ss and ff, on the Liberty that char/characterise.tcl writes: in the
+       CI run of 2026-12-20 at commit b847483 liberty 100 of 100, arcs
+       168 of 168 and logic 50 of 51 items (the one open item is the bias
+       bench's ripple, B8). The characteriser's own cases are the
+       tests/run group char.
    * - R4
      - CI ran bdrv.toml alone, so the bias cell, termination, row and
        abutment were never judged, and the shifted rail still joined both
@@ -78,7 +82,11 @@ is not built yet is named as the one that will carry the check.
      - high
      - Four cases, each a driven pad held at the opposite rail, at every
        corner, against the 40 mA row.
-     - Slice short current row (short bench, not built yet).
+     - Rows short_STYLE and short_temps_typeb (short_ma of the tx
+       benches, the largest of the four held-pad operating points): 9.35
+       to 26.4 mA against 40 mA in the CI run of 2026-12-20 at commit
+       b847483. The tests/run group bench holds unequal currents in both
+       orders, a stuck slice and swapped pads.
    * - R6
      - The island contacts add about 0.6 ohm per island, so a healthy cell
        at S = 1.0 um sits 23 percent above the bare formula. All three
@@ -107,7 +115,9 @@ is not built yet is named as the one that will carry the check.
        and termination, and the kit comparison at tt only.
      - CI time of every landing and the core-minute table of the README:
        26.5 core-minutes for a whole CI run at commit 45e1f82, after the tx
-       benches' step was bounded at 50 ps (45.5 core-minutes before).
+       benches' step was bounded at 50 ps (45.5 core-minutes before), and
+       75.2 core-minutes at commit b847483 with the characteriser, the
+       models checks, the rate bursts and the kit comparison.
    * - 8.1
      - The termination arm is rated for two slices while a row may hold
        eight. Eight slices drive about 32 mA through arms drawn for about
@@ -125,7 +135,9 @@ is not built yet is named as the one that will carry the check.
      - A test row in bdrv_row.toml holding every ordered pair of styles,
        each style also beside itself, with bdrv_term at both ends, held to
        drc and lvs.
-     - Not built yet (row), on the pending list.
+     - The test row bdrv_row_pairs (bdrv_term, bdrv_bias, 17 slices in
+       which every ordered pair of styles abuts once, bdrv_term), held to
+       drc, lvs, pex and lef in bdrv_row.toml, and read by the rail check.
    * - B1
      - The tx benches took the magnitude of each polarity, so a slice
        stuck at one level, or with PADP and PADN swapped, read a full
@@ -321,8 +333,9 @@ is not built yet is named as the one that will carry the check.
    * - B5
      - In typea and typeb the RC extraction gives 2.569 ohm between the
        MNC drains and the islands against 2.150 ohm from the formula,
-       19.5 percent above, while the island slice of the same ballast
-       geometry agrees at -4.2 percent.
+       19.5 percent above, and 3.061 ohm (42.4 percent above) in the PADP
+       half of typeb, while the island slice of the same ballast geometry
+       agrees at -4.2 percent.
      - medium
      - Open. The strapped drain columns of typea and typeb are the only
        difference in the ballast path; the extraction of that region is
@@ -340,3 +353,25 @@ is not built yet is named as the one that will carry the check.
      - None yet. The report gates the library slices only; the range
        variants are held to drc, lvs, pex, lef and their two rows.
      - Not covered.
+   * - B7
+     - ``make test`` copied the built LEF and Liberty into lef/ and lib/
+       before ``signoff run``, so the rebuilt check compared each
+       committed view with itself.
+     - medium
+     - ``make views`` and ``make characterise`` build into build/ only,
+       ``make test`` and the fault builds use them, and only ``make``
+       (lef and lib) copies the views into the repository.
+     - rebuilt of bdrv.toml (LEF and Liberty) and of bdrv_row.toml
+       (bdrv_row_pairs LEF) in every CI run.
+   * - B8
+     - VBIAS moves 146 mV peak to peak at tt, 27 C with 8 typeb slices
+       switching 1010 at 400 Mb/s (96 mV at ss, 196 mV at ff), against
+       50 mV. The cascode gates couple about 80 mV into VBIAS at each
+       edge of D, more than an ideal 10 pF would hold.
+     - high
+     - Open. A design change is needed (decoupling in every slice or a
+       lower VBIAS impedance) rather than a larger bias cell. The rows
+       stand in signoff/pending.
+     - Rows bias_ripple and bias_ripple_temps (bias bench on the
+       extracted bdrv_bias with 8 extracted typeb slices), which also
+       stands in for the bias cell's logic.

@@ -317,11 +317,13 @@ def read_pending(path, name):
     return rows
 
 
-def read_text(path):
+# An reStructuredText fragment, taken as written without its comment lines
+def read_fragment(path):
     if not path or not os.path.isfile(path):
         return None
     with open(path, encoding="utf-8") as handle:
-        return " ".join(handle.read().split()) or None
+        lines = [line.rstrip() for line in handle if not line.startswith("..")]
+    return "\n".join(lines).strip() or None
 
 
 # ----------------------------------------------------------------------
@@ -336,8 +338,8 @@ def number(value):
 
 
 def figure_text(value):
-    if value == 0:
-        return "0"
+    if value == int(value):
+        return str(int(value))
     if abs(value) >= 100:
         return f"{value:.1f}"
     if abs(value) >= 10:
@@ -608,7 +610,7 @@ def slice_section(doc, config, figures, statuses, run, kit_choice):
                              for condition in spec_conditions(spec, config["corners"])},
                             key=lambda item: item[1])
     if kit_choice:
-        doc.paragraph(kit_choice)
+        doc.raw(kit_choice)
     if not kit_specs:
         doc.paragraph("No row of the specification measures a kit cell.")
         return
@@ -720,7 +722,7 @@ def arguments():
     parser.add_argument("--ballast", default="doc/ballast.rst")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--images", default="doc/img")
-    parser.add_argument("--kit-choice", default="doc/kit_choice.txt")
+    parser.add_argument("--kit-choice", default="doc/kit_choice.rst")
     parser.add_argument("--bench", default="benches/tx_typeb.sp",
                         help="tx deck whose load the limits section describes")
     parser.add_argument("--commit", help="commit of the sign-off run")
@@ -760,7 +762,7 @@ def build(options):
     cells = read_cells(options.lef)
     ballast = read_ballast(options.ballast)
     pending = read_pending(options.pending, config["name"])
-    kit_choice = read_text(options.kit_choice)
+    kit_choice = read_fragment(options.kit_choice)
     note = load_note(options.bench)
     out_dir = os.path.dirname(os.path.abspath(options.out))
 

@@ -5,6 +5,7 @@
 set -u
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
+. "$repo/tests/cases_lib.sh"
 cases=$repo/tests/cases/bias_term
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-bias-term.XXXXXX")}
 mkdir -p "$work_root" || exit 1
@@ -246,17 +247,8 @@ check_figure() {
         return
     fi
 
-    if [ "$run_status" -ne 0 ]; then
-        echo "FAIL $name/$figure: ngspice exited $run_status ($run_error)"
-        return
-    fi
-    if [ "${#values[@]}" -ne 1 ]; then
-        echo "FAIL $name/$figure: ${#values[@]} $figure lines, exactly one expected ($run_error)"
-        return
-    fi
-    value=${values[0]}
-    if ! [[ $value =~ $number ]]; then
-        echo "FAIL $name/$figure: $figure = $value is no number"
+    if ! value=$(single_figure "$name" "$figure" "$run_status" "$run_error" "${values[@]}"); then
+        echo "$value"
         return
     fi
 

@@ -5,6 +5,7 @@
 set -eu
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
+. "$repo/tests/cases_lib.sh"
 cases=$repo/tests/cases/kit
 deck=$repo/benches/kit_tx.sp
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-kit.XXXXXX")}
@@ -162,17 +163,8 @@ check_figure() {
         return
     fi
 
-    if [ "$status" -ne 0 ]; then
-        echo "FAIL $name/$figure: ngspice exited $status ($error)"
-        return
-    fi
-    if [ "${#values[@]}" -ne 1 ]; then
-        echo "FAIL $name/$figure: ${#values[@]} $figure lines, exactly one expected ($error)"
-        return
-    fi
-    value=${values[0]}
-    if ! [[ $value =~ $number ]]; then
-        echo "FAIL $name/$figure: $figure = $value is no number"
+    if ! value=$(single_figure "$name" "$figure" "$status" "$error" "${values[@]}"); then
+        echo "$value"
         return
     fi
 

@@ -7,6 +7,7 @@ set -u
 repo=$(cd "$(dirname "$0")/.." && pwd)
 cases=$repo/tests/cases/bench
 blocks=$repo/tests/cases/blocks_standin.sp
+. "$repo/tests/cases_lib.sh"
 work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-bench.XXXXXX")}
 mkdir -p "$work_root" || exit 1
 
@@ -410,17 +411,8 @@ check_figure() {
         return
     fi
 
-    if [ "$status" -ne 0 ]; then
-        echo "FAIL $name/$figure: ngspice exited $status ($error)"
-        return
-    fi
-    if [ "${#values[@]}" -ne 1 ]; then
-        echo "FAIL $name/$figure: ${#values[@]} $figure lines, exactly one expected"
-        return
-    fi
-    value=${values[0]}
-    if ! [[ $value =~ $number ]]; then
-        echo "FAIL $name/$figure: $figure = $value is no number"
+    if ! value=$(single_figure "$name" "$figure" "$status" "$error" "${values[@]}"); then
+        echo "$value"
         return
     fi
 

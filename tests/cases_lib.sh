@@ -120,3 +120,27 @@ run_cases() {
         fi
     done
 }
+
+# ----------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------
+
+# The one number that a run printed for a figure. Otherwise prints the
+# FAIL line of NAME/FIGURE and returns 1. Reads the script's number.
+single_figure() {
+    local name=$1 figure=$2 status=$3 error=$4
+    shift 4
+    if [ "$status" -ne 0 ]; then
+        echo "FAIL $name/$figure: ngspice exited $status ($error)"
+        return 1
+    fi
+    if [ "$#" -ne 1 ]; then
+        echo "FAIL $name/$figure: $# $figure lines, exactly one expected ($error)"
+        return 1
+    fi
+    if ! [[ $1 =~ $number ]]; then
+        echo "FAIL $name/$figure: $figure = $1 is no number"
+        return 1
+    fi
+    echo "$1"
+}

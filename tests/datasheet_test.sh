@@ -103,7 +103,7 @@ run_case() {
     # Generator
     (cd "$repo" && timeout "$timeout_seconds" "$python" -B "$generator" "$dir/run" \
         --config "$sample/config.toml" --lef lef --ballast doc/ballast.rst \
-        --pending signoff/pending --images "$dir/img" --kit-choice "$dir/no_choice.txt" \
+        --pending signoff/pending --images "$dir/img" --kit-choice "$dir/no_choice.rst" \
         --bench benches/tx_typeb.sp --commit 0000000 --out "$dir/datasheet.rst" \
         > "$dir/out" 2> "$dir/err" < /dev/null)
     status=$?

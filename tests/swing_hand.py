@@ -2,13 +2,15 @@
 # swing_hand.py          Settled swing against the on-resistance divider
 # ======================================================================
 
-import argparse
 import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
+from common import CheckError, Parser, guarded  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Limits
@@ -35,10 +37,6 @@ SETTLED_VOLTS    = 1e-7
 PORTS      = "D PADP PADN VBIAS IOVDD IOVSS VDD VSS"
 OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 NUMBER     = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-
-
-class CheckError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------
@@ -395,15 +393,9 @@ def check(options):
 # Running
 # ----------------------------------------------------------------------
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(self.format_usage().rstrip())
-        print(f"swing: ERROR {message}")
-        sys.exit(2)
-
-
 def arguments():
-    parser = Parser(description="Compare the bench swing of a slice with the divider "
+    parser = Parser(check_name="swing",
+                    description="Compare the bench swing of a slice with the divider "
                                 "of its on-resistances and the standard load.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", required=True, help="extracted netlist of the cell")
@@ -419,16 +411,8 @@ def arguments():
     return parser.parse_args()
 
 
-# A crash is reported like any other error, so that it can never pass
 def main():
-    options = arguments()
-    try:
-        return check(options)
-    except CheckError as error:
-        print(f"swing: ERROR {error}")
-    except Exception as error:
-        print(f"swing: ERROR the check crashed ({type(error).__name__}: {error})")
-    return 2
+    return guarded("swing", "check", check, arguments())
 
 
 if __name__ == "__main__":

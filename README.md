@@ -17,6 +17,9 @@ The library holds the cells below.
 | bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | in the build  |
 | bdrv_term         | 100 ohm differential termination with centre tap CT            | in the build  |
 | bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | in the build  |
+| bdrv_row_pairs    | test row in which every ordered pair of styles abuts once      | in the build  |
+
+Every cell has a LEF abstract in lef/. The four slices have Liberty at tt, ss and ff in lib/ and a Verilog model in cells/, both written by the characteriser (section 7.2). doc/datasheet.rst is the datasheet.
 
 ## 3. Slice layout
 
@@ -62,11 +65,11 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-20 at commit 45e1f82 the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row, on the 3 um TopMetal1 pad straps.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI runs of 2026-12-20 at commits 45e1f82 and b847483 the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row, on the 3 um TopMetal1 pad straps.
 
 ### 3.2 Ballast
 
-The ballast of every ballasted slice is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance of the RC-extracted netlist in doc/ballast.rst, which `make ballast-report` writes. `checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`. The island slice agrees with its extraction within 15 percent; typea and typeb do not yet, and stand in signoff/pending.
+The ballast of every ballasted slice is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance of the RC-extracted netlist in doc/ballast.rst, which `make ballast-report` writes. `checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`. The island slice agrees with its extraction within 15 percent (-4.2 percent); typea and typeb do not yet (+19.5 percent, and +42.4 percent in the PADP half of typeb), and stand in signoff/pending.
 
 ### 3.3 Bias cell, termination and row
 
@@ -77,10 +80,11 @@ The bias cell and the termination are drawn on the tracks of the default slice, 
 | bdrv_bias | 39.84 by 121.14  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
 | bdrv_term | 54.24 by 121.14  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
 | bdrv_row  | 173.76 by 121.14 | bdrv_bias, two bdrv_slice_typeb and bdrv_term abutted and flattened; one D pin for both slices; VBIAS inside, with no pin |
+| bdrv_row_pairs | 825.60 by 121.14 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
 
 Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA within the kit's 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8) and holds at least 142 contacts at 0.3 mA per cut in the single row of cuts that the kit's rppd generator draws. Magic writes no EXTBlock for rppd, so the build adds it to the GDS (gen/extblock.py) as the resistor's poly grown by 0.18 um. The centre tap between the arms runs on Metal3 and Metal5 stripes across the middle of the cell, under the TopMetal1 straps.
 
-The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every cell of the same height, the slices on one pitch, and the row of the same height.
+The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every cell of the same height, the slices on one pitch, and both rows of the same height. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
 
 ## 4. Use
 
@@ -88,11 +92,15 @@ The library is built with its default parameters by
 
     make
 
-which writes the GDS, .mag and LEF of every cell under build/ and copies the LEF to lef/. The tests run with
+which writes the GDS, .mag and LEF of every cell under build/, characterises the slices, and copies the LEF to lef/, the Liberty to lib/ and the Verilog models to cells/. The tests run with
 
     make test
 
-which builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1 and the ballast check and report of section 3.2, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml. A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
+which builds the views and the Liberty under build/ only (`make views` and `make characterise`), so that signoff's rebuilt check compares the committed LEF and Liberty with a fresh build. It then builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1 and the ballast check and report of section 3.2, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml.
+
+The datasheet and its pictures are written from the sign-off run that `make test` leaves in build/signoff/bdrv by
+
+    make datasheet A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
 
 tests/run prints one line per case (`PASS name` or `FAIL name: reason`) and a closing count. A case named in tests/known_misses, with its reason on the same line, is printed as `MISS` and counted neither way.
 
@@ -132,32 +140,43 @@ The build and tests need:
 
 - Magic 8.3
 - ngspice
+- tclsh 8.6, for the characteriser
 - KLayout
 - netgen
 - the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk)
 - scipy 1.17.1 in the EDA Python that holds the klayout module (`$PYTHON_EXE`), which .ci/run installs with pip
 - `signoff`, the sign-off command of the machine
 
-## 7. First figures
+## 7. Figures
 
-The tx benches drive the slice into the standard load, with ideal 50 ohm arms and VBIAS held at IOVDD. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge) and the average IOVDD current over 8 bits of 1010 at 100 Mb/s. The figures below come from the CI run of 2026-12-20 at commit 45e1f82 (`signoff run signoff/bdrv.toml`, verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+### 7.1 Slices
 
-| Corner           | Style  | Swing   | Delay    | Current  |
-|------------------|--------|---------|----------|----------|
-| tt, 27 C, 3.3 V  | plain  | 1.110 V | 0.838 ns | 11.14 mA |
-| tt, 27 C, 3.3 V  | island | 1.106 V | 0.846 ns | 11.10 mA |
-| tt, 27 C, 3.3 V  | typea  | 1.097 V | 0.852 ns | 11.01 mA |
-| tt, 27 C, 3.3 V  | typeb  | 1.097 V | 0.852 ns | 11.01 mA |
-| ss, 125 C, 3.0 V | plain  | 0.707 V | 1.368 ns | 7.00 mA  |
-| ss, 125 C, 3.0 V | island | 0.706 V | 1.374 ns | 6.98 mA  |
-| ss, 125 C, 3.0 V | typea  | 0.702 V | 1.383 ns | 6.95 mA  |
-| ss, 125 C, 3.0 V | typeb  | 0.702 V | 1.384 ns | 6.95 mA  |
-| ff, -40 C, 3.6 V | plain  | 1.558 V | 0.598 ns | 15.79 mA |
-| ff, -40 C, 3.6 V | island | 1.548 V | 0.604 ns | 15.70 mA |
-| ff, -40 C, 3.6 V | typea  | 1.529 V | 0.611 ns | 15.51 mA |
-| ff, -40 C, 3.6 V | typeb  | 1.529 V | 0.611 ns | 15.51 mA |
+The tx benches drive the slice with VBIAS from bdrv_bias and into the standard load, bdrv_term with its centre tap on 10 pF and 2 pF on each pad. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge), the average IOVDD current over 8 bits of 1010 at 100 Mb/s, the highest rate of the list 400, 500, 600, 700, 800, 1000, 1200 and 1500 Mb/s whose 8-bit 1010 burst reaches 80 percent of the settled swing, and the short-circuit current (the largest of four operating points, each holding a driven pad at the opposite rail). The figures below come from the CI run of 2026-12-20 at commit b847483 (`signoff run signoff/bdrv.toml`, verdict SIGNOFF OPEN), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
-The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt) and a current of at most 18 mA. At tt over the datasheet temperatures typeb gives 1.240, 1.097 and 0.914 V of swing and 0.755, 0.852 and 1.001 ns of delay at -40, 27 and 125 C (limits 0.6 V and 1.5 ns). The default output sizes meet the swing at ss, 125 C, so they were kept. The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half; without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss (finding B3 of the design review).
+| Corner           | Style  | Swing   | Delay    | Current  | Rate       | Short    |
+|------------------|--------|---------|----------|----------|------------|----------|
+| tt, 27 C, 3.3 V  | plain  | 1.112 V | 0.841 ns | 11.13 mA | 1000 Mb/s  | 16.61 mA |
+| tt, 27 C, 3.3 V  | island | 1.108 V | 0.849 ns | 11.10 mA | 1000 Mb/s  | 16.61 mA |
+| tt, 27 C, 3.3 V  | typea  | 1.099 V | 0.855 ns | 11.01 mA | 1000 Mb/s  | 16.58 mA |
+| tt, 27 C, 3.3 V  | typeb  | 1.099 V | 0.855 ns | 11.01 mA | 1000 Mb/s  | 16.58 mA |
+| ss, 125 C, 3.0 V | plain  | 0.775 V | 1.380 ns | 6.91 mA  | 700 Mb/s   | 9.36 mA  |
+| ss, 125 C, 3.0 V | island | 0.774 V | 1.389 ns | 6.89 mA  | 700 Mb/s   | 9.36 mA  |
+| ss, 125 C, 3.0 V | typea  | 0.770 V | 1.398 ns | 6.86 mA  | 700 Mb/s   | 9.35 mA  |
+| ss, 125 C, 3.0 V | typeb  | 0.770 V | 1.398 ns | 6.86 mA  | 700 Mb/s   | 9.35 mA  |
+| ff, -40 C, 3.6 V | plain  | 1.454 V | 0.593 ns | 16.27 mA | 1500 Mb/s  | 26.45 mA |
+| ff, -40 C, 3.6 V | island | 1.446 V | 0.599 ns | 16.18 mA | 1500 Mb/s  | 26.45 mA |
+| ff, -40 C, 3.6 V | typea  | 1.428 V | 0.606 ns | 15.98 mA | 1500 Mb/s  | 26.39 mA |
+| ff, -40 C, 3.6 V | typeb  | 1.428 V | 0.606 ns | 15.98 mA | 1500 Mb/s  | 26.39 mA |
+
+The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt) and a short-circuit current of at most 40 mA. At tt over the datasheet temperatures typeb gives 1.236, 1.099 and 0.929 V of swing, 0.758, 0.855 and 1.005 ns of delay and 1200, 1000 and 800 Mb/s at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms gave (0.702 and 1.529 V for typeb at commit 45e1f82). The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half; without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss (finding B3 of the design review). doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
+
+The swing is cross-checked once by hand (tests/swing_hand.py, tests/run group swing_hand): a DC sweep of the extracted typeb slice gives chord on-resistances of 121.15 ohm up and 79.82 ohm down at the lower level, and the divider 3.3 V x 100 / (100 + 121.15 + 79.82) gives 1.0965 V against the bench's 1.0989 V with bdrv_bias and bdrv_term (+0.22 percent, limit 10 percent), run on 2026-12-20 at commit b847483.
+
+### 7.2 Liberty
+
+char/characterise.tcl characterises each slice on the netlists that `signoff extract` writes, as the kit's pad Liberty describes a pad: D to PADP (positive unate) and PADN (negative unate) into 0.5 pF and 10 pF with no termination, D slews of 0.05, 0.4 and 1.2 ns, VBIAS fed by bdrv_bias, delay at 50 percent and slew at 10 and 90 percent of each pin's own supply. Each point is one ngspice run of one thread in its own folder, 72 runs in all, in parallel up to the core count. It writes lib/bdrv_tt_1p2V_3p3V_27C.lib, lib/bdrv_ss_1p08V_3p0V_125C.lib and lib/bdrv_ff_1p32V_3p6V_m40C.lib, and char/verilog.tcl writes the Verilog models with `specify` delays from the typical Liberty. In the CI run at commit b847483 signoff's liberty check passed 100 of 100 items, arcs 168 of 168 and logic 50 of 51; the open logic item is the bias cell's bench, which signoff runs in place of logic for bdrv_bias and which misses its ripple row (section 7.3). One delay point is compared with an independent deck in the tests (2.1722 ns against 2.1734 ns, tests/run case char/independent_delay).
+
+### 7.3 Bias cell and termination
 
 The bias cell and termination benches give, in the same run:
 
