@@ -192,35 +192,12 @@ term_figures() {
 # that gives nothing to measure leaves its reason in run_problem; else
 # run_status and run_error describe how ngspice ended.
 simulate() {
-    local deck=$1 standin=$2 run=$3 title
+    local deck=$1 standin=$2 run=$3
     run_problem=""
 
     rm -rf "$run"
     mkdir -p "$run" || { run_problem="cannot make $run"; return 1; }
-    title=$(head -n 1 "$deck")
-    {
-        printf '%s\n' "$title"
-        printf '.param vdd=%s iovdd=%s\n' "$vdd" "$iovdd"
-        cat "$standin"
-        tail -n +2 "$deck"
-    } > "$run/deck.sp"
-
-    # ngspice reads .spiceinit from HOME and the working folder, so both
-    # point at the empty run folder.
-    (cd "$run" && HOME=$run OMP_NUM_THREADS=1 \
-        timeout "$timeout_seconds" ngspice -b deck.sp > stdout 2> stderr < /dev/null)
-    run_status=$?
-    run_error=$(grep -m 1 -i 'error' "$run/stderr" || tail -n 1 "$run/stderr")
-    [ -n "$run_error" ] || run_error="stderr empty"
-
-    if [ "$run_status" -eq 124 ]; then
-        run_problem="ngspice timed out after $timeout_seconds s"
-    elif [ "$run_status" -gt 1 ]; then
-        run_problem="ngspice exited $run_status ($run_error)"
-    elif ! grep -q -x -F "Circuit: $title" "$run/stdout"; then
-        run_problem="ngspice did not read the deck (exit $run_status, $run_error)"
-    fi
-    [ -z "$run_problem" ]
+    run_standin_deck "$run" "$deck" "$vdd" "$iovdd" "$standin"
 }
 
 # One figure of a run: its single value against the stand-in's, or no

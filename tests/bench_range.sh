@@ -5,6 +5,7 @@
 set -u
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
+. "$repo/tests/cases_lib.sh"
 cases=$repo/tests/cases/range
 deck=$repo/benches/range.sp
 variant_list=$repo/cells/range_variants.txt
@@ -290,7 +291,7 @@ write_standins() {
 # that gives nothing to measure leaves its reason in run_problem; else
 # run_status and run_error describe how ngspice ended.
 simulate() {
-    local kind=$1 run=$2 each_index=$3 title
+    local kind=$1 run=$2 each_index=$3
     run_problem=""
 
     rm -rf "$run"
@@ -299,30 +300,7 @@ simulate() {
         run_problem="tests/cases/range/$kind $(head -n 1 "$run/case_error")"
         return 1
     fi
-    title=$(head -n 1 "$deck")
-    {
-        printf '%s\n' "$title"
-        printf '.param vdd=1.2 iovdd=3.3\n'
-        cat "$run/standins.sp"
-        tail -n +2 "$deck"
-    } > "$run/deck.sp"
-
-    # ngspice reads .spiceinit from HOME and the working folder, so both
-    # point at the empty run folder.
-    (cd "$run" && HOME=$run OMP_NUM_THREADS=1 \
-        timeout "$timeout_seconds" ngspice -b deck.sp > stdout 2> stderr < /dev/null)
-    run_status=$?
-    run_error=$(grep -m 1 -i 'error' "$run/stderr" || tail -n 1 "$run/stderr")
-    [ -n "$run_error" ] || run_error="stderr empty"
-
-    if [ "$run_status" -eq 124 ]; then
-        run_problem="ngspice timed out after $timeout_seconds s"
-    elif [ "$run_status" -gt 1 ]; then
-        run_problem="ngspice exited $run_status ($run_error)"
-    elif ! grep -q -x -F "Circuit: $title" "$run/stdout"; then
-        run_problem="ngspice did not read the deck (exit $run_status, $run_error)"
-    fi
-    [ -z "$run_problem" ]
+    run_standin_deck "$run" "$deck" 1.2 3.3 "$run/standins.sp"
 }
 
 # One figure of a run: its single value against the stand-in's, scaled,

@@ -144,3 +144,37 @@ single_figure() {
     fi
     echo "$1"
 }
+
+# DECK with its title, the supply parameters and the stand-in netlists
+# NETLIST... in RUN/deck.sp, and ngspice on it. A run that gives nothing
+# to measure leaves its reason in run_problem; else run_status and
+# run_error describe how ngspice ended. Reads the script's
+# timeout_seconds.
+run_standin_deck() {
+    local run=$1 deck=$2 vdd=$3 iovdd=$4 title
+    shift 4
+    title=$(head -n 1 "$deck")
+    {
+        printf '%s\n' "$title"
+        printf '.param vdd=%s iovdd=%s\n' "$vdd" "$iovdd"
+        cat "$@"
+        tail -n +2 "$deck"
+    } > "$run/deck.sp"
+
+    # ngspice reads .spiceinit from HOME and the working folder, so both
+    # point at the empty run folder.
+    (cd "$run" && HOME=$run OMP_NUM_THREADS=1 \
+        timeout "$timeout_seconds" ngspice -b deck.sp > stdout 2> stderr < /dev/null)
+    run_status=$?
+    run_error=$(grep -m 1 -i 'error' "$run/stderr" || tail -n 1 "$run/stderr")
+    [ -n "$run_error" ] || run_error="stderr empty"
+
+    if [ "$run_status" -eq 124 ]; then
+        run_problem="ngspice timed out after $timeout_seconds s"
+    elif [ "$run_status" -gt 1 ]; then
+        run_problem="ngspice exited $run_status ($run_error)"
+    elif ! grep -q -x -F "Circuit: $title" "$run/stdout"; then
+        run_problem="ngspice did not read the deck (exit $run_status, $run_error)"
+    fi
+    [ -z "$run_problem" ]
+}

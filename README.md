@@ -170,7 +170,7 @@ The tx benches drive the slice with VBIAS from bdrv_bias and into the standard l
 
 The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt) and a short-circuit current of at most 40 mA. At tt over the datasheet temperatures typeb gives 1.236, 1.099 and 0.929 V of swing, 0.758, 0.855 and 1.005 ns of delay and 1200, 1000 and 800 Mb/s at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms gave (0.702 and 1.529 V for typeb at commit 45e1f82). The level-up latch drives only a small buffer in the band, which in turn drives the long Metal4 runs to each half; without the buffers the delay of the extracted slice was 1.70 ns at tt and 3.48 ns at ss (finding B3 of the design review). doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
 
-The swing is cross-checked once by hand (tests/swing_hand.py, tests/run group swing_hand): a DC sweep of the extracted typeb slice gives chord on-resistances of 121.15 ohm up and 79.82 ohm down at the lower level, and the divider 3.3 V x 100 / (100 + 121.15 + 79.82) gives 1.0965 V against the bench's 1.0989 V with bdrv_bias and bdrv_term (+0.22 percent, limit 10 percent), run on 2026-12-20 at commit b847483.
+The swing is compared once with a hand calculation (tests/swing_hand.py, tests/run group swing_hand): a DC sweep of the extracted typeb slice gives chord on-resistances of 121.15 ohm up and 79.82 ohm down at the lower level, and the divider 3.3 V x 100 / (100 + 121.15 + 79.82) gives 1.0965 V against the bench's 1.0989 V with bdrv_bias and bdrv_term (+0.22 percent, limit 10 percent), run on 2026-12-20 on the tree of commit b847483.
 
 ### 7.2 Liberty
 
