@@ -176,7 +176,7 @@ run_case() {
     local deck=$repo/benches/tx_$style.sp
     local standin=$cases/${style}_$kind.sp
     local run=$work_root/${style}_$kind
-    local title status line value expected error values=()
+    local status line value expected error values=() run_status run_error run_problem
 
     [ -f "$standin" ] || { echo "FAIL $name: tests/cases/bench/${style}_$kind.sp is missing"; return; }
     [ -f "$deck" ] || { echo "FAIL $name: benches/tx_$style.sp is missing"; return; }
@@ -195,34 +195,12 @@ run_case() {
     # Test deck
     rm -rf "$run"
     mkdir -p "$run" || { echo "FAIL $name: cannot make $run"; return; }
-    title=$(head -n 1 "$deck")
-    {
-        printf '%s\n' "$title"
-        printf '.param vdd=%s iovdd=%s\n' "$vdd" "$iovdd"
-        cat "$standin" "$blocks"
-        tail -n +2 "$deck"
-    } > "$run/deck.sp"
-
-    # ngspice reads .spiceinit from HOME and the working folder, so both
-    # point at the empty run folder.
-    (cd "$run" && HOME=$run OMP_NUM_THREADS=1 \
-        timeout "$timeout_seconds" ngspice -b deck.sp > stdout 2> stderr < /dev/null)
-    status=$?
-    error=$(grep -m 1 -i 'error' "$run/stderr" || tail -n 1 "$run/stderr")
-    [ -n "$error" ] || error="stderr empty"
-
-    if [ "$status" -eq 124 ]; then
-        echo "FAIL $name: ngspice timed out after $timeout_seconds s"
+    if ! run_standin_deck "$run" "$deck" "$vdd" "$iovdd" "$standin" "$blocks"; then
+        echo "FAIL $name: $run_problem"
         return
     fi
-    if [ "$status" -gt 1 ]; then
-        echo "FAIL $name: ngspice exited $status ($error)"
-        return
-    fi
-    if ! grep -q -x -F "Circuit: $title" "$run/stdout"; then
-        echo "FAIL $name: ngspice did not read the deck (exit $status, $error)"
-        return
-    fi
+    status=$run_status
+    error=$run_error
 
     check_analyses "$name" "$kind" "$run" "$status" "$error"
     check_figure "$name" swing_v "${source_swing[$kind]}" "$swing_tolerance" \

@@ -153,6 +153,7 @@ single_figure() {
 run_standin_deck() {
     local run=$1 deck=$2 vdd=$3 iovdd=$4 title
     shift 4
+    run_problem=""
     title=$(head -n 1 "$deck")
     {
         printf '%s\n' "$title"
