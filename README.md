@@ -193,20 +193,26 @@ VBIAS draws only gate leakage, so its drop and current round to zero. The ripple
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20, the whole-CI rows at the commits named. Core-minutes are user plus system time.
+CI must end within 60 minutes on a machine of 2 cores, and all simulation together must stay under 100 core-minutes. The figures below were measured with /usr/bin/time on an 8-core machine; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during the stage rows, so those are upper bounds.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
 | build, one slice                        | `make slice STYLE=island`                            | 2.1 s      | 0.03         |
-| tx bench, one corner, one style         | `signoff sim signoff/bdrv.toml tx_plain --corner tt` | 32 s       | 0.5          |
+| tx bench, tt and its three temperatures, with bias and term | `signoff sim signoff/bdrv.toml tx_typeb --corner tt` | 99 s | 5.8 |
+| kit bench, three runs at tt             | `signoff sim signoff/bdrv.toml kit_tx --corner tt`   | 12.3 s a run | 0.65       |
 | bias bench, one corner (8 slices)       | one run inside `signoff run signoff/bdrv.toml`       | 60 to 106 s (loaded) | 1 to 1.8 |
+| characterisation, 72 runs               | `tclsh char/characterise.tcl` inside `make characterise` | -      | 15.7         |
+| liberty, logic, arcs and rebuilt        | `signoff run signoff/bdrv.toml --only liberty,logic,arcs,rebuilt` | - | 18.3  |
 | range sign-off, whole                   | `signoff run signoff/bdrv_range.toml`                | 117.5 s    | 5.19         |
 | whole CI, commit 7eeb245 (two styles)   | `bash .ci/run`                                       | 212 s      | 12.4         |
 | same, pinned to 2 cores                 | `taskset -c 0,1 bash .ci/run`                        | 388 s      | 11.8         |
 | whole CI, commit 1e50ae3 (10 ps tx step) | `bash .ci/run`                                      | 607 s      | 45.5         |
 | whole CI, commit 45e1f82                | `bash .ci/run`                                       | 459 s      | 26.5         |
+| whole CI, commit b847483                | `bash .ci/run`                                       | 1011 s     | 75.2         |
+| whole CI, commit 8ab60a3, pinned to 2 cores | `taskset -c 0,1 bash .ci/run`                    | 2206 s     | 66.1         |
+| whole CI, commit 2c7ddd7, pinned to 6 cores | `taskset -c 2-7 bash .ci/run`                    | 1135 s     | 70.3         |
 
-Bounding the tx benches' step at 50 ps (commit 45e1f82) cut the whole CI run from 45.5 to 26.5 core-minutes. On 2 cores the 26.5 core-minutes, most of them simulation that runs in parallel, should come to about 15 minutes; that is an estimate, not yet measured at this commit.
+Bounding the tx benches' step at 50 ps (commit 45e1f82) cut the whole CI run from 45.5 to 26.5 core-minutes. The characteriser, signoff's models checks, the rate bursts of the tx benches and the kit comparison brought it to about 70 core-minutes, and a clean clone pinned to 2 cores ends in 37 minutes. The 2-core and 6-core runs shared the machine with each other.
 
 ## 9. Repository
 
@@ -226,3 +232,4 @@ The repository is laid out as follows.
 | tests/fixtures/ | files taken from elsewhere                           |
 | tests/faults/   | planted fault patches                                |
 | doc/            | datasheet, design review, ballast report             |
+| doc/img/        | datasheet pictures, written by gen/pictures.py       |
