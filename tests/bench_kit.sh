@@ -137,16 +137,12 @@ run_case() {
 # One figure of a run against its expectation
 check_figure() {
     local name=$1 figure=$2 want=$3 run=$4 status=$5 error=$6
-    local line value values=() target tolerance
+    local value values=() target tolerance
     if [ "$want" = - ]; then
         return
     fi
 
-    while IFS= read -r line; do
-        value=${line#*=}
-        value=${value//[[:space:]]/}
-        values+=("$value")
-    done < <(grep -E "^[[:space:]]*$figure[[:space:]]*=" "$run/stdout" || true)
+    mapfile -t values < <(printed_values "$run/stdout" "$figure")
 
     if [ "$want" = none ]; then
         for value in "${values[@]}"; do

@@ -308,22 +308,15 @@ simulate() {
 # figure_problem, which stays empty for a good figure.
 judge_figure() {
     local figure=$1 source=$2 tolerance=$3 scale=$4 run=$5
-    local line value expected values=()
+    local value expected values=()
     figure_problem=""
 
-    while IFS= read -r line; do
-        value=${line#*=}
-        value=${value//[[:space:]]/}
-        values+=("$value")
-    done < <(grep -E "^[[:space:]]*$figure[[:space:]]*=" "$run/stdout")
+    mapfile -t values < <(printed_values "$run/stdout" "$figure")
 
     if [ "$source" = none ]; then
-        for value in "${values[@]}"; do
-            if [[ $value =~ $number ]] || [[ ${value,,} =~ ^[+-]?(nan|inf) ]]; then
-                figure_problem="garbled input still gave $figure = $value"
-                return
-            fi
-        done
+        if ! value=$(garbled_figure "${values[@]}"); then
+            figure_problem="garbled input still gave $figure = $value"
+        fi
         return
     fi
 

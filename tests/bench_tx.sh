@@ -369,23 +369,17 @@ burst_current() {
 # or no value at all where none is expected
 check_figure() {
     local name=$1 figure=$2 source=$3 tolerance=$4 scale=$5 run=$6 status=$7 error=$8
-    local line value expected values=()
+    local value expected values=()
     [ "$source" = - ] && return
 
-    while IFS= read -r line; do
-        value=${line#*=}
-        value=${value//[[:space:]]/}
-        values+=("$value")
-    done < <(grep -E "^[[:space:]]*$figure[[:space:]]*=" "$run/stdout")
+    mapfile -t values < <(printed_values "$run/stdout" "$figure")
 
     if [ "$source" = none ]; then
-        for value in "${values[@]}"; do
-            if [[ $value =~ $number ]] || [[ ${value,,} =~ ^[+-]?(nan|inf) ]]; then
-                echo "FAIL $name/$figure: garbled input still gave $figure = $value"
-                return
-            fi
-        done
-        echo "PASS $name/$figure"
+        if ! value=$(garbled_figure "${values[@]}"); then
+            echo "FAIL $name/$figure: garbled input still gave $figure = $value"
+        else
+            echo "PASS $name/$figure"
+        fi
         return
     fi
 

@@ -125,6 +125,29 @@ run_cases() {
 # Bench figures
 # ----------------------------------------------------------------------
 
+# Every value that a run printed for FIGURE in FILE, one a line, with
+# the blanks removed
+printed_values() {
+    local file=$1 figure=$2 line value
+    while IFS= read -r line; do
+        value=${line#*=}
+        echo "${value//[[:space:]]/}"
+    done < <(grep -E "^[[:space:]]*$figure[[:space:]]*=" "$file" || true)
+}
+
+# The first of the values that reads as a number, nan or inf, which a
+# case that expects no figure must not print; status 1 when there is one.
+# Reads the script's number.
+garbled_figure() {
+    local value
+    for value in "$@"; do
+        if [[ $value =~ $number ]] || [[ ${value,,} =~ ^[+-]?(nan|inf) ]]; then
+            echo "$value"
+            return 1
+        fi
+    done
+}
+
 # The one number that a run printed for a figure. Otherwise prints the
 # FAIL line of NAME/FIGURE and returns 1. Reads the script's number.
 single_figure() {
