@@ -25,7 +25,7 @@ namespace eval bdrv {
     # TopMetal1 row straps: height, spacing, inset of their lower straps
     # from the cell edges and the outer margin, um
     variable row_strap     3.0
-    variable top_space     1.7
+    variable top_space     2.0
     variable lower_inset   0.3
     variable edge_margin   1.0
     variable trunk_width   3.0

@@ -53,5 +53,19 @@ proc bdrv::draw_slice {name params} {
     set tracks [slice_tracks $half $band $height $hb $width]
     pin D metal2 [expr {$d_x - $rail}] 0 [expr {$d_x + $rail}] 0.6 input signal
     frame_pins $tracks $width {VBIAS input PADP output PADN output}
+    axis_pins $half $axis
     return [list $width $top $tracks]
+}
+
+# IOVDD and IOVSS ports on the spines where they cross the axis. The RC
+# extraction gives a net one port node, at the last port made, and a
+# node on one half's strap left the other half to reach it through the
+# spine, 8.6 ohm more up and 6.6 ohm more down (a 105 mV common-mode
+# step at tt). From the axis both halves see the same path. In a block
+# each half is fed at its own strap.
+proc bdrv::axis_pins {half axis} {
+    foreach {net use side} {IOVSS ground spine_left IOVDD power spine_right} {
+        lassign [dict get $half $side] x0 x1
+        pin $net metal3 $x0 [expr {$axis - 0.5}] $x1 [expr {$axis + 0.5}] inout $use
+    }
 }
