@@ -1,5 +1,5 @@
 # ======================================================================
-# rail.py                VBIAS rail, height and pitch of row cells
+# rail.py                Rails, straps, height and pitch of row cells
 # ======================================================================
 
 import argparse
@@ -15,6 +15,11 @@ GRID_UM       = Decimal("0.005")
 RAIL_WIDTH_UM = Decimal("1.0")
 RAIL_PIN      = "VBIAS"
 RAIL_LAYER    = "Metal4"
+
+# A block lays a TopMetal2 strap exactly over every TopMetal1 strap, so
+# each strap keeps TopMetal2's width and space
+STRAP_LAYER   = "TopMetal1"
+STRAP_MIN_UM  = Decimal("2.0")
 
 SLICE_CELL = re.compile(r"bdrv_slice_\w+")
 ROW_CELL   = re.compile(r"bdrv_row(_\w+)?")
@@ -225,6 +230,43 @@ def rect_findings(macro, rect):
     return findings
 
 
+def strap_findings(macro):
+    width = macro.size[0]
+    findings = []
+    straps = []
+    for net, shapes in macro.pins.items():
+        for layer, (x0, y0, x1, y1) in shapes:
+            if layer != STRAP_LAYER:
+                continue
+            if x0 != 0 or x1 != width:
+                findings.append(f"{macro.name}: {net} {STRAP_LAYER} rectangle "
+                                f"{um(x0)} {um(y0)} {um(x1)} {um(y1)} is no strap "
+                                f"of the full width {um(width)} um")
+            else:
+                straps.append([y0, y1, net])
+
+    # Touching rectangles of one net are one strap
+    straps.sort()
+    merged = []
+    for y0, y1, net in straps:
+        if merged and merged[-1][2] == net and y0 <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], y1)
+        else:
+            merged.append([y0, y1, net])
+
+    for y0, y1, net in merged:
+        if y1 - y0 < STRAP_MIN_UM:
+            findings.append(f"{macro.name}: {net} {STRAP_LAYER} strap y {um(y0)} to "
+                            f"{um(y1)} um is {um(y1 - y0)} um wide, under {um(STRAP_MIN_UM)} um")
+    for below, above in zip(merged, merged[1:]):
+        gap = above[0] - below[1]
+        if gap < STRAP_MIN_UM:
+            findings.append(f"{macro.name}: {below[2]} and {above[2]} {STRAP_LAYER} straps "
+                            f"at y {um(below[1])} and {um(above[0])} um are {um(gap)} um "
+                            f"apart, under {um(STRAP_MIN_UM)} um")
+    return findings
+
+
 def height_findings(macro, first):
     if macro.size[1] == first.size[1]:
         return []
@@ -250,8 +292,9 @@ class Parser(argparse.ArgumentParser):
 
 
 def arguments():
-    parser = Parser(description="Check the VBIAS rail, the height and the "
-                                "slice pitch of the cells of a row from their LEF.")
+    parser = Parser(description="Check the VBIAS rail, the TopMetal1 straps, the "
+                                "height and the slice pitch of the cells of a row "
+                                "from their LEF.")
     parser.add_argument("lefs", nargs="+", metavar="LEF",
                         help="LEF of a cell, as written by Magic's lef write")
     parser.add_argument("--row", action="store_true",
@@ -275,6 +318,7 @@ def check(options):
     for macro in macros:
         if macro not in rows:
             findings += rail_findings(macro)
+        findings += strap_findings(macro)
         findings += height_findings(macro, macros[0])
         if macro in slices:
             findings += pitch_findings(macro, slices[0])

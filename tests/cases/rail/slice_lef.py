@@ -57,6 +57,11 @@ def arguments():
     parser.add_argument("--rail-layer", default="Metal4")
     parser.add_argument("--rail-line", nargs="+", metavar="WORD",
                         help="extra line in the VBIAS pin")
+    parser.add_argument("--strap", nargs=3, action="append", default=[],
+                        metavar=("NET", "Y0", "Y1"),
+                        help="TopMetal1 pin strap of the full width")
+    parser.add_argument("--strap-span", nargs=2, type=Decimal, metavar=("X0", "X1"),
+                        help="x span of every --strap; the full width by default")
     parser.add_argument("--origin", nargs=2, default=("0.000", "0.000"))
     parser.add_argument("--no-rail", action="store_true")
     parser.add_argument("--no-size", action="store_true")
@@ -90,6 +95,9 @@ def main():
     pins += pin("IOVDD", "INOUT", "POWER",
                 [port("TopMetal1", (0, 0, width, 4)),
                  port("TopMetal1", (0, height - 4, width, height))])
+    x0, x1 = options.strap_span or (0, width)
+    for net, y0, y1 in options.strap:
+        pins += pin(net, "INOUT", "SIGNAL", [port("TopMetal1", (x0, y0, x1, y1))])
 
     # Obstructions
     obstructions = ("  OBS\n"
