@@ -13,7 +13,8 @@ import sys
 import tomllib
 
 STYLES = ("plain", "island", "typea", "typeb")
-SLICE_FIGURES = ("swing_v", "current_ma", "delay_ns", "rate_mbps", "short_ma")
+SLICE_FIGURES = ("swing_v", "current_ma", "delay_ns", "rate_mbps", "short_ma",
+                 "vos_step_mv", "vod_step_mv", "vddoff_v")
 KIT_BENCH = "kit_tx"
 
 FIGURE_NAMES = {
@@ -22,6 +23,9 @@ FIGURE_NAMES = {
     "delay_ns":   "Delay",
     "rate_mbps":  "Data rate",
     "short_ma":   "Short-circuit current",
+    "vos_step_mv": "Common-mode step",
+    "vod_step_mv": "Swing step",
+    "vddoff_v":   "Core supply off",
     "drop_mv":    "VBIAS drop",
     "current_ua": "IOVDD current",
     "startup_us": "Start-up time",
@@ -243,13 +247,18 @@ def read_lef(path):
     if not macro or not size:
         raise DatasheetError(f"LEF {path} has no MACRO or no SIZE")
     pins = []
+    straps = []
     for pin in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.MULTILINE | re.DOTALL):
         direction = re.search(r"DIRECTION\s+(\w+)", pin.group(2))
         use = re.search(r"USE\s+(\w+)", pin.group(2))
         pins.append((pin.group(1), direction.group(1).lower() if direction else "",
                      use.group(1).lower() if use else "signal"))
+        for port in re.finditer(r"LAYER\s+TopMetal1\s*;(.*?)(?=LAYER|END)", pin.group(2), re.DOTALL):
+            for rect in re.finditer(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)",
+                                    port.group(1)):
+                straps.append((float(rect.group(2)), float(rect.group(4)), pin.group(1)))
     return {"name": macro.group(1), "width": float(size.group(1)),
-            "height": float(size.group(2)), "pins": pins}
+            "height": float(size.group(2)), "pins": pins, "straps": sorted(straps)}
 
 
 def read_cells(lef_dir):
@@ -454,6 +463,8 @@ def cells_section(doc, cells, corners):
                   "A blank entry means that the cell has no such pin.")
     doc.table(["Pin", "Use"] + labels, rows)
 
+    straps_table(doc, cells)
+
     doc.paragraph("The driver runs on the 3.3 V thick-oxide devices of the kit from IOVDD, "
                   "and D is a core-level input on VDD. The supplies range over the corners "
                   "below.")
@@ -474,6 +485,28 @@ def cells_section(doc, cells, corners):
               [[corner["name"], corner["process"], f"{corner['vdd']:.2f} V",
                 f"{corner['params']['iovdd']:.2f} V", temp_text(corner["temp"])]
                for corner in corners])
+
+
+def straps_table(doc, cells):
+    first = cells[0]
+    same = [cell["name"] for cell in cells if cell["straps"] == first["straps"]]
+    others = [cell["name"] for cell in cells if cell["straps"] != first["straps"]]
+    if not first["straps"]:
+        raise DatasheetError(f"the LEF of {first['name']} has no TopMetal1 pin")
+    doc.paragraph("Every supply and pad pin has a TopMetal1 strap across the full cell width, "
+                  "at the heights below from the bottom edge. A block reaches each strap with "
+                  "a TopMetal2 strap of the same net laid exactly over it, at the same offsets, "
+                  "joined to it by rows of TopVia2. Every strap is at least 2.0 um wide and at "
+                  "least 2.0 um from the next, as TopMetal2 and its TopVia2 need. The straps "
+                  f"are those of {', '.join(same)}.")
+    rows = []
+    for index, (y0, y1, net) in enumerate(first["straps"]):
+        above = first["straps"][index + 1][0] - y1 if index + 1 < len(first["straps"]) else None
+        rows.append([net, f"{y0:.3f}", f"{y1:.3f}", f"{y1 - y0:.3f}",
+                     f"{above:.3f}" if above is not None else ""])
+    doc.table(["Net", "Bottom (um)", "Top (um)", "Width (um)", "Space above (um)"], rows)
+    if others:
+        doc.paragraph(f"The straps of {', '.join(others)} differ from these, as their LEF gives.")
 
 
 def bench_specs(config, bench):
