@@ -22,6 +22,11 @@ namespace eval bdrv {
     variable island_width 2.0
     variable island_count {2 2 3 3}
     variable island_gap   0.3
+
+    # growth of the other nets' metal5 islands under a metal5 plate, and
+    # the least plate neck left between two of them, um
+    variable island_widen 0.6
+    variable plate_neck   0.6
 }
 
 # ----------------------------------------------------------------------
@@ -276,6 +281,7 @@ proc bdrv::cut_area {layer x0 y0 x1 y1} {
 # columns, if any, are joined by their own thin band. Returns the bands,
 # the islands of each net, and the plate's outline.
 proc bdrv::draw_bands {nets mid bottom top x0 x1 exit widths {metal5 ""}} {
+    variable island_widen
     set names [dict keys $nets]
     set plate [lindex $names 0]
     widen_columns [concat {*}[dict values $nets]] $bottom $top $widths
@@ -308,7 +314,11 @@ proc bdrv::draw_bands {nets mid bottom top x0 x1 exit widths {metal5 ""}} {
     }
 
     # islands of the other nets
-    set islands [band_islands $rows [lrange $names 1 end] $left $right]
+    set widen 0
+    if {$metal5 ne "" && [lsearch -exact -not [lrange $names 1 end] $metal5] >= 0} {
+        set widen $island_widen
+    }
+    set islands [band_islands $rows [lrange $names 1 end] $left $right $widen]
     dict for {net boxes} $islands {
         foreach box $boxes {
             hole metal4 $box
@@ -324,7 +334,7 @@ proc bdrv::draw_bands {nets mid bottom top x0 x1 exit widths {metal5 ""}} {
             set wide {}
             foreach box $boxes {
                 lassign $box bx0 by0 bx1 by1
-                set box [list [expr {$bx0 - 0.6}] $by0 [expr {$bx1 + 0.6}] $by1]
+                set box [list [expr {$bx0 - $widen}] $by0 [expr {$bx1 + $widen}] $by1]
                 hole metal5 $box
                 lappend wide $box
             }
@@ -344,14 +354,24 @@ proc bdrv::draw_bands {nets mid bottom top x0 x1 exit widths {metal5 ""}} {
 
 # Islands on every band of the given nets, with equal plate necks
 # between them and beside them. Returns a dict of net to boxes.
-proc bdrv::band_islands {rows names left right} {
+proc bdrv::band_islands {rows names left right {widen 0}} {
     variable island_width
     variable island_count
     variable island_gap
+    variable plate_neck
     set span [expr {$right - $left}]
     set width [expr {min($island_width, $span - 2 * $island_gap - 0.6)}]
     set count [dict get $island_count [expr {[llength $names] + 1}]]
-    while {$count > 1 && $span < $count * ($width + 2 * $island_gap) + 1.0} { incr count -1 }
+
+    # Islands widened by widen on metal5 take that much more of each
+    # neck from both sides, so on a narrow row fewer islands are drawn
+    # rather than leave slivers of the metal5 plate between them.
+    while {$count > 1} {
+        set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
+        if {$span >= $count * ($width + 2 * $island_gap) + 1.0
+                && $neck - 2 * $widen >= $plate_neck} break
+        incr count -1
+    }
     set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
     set islands {}
     foreach name $names { dict set islands $name {} }

@@ -501,8 +501,17 @@ proc bdrv::draw_pad_trunk {output edge} {
 # Metal5 drain trunk from MP's metal5 plate down to the output row's. It
 # spans the whole output row, so MP's current spreads along the row in
 # solid metal5 before it enters the plate between the pad's islands.
+# Where less than half of MP's plate lies over the row, which a short
+# row of few fingers gives, the trunk is widened to cover MP's plate as
+# well, so that MP's current comes down over its whole width.
 proc bdrv::draw_drain_trunk {output pmos} {
     lassign [dict get $output drain_plate] r0 rb r1 rt
+    lassign [dict get $pmos bands plate] m0 mb m1 mt
+    set overlap [expr {min($r1, $m1) - max($r0, $m0)}]
+    if {$overlap < ($m1 - $m0) / 2.0} {
+        set r0 [expr {min($r0, $m0)}]
+        set r1 [expr {max($r1, $m1)}]
+    }
     rect metal5 $r0 [expr {$rt - 0.5}] $r1 [expr {[dict get $pmos mp bottom] + 0.5}]
 }
 
