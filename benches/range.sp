@@ -139,6 +139,24 @@ CCT13   CT13     IOVSS  10p
 CP13    PADP13   IOVSS  2p
 CN13    PADN13   IOVSS  2p
 
+* bdrv_range_pair_typea
+VI14    IOVDD  IOVDD14  0
+X14     D PADP14 PADN14 VBIAS IOVDD14 IOVSS VDD VSS bdrv_range_pair_typea
+RP14    PADP14   CT14    50
+RN14    PADN14   CT14    50
+CCT14   CT14     IOVSS  10p
+CP14    PADP14   IOVSS  2p
+CN14    PADN14   IOVSS  2p
+
+* bdrv_range_pair_typeb
+VI15    IOVDD  IOVDD15  0
+X15     D PADP15 PADN15 VBIAS IOVDD15 IOVSS VDD VSS bdrv_range_pair_typeb
+RP15    PADP15   CT15    50
+RN15    PADN15   CT15    50
+CCT15   CT15     IOVSS  10p
+CP15    PADP15   IOVSS  2p
+CN15    PADN15   IOVSS  2p
+
 * ======================================================================
 * Swing and current
 * ======================================================================
@@ -200,6 +218,14 @@ CN13    PADN13   IOVSS  2p
 .meas dc low13   find par('v(PADP13)-v(PADN13)') at=0
 .meas dc ihigh13 find i(VI13) at={vdd}
 .meas dc ilow13  find i(VI13) at=0
+.meas dc high14  find par('v(PADP14)-v(PADN14)') at={vdd}
+.meas dc low14   find par('v(PADP14)-v(PADN14)') at=0
+.meas dc ihigh14 find i(VI14) at={vdd}
+.meas dc ilow14  find i(VI14) at=0
+.meas dc high15  find par('v(PADP15)-v(PADN15)') at={vdd}
+.meas dc low15   find par('v(PADP15)-v(PADN15)') at=0
+.meas dc ihigh15 find i(VI15) at={vdd}
+.meas dc ilow15  find i(VI15) at=0
 
 .meas dc least1   param='min(high1, -low1)'
 .meas dc most1    param='max(ihigh1, ilow1)'
@@ -227,8 +253,12 @@ CN13    PADN13   IOVSS  2p
 .meas dc most12   param='max(most11, max(ihigh12, ilow12))'
 .meas dc least13  param='min(least12, min(high13, -low13))'
 .meas dc most13   param='max(most12, max(ihigh13, ilow13))'
+.meas dc least14  param='min(least13, min(high14, -low14))'
+.meas dc most14   param='max(most13, max(ihigh14, ilow14))'
+.meas dc least15  param='min(least14, min(high15, -low15))'
+.meas dc most15   param='max(most14, max(ihigh15, ilow15))'
 
-.meas dc swing_v    param='least13'
-.meas dc current_ma param='most13*1e3'
+.meas dc swing_v    param='least15'
+.meas dc current_ma param='most15*1e3'
 
 .end
