@@ -369,7 +369,7 @@ proc bdrv::band_islands {rows names left right {widen 0}} {
     while {$count > 1} {
         set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
         if {$span >= $count * ($width + 2 * $island_gap) + 1.0
-                && $neck - 2 * $widen >= $plate_neck} break
+                && ($widen == 0 || $neck - 2 * $widen >= $plate_neck)} break
         incr count -1
     }
     set neck [expr {($span - $count * ($width + 2 * $island_gap)) / ($count + 1)}]
