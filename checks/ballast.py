@@ -7,7 +7,7 @@ import os
 import re
 import sys
 import textwrap
-from collections import Counter, defaultdict
+from collections import Counter
 
 import numpy as np
 import scipy.sparse
@@ -388,26 +388,6 @@ def spice_value(text):
     return float(match.group(1)) * scale
 
 
-def drain_side(resistors, drains, rest, port):
-    """Splits the pad net at the drains: the part that reaches the port
-    without passing a drain is the far side, and every part that reaches
-    the port only through the drains (a PMOS drain strapped to the NMOS
-    drain diffusion, unstrapped drain columns) joins the drains."""
-    links = defaultdict(set)
-    for a, b, _ in resistors:
-        if a in rest and b in rest:
-            links[a].add(b)
-            links[b].add(a)
-    far = {port}
-    frontier = [port]
-    while frontier:
-        node = frontier.pop()
-        for other in links[node] - far:
-            far.add(other)
-            frontier.append(other)
-    return drains | (rest - far), far
-
-
 def two_terminal(resistors, first, second):
     """Resistance between two node sets, each shorted to one node; None when
     no resistor path joins them."""
@@ -499,14 +479,13 @@ def report_rows(gds, netlist, variants):
             raise CheckError(f"netlist {netlist.path} holds {len(drains)} {FINGER_MODEL} "
                                f"fingers on {device.pad}, the GDS {sizes['fingers']} "
                                f"fingers of {device.name}")
-        rest = {node for a, b, _ in netlist.resistors for node in (a, b)
-                if base_net(node) == device.pad} - set(drains)
-        rest.add(device.pad)
-        near, far = drain_side(netlist.resistors, set(drains), rest, device.pad)
-        extracted = two_terminal(netlist.resistors, near, far)
+        # Drains against the port node alone. The reduced netlist keeps an
+        # arbitrary few inner nodes of the pad net, so any other node joined
+        # to either side would move the figure from one half to the other.
+        extracted = two_terminal(netlist.resistors, set(drains), {device.pad})
         if extracted is None:
             raise CheckError(f"netlist {netlist.path} has no resistive path between the "
-                               f"drains of {device.name} and its islands")
+                               f"drains of {device.name} and its port {device.pad}")
 
         difference = (extracted - formula["typical"]) / formula["typical"]
         rows.append({"device": device, "sizes": sizes, "formula": formula,
@@ -581,7 +560,7 @@ def write_document(options, variants, rows, status):
         if options.pending:
             result += f" The miss stands in signoff/pending: {pending_reason(options.pending)}"
 
-    title = "Drain ballast of the ballasted slices"
+    title = "Drain ballast of the ballasted slices and range variants"
     header = ("Cell", "Device", "W_finger", "N_fingers", "N_islands", "n_cuts", "S",
               "Low", "Typical", "High", "Extracted", "Difference (%)", "Verdict")
 
@@ -623,14 +602,17 @@ def write_document(options, variants, rows, status):
     lines += paragraph(
         "Lengths are in um and resistances in ohm. The extracted figure is the "
         "resistance of the netlist between all drain terminals of the device, joined "
-        "into one node, and the rest of its pad net, joined into the other, through "
-        "resistors only. Low, Typical and High are R_ballast with the values of each "
-        "block. Only the typical value is compared with the extracted figure, within "
-        f"{100 * AGREEMENT:.0f} percent; the low and high values bound the process.")
+        "into one node, and the port node of its pad, through resistors only, with "
+        "every other node open. Low, Typical and High are R_ballast with the values of "
+        "each block. Only the typical value is compared with the extracted figure, "
+        f"within {100 * AGREEMENT:.0f} percent; the low and high values bound the "
+        "process. Each half is a row of its own.")
     lines += paragraph(
-        "The sign-off netlist keeps only some nodes of each net. Where it keeps the "
-        "diffusion node of an island, that island's contact column lies inside the "
-        "rest of the net and drops out of the extracted figure.")
+        "The sign-off netlist keeps the device terminals, the port node of each net and "
+        "a few inner nodes, which differ from one half to its mirror image, so no node "
+        "other than the port is used. The port node lies on the TopMetal1 pad strap, so "
+        "the extracted figure also holds the via stack of every island, from Metal1 up "
+        "to TopMetal1, and the trunk to the strap. The formula leaves that path out.")
     lines += rst_table(header, [table_cells(row) for row in rows])
     lines += [""] + paragraph(result)
 

@@ -11,11 +11,12 @@ PORTS = "D PADP PADN VBIAS IOVDD IOVSS VDD VSS"
 # ----------------------------------------------------------------------
 
 # Every finger runs from its drain node to its island node through
-# fingers x OHMS, so the fingers in parallel give OHMS. Resistors that
-# join two drains or two pad-side nodes are shorted by the report and
-# must not change the figure. Alternate fingers name the drain last, as
-# Magic does for a flipped finger.
-def device_cards(pad, fingers, ohms, is_open):
+# fingers x OHMS, so the fingers in parallel give OHMS, and every island
+# reaches the port through STACK x islands. A resistor between two drains
+# is shorted by the report, and one between two islands or to the MP
+# drain carries no current, so none of them changes the figure. Alternate
+# fingers name the drain last, as Magic does for a flipped finger.
+def device_cards(pad, fingers, ohms, is_open, stack):
     mid = f"{pad.lower()}_mid"
     lines = []
     for finger in range(1, fingers + 1):
@@ -33,7 +34,7 @@ def device_cards(pad, fingers, ohms, is_open):
                          f"{fingers * ohms:.6g}")
         lines.append(f"R{pad}dd {pad}__d1 {pad}__d{fingers} 97.5")
     for island in range(1, islands + 1):
-        lines.append(f"R{pad}s{island} {pad}__i{island} {pad} 0.05")
+        lines.append(f"R{pad}s{island} {pad}__i{island} {pad} {max(stack * islands, 1e-6):.6g}")
     if islands > 1:
         lines.append(f"R{pad}ii {pad}__i1 {pad}__i{islands} 0.3")
 
@@ -55,6 +56,8 @@ def arguments():
     parser.add_argument("--device", nargs=3, action="append", default=[],
                         metavar=("PAD", "FINGERS", "OHMS"))
     parser.add_argument("--open", action="append", default=[], metavar="PAD")
+    parser.add_argument("--stack", nargs=2, action="append", default=[],
+                        metavar=("PAD", "OHMS"))
     return parser.parse_args()
 
 
@@ -62,8 +65,10 @@ if __name__ == "__main__":
     options = arguments()
     lines = [f"* {options.cell}, fixture netlist of the ballast report",
              f".subckt {options.cell} {PORTS}"]
+    stacks = {pad: float(ohms) for pad, ohms in options.stack}
     for pad, fingers, ohms in options.device:
-        lines += device_cards(pad, int(fingers), float(ohms), pad in options.open)
+        lines += device_cards(pad, int(fingers), float(ohms), pad in options.open,
+                              stacks.get(pad, 0.0))
     lines += ["R_other IOVSS__a1 IOVSS 1.0",
               f".ends {options.cell}", ""]
     with open(options.netlist, "w") as handle:
