@@ -614,10 +614,22 @@ def path_groups(mesh, roots):
 # Wires
 # ----------------------------------------------------------------------
 
-def wire_limit(limit, width):
-    if limit["fixed"] is not None and width <= limit["bound"]:
+def wire_limit(limit, width, piece_width):
+    """Limit of a face of the given width on a piece of piece_width across the
+    same flow. The fixed narrow-wire current is kept for narrow pieces: a
+    wider piece cut into narrow sub-faces would otherwise get it on each."""
+    if limit["fixed"] is not None and piece_width <= limit["bound"]:
         return limit["fixed"]
     return limit["per_um"] * width
+
+
+def piece_extents(mesh):
+    """Width (x) and height (y) of the box of every piece, in dbu."""
+    low = np.full((mesh.pieces, 2), np.iinfo(np.int64).max)
+    high = np.full((mesh.pieces, 2), np.iinfo(np.int64).min)
+    np.minimum.at(low, mesh.piece, mesh.boxes[:, :2])
+    np.maximum.at(high, mesh.piece, mesh.boxes[:, 2:])
+    return high - low
 
 
 def judge_wires(mesh, roots, nets, cases, dbu):
@@ -642,12 +654,16 @@ def judge_wires(mesh, roots, nets, cases, dbu):
                       for voltages in cases.values()])
     lines = face_lines(mesh.line[keep], inverse, len(faces))
 
+    # A face at one x lies along y, so its piece is measured along y
+    pieces = piece_extents(mesh)
     rows = {}
     names = list(cases)
     for face, width in enumerate(widths):
         segment = faces[face] // 4
+        axis = (faces[face] // 2) % 2
+        piece_width = pieces[mesh.piece[segment], 1 - axis] * dbu
         worst = int(np.argmax(flows[:, face]))
-        allowed = wire_limit(WIRES[mesh.layer[segment]][2], width)
+        allowed = wire_limit(WIRES[mesh.layer[segment]][2], width, piece_width)
         row = {"net": int(roots[segment]), "layer": str(mesh.layer[segment]),
                "place": lines[face], "size": f"{width:.3f} um",
                "current": flows[worst, face], "limit": allowed,

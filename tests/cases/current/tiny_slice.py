@@ -55,8 +55,12 @@ def draw_half(drawing, options, pad, strap_width):
 
     # Pad column, with an optional neck between the strap and MP
     neck = options.neck if pad == "PADP" else None
+    column_neck = options.column_neck if pad == "PADP" else None
     drawing.box("Metal1", left - 1.0, 5.5, left + 1.6, 10.6)
-    drawing.box("Metal1", left - 1.0, 10.6, left - 1.0 + (neck or 2.6), 11.0)
+    if column_neck is None:
+        drawing.box("Metal1", left - 1.0, 10.6, left - 1.0 + (neck or 2.6), 11.0)
+    else:
+        draw_column_neck(drawing, left, strap_width, *column_neck)
     drawing.box("Metal1", left - 1.0, 11.0, left + 1.6, 13.0)
     vias = options.pad_vias if pad == "PADP" else 6
     drawing.cut_grid("Via1", VIA1, left - 0.8, 8.5 + strap_width / 2 - VIA1 / 2, vias, 1, 0.4)
@@ -64,6 +68,18 @@ def draw_half(drawing, options, pad, strap_width):
     # IOVDD column
     drawing.box("Metal1", left + 2.4, 11.0, left + 5.0, 15.0)
     drawing.cut_grid("Via1", VIA1, left + 2.7, 13.8, 4, 3, 0.4)
+
+
+# MP reaches the pad strap on a 0.74 um Metal2 column instead of Metal1.
+# The column narrows to WIDTH over LENGTH about its axis, 0.2 um above
+# the strap, so the neck is a piece of its own.
+def draw_column_neck(drawing, left, strap_width, width, length):
+    x = left - 0.9
+    top = 8.5 + strap_width
+    drawing.box("Metal2", x, top - 0.1, x + 0.74, top + 0.2)
+    drawing.box("Metal2", x + (0.74 - width) / 2, top + 0.2, x + (0.74 + width) / 2, top + 0.2 + length)
+    drawing.box("Metal2", x, top + 0.2 + length, x + 0.74, 12.8)
+    drawing.cut_grid("Via1", VIA1, x + 0.275, 11.3, 1, 4, 0.4)
 
 
 def draw_finger(drawing, left, bottom):
@@ -86,6 +102,7 @@ def arguments(argv=None):
     parser.add_argument("--padn-strap", type=float, default=2.0)
     parser.add_argument("--pad-vias", type=int, default=6)
     parser.add_argument("--neck", type=float)
+    parser.add_argument("--column-neck", type=float, nargs=2, metavar=("WIDTH", "LENGTH"))
     parser.add_argument("--drop", nargs="*", default=[], choices=("MP", "MNC", "MNS"))
     return parser.parse_args(argv)
 
