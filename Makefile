@@ -133,10 +133,10 @@ ballast-check: views
 	done; \
 	test $$status -eq 0
 
-# Ballast report of every ballasted slice and range variant against its
-# RC-extracted netlist, written to doc/ballast.rst. A device outside the
-# 15 percent agreement fails the report unless signoff/pending holds its
-# unmet:ballast_agreement row.
+# Ballast report of every ballasted slice and range variant against the
+# unreduced network of its RC extraction, written to doc/ballast.rst. A
+# device outside the 15 percent agreement fails the report unless
+# signoff/pending holds its unmet:ballast_agreement row.
 BALLASTED_RANGE := $(shell awk '!/^\#/ && NF && $$2 != "plain" { print $$1 }' $(RANGE_LIST))
 
 ballast-report: views range
@@ -144,7 +144,9 @@ ballast-report: views range
 	signoff extract signoff/bdrv_range.toml $(BALLASTED_RANGE) --out $(BUILD)/ballast/extract_range \
 	    --to $(BUILD)/extracted -j 2
 	$(PYTHON) checks/ballast.py report \
-	    $(foreach cell,$(BALLASTED) $(BALLASTED_RANGE),$(BUILD)/gds/$(cell).gds $(BUILD)/extracted/$(cell).spice) \
+	    $(foreach cell,$(BALLASTED),$(BUILD)/gds/$(cell).gds $(BUILD)/ballast/extract/cells/$(cell)/rc/flat.res.ext) \
+	    $(foreach cell,$(BALLASTED_RANGE),$(BUILD)/gds/$(cell).gds \
+	        $(BUILD)/ballast/extract_range/cells/$(cell)/rc/flat.res.ext) \
 	    --doc doc/ballast.rst --pending signoff/pending \
 	    --date $$(date +%F) --commit $$(git rev-parse --short HEAD); \
 	status=$$?; \

@@ -65,10 +65,6 @@ DEVICE       = "MNC"
 FINGER_MODEL = "sg13_hv_nmos"
 STUDY        = "New Ballasting Layout Schemes to Improve ESD Robustness of I/O"
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                    re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------
@@ -149,6 +145,15 @@ class Gds:
 
     def region(self, spec):
         return region_of(self.layout, self.cell, spec)
+
+    def label_points(self, name):
+        points = []
+        for index in self.layout.layer_indexes():
+            for shape in self.cell.begin_shapes_rec(index):
+                if shape.shape().is_text() and shape.shape().text_string == name:
+                    point = shape.trans() * shape.shape().text_pos
+                    points.append((self.um(point.x), self.um(point.y)))
+        return points
 
 
 def find_devices(gds):
@@ -297,95 +302,114 @@ def island_net(gds, nets, silicided, island):
 
 
 # ----------------------------------------------------------------------
-# Netlist
+# Unreduced network
 # ----------------------------------------------------------------------
 
-class Netlist:
-    def __init__(self, path, cell):
-        self.path = path
-        self.resistors = []
-        self.channels = []
-        read_netlist(self, path, cell)
+class Network:
+    """Resistors, node places and device terminals of the .res.ext file that
+    Magic's extresist writes before ext2spice reduces the network."""
 
-    def drains(self, pad):
-        """Pad-side channel node of every finger on the pad net."""
+    def __init__(self, path):
+        self.path = path
+        self.unit = None
+        self.places = {}
+        self.resistors = []
+        self.devices = []
+        read_network(self, path)
+
+    def port_net(self, points, pad):
+        """Net whose port node lies on a label of the pad. The extraction
+        renames its labels, so the net is found by the place of its port."""
+        found = sorted({name for name, place in self.places.items()
+                        if "." not in name and any(near(place, point) for point in points)})
+        if len(found) != 1:
+            raise CheckError(f"{len(found)} nets of the unreduced network {self.path} have "
+                               f"their port node on a {pad} label, not one")
+        return found[0]
+
+    def drains(self, net):
+        """Terminal nodes of the fingers on the net"""
         nodes = []
-        for name, first, second, line in self.channels:
-            on_pad = [node for node in (first, second) if base_net(node) == pad]
-            if len(on_pad) == 2:
-                raise CheckError(f"netlist {self.path}, line {line}: {name} has both "
-                                   f"channel nodes on {pad}")
-            nodes.extend(on_pad)
+        for model, terminals, line in self.devices:
+            if model != FINGER_MODEL:
+                continue
+            on_net = [node for node in terminals if node_net(node) == net]
+            if len(on_net) > 1:
+                raise CheckError(f"unreduced network {self.path}, line {line}: a "
+                                   f"{FINGER_MODEL} has {len(on_net)} terminals on {net}")
+            nodes += on_net
         return nodes
 
+    def net_resistors(self, net):
+        return [resistor for resistor in self.resistors if node_net(resistor[0]) == net]
 
-def base_net(node):
-    return node.split("__")[0]
+
+def node_net(node):
+    return node.split(".")[0]
 
 
-def read_netlist(netlist, path, cell):
-    if not os.path.exists(path):
-        raise CheckError(f"no netlist at {path}")
+def near(place, point):
+    return abs(place[0] - point[0]) < 1e-4 and abs(place[1] - point[1]) < 1e-4
+
+
+QUOTED = re.compile(r'"([^"]*)"')
+
+
+def read_network(network, path):
+    if not os.path.isfile(path):
+        raise CheckError(f"no unreduced network at {path}")
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"netlist {path} is unreadable ({error})")
+        raise CheckError(f"unreduced network {path} is unreadable ({error})")
 
-    inside = found = False
-    for number, card in cards(lines):
-        words = card.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside:
-            parse_card(netlist, words, number, path)
-    if not found:
-        raise CheckError(f"netlist {path} holds no subcircuit {cell}")
-
-
-def cards(lines):
-    """Lines joined with their continuations, comments dropped."""
-    joined = []
     for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
+        words = line.split()
+        if not words:
             continue
-        if text.startswith("+") and joined:
-            joined[-1][1] += " " + text[1:]
-        else:
-            joined.append([number, text])
-    return [(number, text) for number, text in joined]
+        try:
+            parse_line(network, words, line, number)
+        except (ValueError, IndexError):
+            raise CheckError(f"unreduced network {path}, line {number}: unparsed line "
+                               f"'{line.strip()[:60]}'")
+    if network.unit is None:
+        raise CheckError(f"unreduced network {path} has no scale line")
+    if not network.resistors:
+        raise CheckError(f"unreduced network {path} holds no resistor")
+
+    # Every resistor between two placed nodes of one net
+    for first, second, _ in network.resistors:
+        for node in (first, second):
+            if node not in network.places:
+                raise CheckError(f"unreduced network {path}: resistor end {node} has no rnode")
+        if node_net(first) != node_net(second):
+            raise CheckError(f"unreduced network {path}: a resistor joins {first} and {second}")
 
 
-def parse_card(netlist, words, number, path):
-    letter = words[0][0].upper()
-    if letter == "C":
-        return
-    if letter == "R" and len(words) >= 4:
-        ohms = spice_value(words[3])
-        if ohms is None or not ohms > 0:
-            raise CheckError(f"netlist {path}, line {number}: resistor {words[0]} "
-                               f"has no positive value ('{words[3]}')")
-        netlist.resistors.append((words[1], words[2], ohms))
-        return
-    positional = [word for word in words[1:] if "=" not in word]
-    if letter in ("X", "M") and len(positional) >= 2:
-        if positional[-1].lower() == FINGER_MODEL and len(positional) >= 4:
-            netlist.channels.append((words[0], positional[0], positional[2], number))
-        return
-    raise CheckError(f"netlist {path}, line {number}: unparsed card '{' '.join(words)[:60]}'")
-
-
-def spice_value(text):
-    match = NUMBER.match(text)
-    if match is None:
-        return None
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+def parse_line(network, words, line, number):
+    keyword = words[0]
+    names = QUOTED.findall(line)
+    if keyword == "scale":
+        # Third figure: the length unit in centimicrons
+        if len(words) != 4 or not float(words[3]) > 0:
+            raise ValueError
+        network.unit = float(words[3]) / 100.0
+    elif keyword == "rnode":
+        if len(words) != 7 or len(names) != 1 or network.unit is None:
+            raise ValueError
+        network.places[names[0]] = (int(words[4]) * network.unit, int(words[5]) * network.unit)
+    elif keyword == "resist":
+        ohms = float(words[3]) if len(words) == 4 and len(names) == 2 else float("nan")
+        if not 0 < ohms < float("inf"):
+            raise ValueError
+        network.resistors.append((names[0], names[1], ohms))
+    elif keyword == "device":
+        if len(words) < 8 or len(names) < (4 if words[2] == FINGER_MODEL else 3):
+            raise ValueError
+        network.devices.append((words[2], names[2:], number))
+    elif keyword != "killnode":
+        raise ValueError
 
 
 def two_terminal(resistors, first, second):
@@ -467,35 +491,91 @@ def ballast_ohms(sizes, sheet, contact):
             + contact / sizes["cuts"] / sizes["islands"])
 
 
-def report_rows(gds, netlist, variants):
+def report_rows(gds, network, variants):
     rows = []
     for device in gds.devices:
         sizes = measure(gds, device)
         formula = {bound: ballast_ohms(sizes, *variants[bound]) for bound, _ in VARIANTS}
-
-        # Extracted
-        drains = netlist.drains(device.pad)
-        if len(drains) != sizes["fingers"]:
-            raise CheckError(f"netlist {netlist.path} holds {len(drains)} {FINGER_MODEL} "
-                               f"fingers on {device.pad}, the GDS {sizes['fingers']} "
-                               f"fingers of {device.name}")
-        # Drains against the port node alone. The reduced netlist keeps an
-        # arbitrary few inner nodes of the pad net, so any other node joined
-        # to either side would move the figure from one half to the other.
-        extracted = two_terminal(netlist.resistors, set(drains), {device.pad})
-        if extracted is None:
-            raise CheckError(f"netlist {netlist.path} has no resistive path between the "
-                               f"drains of {device.name} and its port {device.pad}")
-
-        difference = (extracted - formula["typical"]) / formula["typical"]
+        strap, pad, cause = extracted_ohms(gds, network, device, sizes)
+        difference = None if strap is None else (strap - formula["typical"]) / formula["typical"]
         rows.append({"device": device, "sizes": sizes, "formula": formula,
-                     "extracted": extracted, "difference": difference,
-                     "agrees": abs(difference) <= AGREEMENT})
+                     "extracted": strap, "pad": pad, "difference": difference, "cause": cause,
+                     "agrees": difference is not None and abs(difference) <= AGREEMENT})
     return rows
 
 
+def extracted_ohms(gds, network, device, sizes):
+    """Drains to the island straps, and drains to the pad port, in the
+    unreduced network with every other node open. A device without a strap
+    node over every island gets no strap figure and the cause."""
+    net = network.port_net(gds.label_points(device.pad), device.pad)
+    drains = network.drains(net)
+    if len(drains) != sizes["fingers"]:
+        raise CheckError(f"unreduced network {network.path} holds {len(drains)} "
+                           f"{FINGER_MODEL} fingers on {device.pad}, the GDS "
+                           f"{sizes['fingers']} fingers of {device.name}")
+    resistors = network.net_resistors(net)
+    straps, cause = strap_nodes(gds, network, device, resistors, set(drains), net)
+
+    pad = two_terminal(resistors, set(drains), {net})
+    strap = two_terminal(resistors, set(drains), straps) if straps else None
+    if pad is None or (straps and strap is None):
+        raise CheckError(f"unreduced network {network.path} has no resistive path between "
+                           f"the drains of {device.name} and its "
+                           f"{'port' if pad is None else 'island straps'}")
+    return strap, pad, cause
+
+
+def strap_nodes(gds, network, device, resistors, drains, net):
+    """Nodes over the island contact columns on the Metal1 side of the
+    contacts. Nodes carry no layer, so the diffusion side of a column is
+    told apart as the nodes that the drains reach without crossing any
+    column."""
+    boxes = [[gds.um(value) for value in (island.box.left, island.box.bottom,
+                                          island.box.right, island.box.top)]
+             for island in device.islands]
+    column = {}
+    for node, (x, y) in network.places.items():
+        if node_net(node) != net:
+            continue
+        for number, (left, bottom, right, top) in enumerate(boxes):
+            if left <= x <= right and bottom <= y <= top:
+                column[node] = number
+
+    neighbours = {}
+    for first, second, _ in resistors:
+        neighbours.setdefault(first, set()).add(second)
+        neighbours.setdefault(second, set()).add(first)
+
+    # Drain side
+    reached, pending = set(drains), list(drains)
+    while pending:
+        for other in neighbours.get(pending.pop(), ()):
+            if other not in reached and other not in column:
+                reached.add(other)
+                pending.append(other)
+    if net in reached:
+        raise CheckError(f"the drains of {device.name} reach its port in the unreduced "
+                           f"network {network.path} without passing an island")
+
+    straps = set()
+    for island in device.islands:
+        nodes = {node for node, number in column.items() if number == island.number - 1}
+        diffusion = {node for node in nodes if neighbours.get(node, set()) & reached}
+        place = f"island {island.number} of {device.name}"
+        if not diffusion:
+            raise CheckError(f"{place}: no node of the unreduced network {network.path} "
+                               f"over it joins the drains")
+        if not nodes - diffusion:
+            return None, (f"the network holds no node of the strap over island "
+                          f"{island.number}, whose contacts extresist merged in series with "
+                          f"the metal beyond it")
+        straps |= nodes - diffusion
+    return straps, None
+
+
 TABLE_HEADER = ("cell", "device", "W_finger", "N_fingers", "N_islands", "n_cuts", "S",
-                "low", "typical", "high", "extracted", "difference", "verdict")
+                "low", "typical", "high", "strap", "difference", "verdict", "to_pad")
 
 
 def table_cells(row):
@@ -503,8 +583,9 @@ def table_cells(row):
     return (row["device"].cell, row["device"].name, f"{sizes['width']:.3f}",
             str(sizes["fingers"]), str(sizes["islands"]), str(sizes["cuts"]),
             f"{sizes['length']:.3f}", f"{formula['low']:.3f}", f"{formula['typical']:.3f}",
-            f"{formula['high']:.3f}", f"{row['extracted']:.3f}",
-            f"{100 * row['difference']:+.1f}", "agrees" if row["agrees"] else "off")
+            f"{formula['high']:.3f}", figure(row["extracted"], "{:.3f}"),
+            figure(row["difference"], "{:+.1%}").rstrip("%"), "agrees" if row["agrees"] else "off",
+            f"{row['pad']:.3f}")
 
 
 def aligned(lines):
@@ -519,16 +600,34 @@ def print_report(gds, variants, rows):
                             + [(bound, spec, f"{variants[bound][0]:.3f}",
                                 f"{variants[bound][1]:.3f}") for bound, spec in VARIANTS])))
     print("\n".join(aligned([TABLE_HEADER] + [table_cells(row) for row in rows])))
+    for row in rows:
+        if row["cause"]:
+            print(f"no strap figure: {row['device'].name}: {row['cause']}")
+
+
+def figure(value, form):
+    return "none" if value is None else form.format(value)
+
+
+# Rows without a figure first, then by size of the difference
+def ranked(rows):
+    return sorted(rows, key=lambda row: -abs(row["difference"])
+                  if row["difference"] is not None else -float("inf"))
+
+
+def miss(row):
+    if row["difference"] is None:
+        return f"{row['device'].name} of {row['device'].cell} without a strap figure"
+    return (f"{row['device'].name} of {row['device'].cell} off by "
+            f"{100 * row['difference']:+.1f} percent")
 
 
 def verdict(rows):
-    ranked = sorted(rows, key=lambda row: -abs(row["difference"]))
-    off = [row for row in ranked if not row["agrees"]]
+    ordered = ranked(rows)
+    off = [row for row in ordered if not row["agrees"]]
     if off:
-        named = ", ".join(f"{row['device'].name} of {row['device'].cell} off by "
-                          f"{100 * row['difference']:+.1f} percent" for row in off)
-        return 1, f"ballast report: FAIL ({named})"
-    worst = ranked[0]
+        return 1, f"ballast report: FAIL ({', '.join(miss(row) for row in off)})"
+    worst = ordered[0]
     return 0, (f"ballast report: PASS (worst {worst['device'].name}, "
                f"{100 * worst['difference']:+.1f} percent)")
 
@@ -546,38 +645,45 @@ def rst_table(header, lines):
 
 
 def write_document(options, variants, rows, status):
-    ranked = sorted(rows, key=lambda row: -abs(row["difference"]))
-    worst = ranked[0]
+    ordered = ranked(rows)
+    worst = ordered[0]
     if status == 0:
         result = (f"Every device agrees with the extraction within {100 * AGREEMENT:.0f} "
                   f"percent; the largest difference is "
                   f"{100 * worst['difference']:+.1f} percent, in {worst['device'].name}.")
     else:
         off = ", ".join(f"{row['device'].cell} ({row['device'].name})"
-                        for row in ranked if not row["agrees"])
-        result = (f"The extraction differs by more than {100 * AGREEMENT:.0f} percent "
-                  f"for {off}.")
+                        for row in ordered if not row["agrees"] and row["difference"] is not None)
+        bare = [row for row in ordered if row["difference"] is None]
+        result = (f"The island-strap figure differs by more than {100 * AGREEMENT:.0f} percent "
+                  f"for {off}." if off else "")
+        for row in bare:
+            result += (f" {row['device'].cell} ({row['device'].name}) has no island-strap "
+                       f"figure: {row['cause']}.")
+        result = result.strip()
         if options.pending:
             result += f" The miss stands in signoff/pending: {pending_reason(options.pending)}"
 
     title = "Drain ballast of the ballasted slices and range variants"
     header = ("Cell", "Device", "W_finger", "N_fingers", "N_islands", "n_cuts", "S",
-              "Low", "Typical", "High", "Extracted", "Difference (%)", "Verdict")
+              "Low", "Typical", "High", "Island strap", "Difference (%)", "Verdict",
+              "To the pad")
 
     # Text
     lines = [title, "=" * len(title), ""]
-    sources = ", ".join(f"{gds} with {netlist}"
-                        for gds, netlist in zip(options.pairs[0::2], options.pairs[1::2]))
+    sources = ", ".join(f"{gds} with {network}"
+                        for gds, network in zip(options.pairs[0::2], options.pairs[1::2]))
     lines += paragraph(
         f"Generated by checks/ballast.py report on {options.date} at commit "
-        f"{options.commit}, from the GDS and RC-extracted netlists {sources}, and the "
-        f"technology file {options.tech}. A change made here is lost at the next run.")
+        f"{options.commit}, from the GDS and the unreduced resistor networks of signoff's "
+        f"RC extraction {sources}, and the technology file {options.tech}. A change made "
+        f"here is lost at the next run.")
     lines += paragraph(
         "Each ballasted MNC finger reaches its pad through a strip of unsalicided N+ "
         "diffusion, the ballast, into a silicided island that it shares with its "
-        "neighbour finger, and one contact column joins the island to Metal1. Section "
-        f"5.3.2 of \"{STUDY}\" gives the resistance between the drains of a device "
-        "and its islands as")
+        "neighbour finger, and one contact column joins the island to its Metal1 strap. "
+        f"Section 5.3.2 of \"{STUDY}\" gives the resistance between the drains of a "
+        "device and its island straps as")
     lines += ["::", "",
               "    R_ballast = Rsh x S / W_finger / N_fingers + R_cont / n_cuts / N_islands",
               ""]
@@ -597,22 +703,35 @@ def write_document(options, variants, rows, status):
                          f"{variants[bound][1]:.1f}") for bound, spec in VARIANTS])
     lines += [""]
 
+    # Contact column
+    lines += ["Contact column in the extraction", "-" * 32, ""]
+    lines += paragraph(
+        "Magic reads every cut of an island column as a contact area of its own, and "
+        "extresist gives each one resistor of R_cont between the diffusion and Metal1 at "
+        "the cut's centre. The silicided island has no sheet resistance in the technology "
+        "file, so the cuts act in parallel and Magic's contact term is the formula's "
+        "R_cont / n_cuts. The Metal1 strap holds no junction of its own, so extresist "
+        "merges it with the contacts and the Via1 column above into one resistor, and "
+        "the first node on the metal side of a column lies above Via1. The island-strap "
+        "figure therefore also holds each island's Via1 column (9 ohm per cut at the "
+        "typical variant) and the spread along its Metal1 strap, which the formula "
+        "leaves out.")
+
     # Devices
     lines += ["Devices", "-" * 7, ""]
     lines += paragraph(
-        "Lengths are in um and resistances in ohm. The extracted figure is the "
-        "resistance of the netlist between all drain terminals of the device, joined "
-        "into one node, and the port node of its pad, through resistors only, with "
-        "every other node open. Low, Typical and High are R_ballast with the values of "
-        "each block. Only the typical value is compared with the extracted figure, "
-        f"within {100 * AGREEMENT:.0f} percent; the low and high values bound the "
-        "process. Each half is a row of its own.")
+        "Lengths are in um and resistances in ohm. The island-strap figure is the "
+        "resistance of the unreduced network between all drain terminals of the device, "
+        "joined into one node, and the metal-side nodes over all its island columns, "
+        "joined into another, with every other node open. Low, Typical and High are "
+        "R_ballast with the values of each block. Only the typical value is compared "
+        f"with the island-strap figure, within {100 * AGREEMENT:.0f} percent, and the low "
+        "and high values bound the process. Each half is a row of its own.")
     lines += paragraph(
-        "The sign-off netlist keeps the device terminals, the port node of each net and "
-        "a few inner nodes, which differ from one half to its mirror image, so no node "
-        "other than the port is used. The port node lies on the TopMetal1 pad strap, so "
-        "the extracted figure also holds the via stack of every island, from Metal1 up "
-        "to TopMetal1, and the trunk to the strap. The formula leaves that path out.")
+        "The figure to the pad is the resistance from the same drains to the port node "
+        "of the pad net, which lies on the TopMetal1 pad strap. It adds the via stacks of "
+        "the islands and the trunk to the strap, is printed for information and is not "
+        "judged.")
     lines += rst_table(header, [table_cells(row) for row in rows])
     lines += [""] + paragraph(result)
 
@@ -719,9 +838,11 @@ def arguments():
     tools = parser.add_subparsers(dest="tool", required=True,
                                   parser_class=functools.partial(Parser, check_name="ballast"))
 
-    report = tools.add_parser("report", help="R_ballast against the RC-extracted netlist")
-    report.add_argument("pairs", nargs="+", metavar="GDS NETLIST",
-                        help="flat slice GDS and its RC-extracted netlist, for one or more cells")
+    report = tools.add_parser("report", help="R_ballast against the RC extraction")
+    report.add_argument("pairs", nargs="+", metavar="GDS NETWORK",
+                        help="flat slice GDS and the unreduced network of its RC extraction "
+                             "(rc/flat.res.ext of the cell in signoff extract's --out "
+                             "folder), for one or more cells")
     report.add_argument("--tech", metavar="FILE", default=tech,
                         help="Magic extraction file of the kit")
     report.add_argument("--doc", metavar="FILE", help="reStructuredText report to write")
@@ -736,7 +857,7 @@ def arguments():
     options = parser.parse_args()
     if options.tool == "report":
         if len(options.pairs) % 2:
-            parser.error("each GDS needs its netlist")
+            parser.error("each GDS needs its unreduced network")
         if options.doc and not (options.date and options.commit):
             parser.error("--doc needs --date and --commit")
     return options
@@ -745,10 +866,10 @@ def arguments():
 def run_report(options):
     variants = read_variants(options.tech)
     rows = []
-    for gds_path, netlist_path in zip(options.pairs[0::2], options.pairs[1::2]):
+    for gds_path, network_path in zip(options.pairs[0::2], options.pairs[1::2]):
         gds = Gds(gds_path)
-        netlist = Netlist(netlist_path, gds.cell.name)
-        cell_rows = report_rows(gds, netlist, variants)
+        network = Network(network_path)
+        cell_rows = report_rows(gds, network, variants)
         print_report(gds, variants, cell_rows)
         rows += cell_rows
     status, line = verdict(rows)

@@ -22,7 +22,7 @@ percent_tolerance=0.05
 doc_date=2000-01-01
 doc_commit=fixture
 
-keys='tool|fixture|gds|netlist|tech|status|message|worst|row|failure|failures'
+keys='tool|fixture|gds|network|tech|status|message|worst|row|failure|failures'
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -81,24 +81,24 @@ case_gds() {
     esac
 }
 
-# Netlist of a report case: a fixture script's, signoff's extraction of
-# the repository's build, or none
-case_netlist() {
-    local dir=$1 netlist=$2
-    case $netlist in
+# Unreduced network of a report case: a fixture script's, the one that
+# signoff's extraction of the repository's build leaves, or none
+case_network() {
+    local dir=$1 network=$2 unreduced=$1/extract/cells/bdrv_slice_island/rc/flat.res.ext
+    case $network in
         missing)
-            echo "$dir/missing.spice"
+            echo "$dir/missing.res.ext"
             ;;
         extracted)
             (cd "$repo" && timeout "$extract_timeout_seconds" signoff extract signoff/bdrv.toml \
                 bdrv_slice_island --out "$dir/extract" --to "$dir/extracted" \
                 > "$dir/extract.log" 2>&1 < /dev/null) || return 1
-            [ -s "$dir/extracted/bdrv_slice_island.spice" ] || return 1
-            echo "$dir/extracted/bdrv_slice_island.spice"
+            [ -s "$unreduced" ] || return 1
+            echo "$unreduced"
             ;;
         *)
-            fixture_script "$dir" "$dir/fixture.spice" "$netlist" || return 1
-            echo "$dir/fixture.spice"
+            fixture_script "$dir" "$dir/fixture.res.ext" "$network" || return 1
+            echo "$dir/fixture.res.ext"
             ;;
     esac
 }
@@ -108,10 +108,10 @@ case_netlist() {
 # ----------------------------------------------------------------------
 
 # Device rows of the report, the device written as its pad alone:
-# pad W_finger N_fingers N_islands n_cuts S low typical high extracted
-# difference verdict
+# pad W_finger N_fingers N_islands n_cuts S low typical high strap
+# difference verdict to_pad
 table_rows() {
-    awk '/^cell / { inside = 1; next } /^ballast report: / { inside = 0 } inside' "$1" \
+    awk '/^cell / { inside = 1; next } /^(ballast report|no strap figure): / { inside = 0 } inside' "$1" \
         | sed -E 's/^[^ ]+ +MNC of the ([^ ]+) half +/\1 /'
 }
 
@@ -122,11 +122,11 @@ compare_row() {
         -v percent_tolerance="$percent_tolerance" '
         function away(a, b) { return a > b ? a - b : b - a }
         BEGIN {
-            split("pad W_finger N_fingers N_islands n_cuts S low typical high extracted difference verdict", name, " ")
-            if (split(expected, e, " ") != 12) { print "expected row has not 12 fields"; exit }
-            if (split(printed, p, " ") != 12) { print "printed row \"" printed "\" has not 12 fields"; exit }
-            for (k = 1; k <= 12; k++) {
-                if (k == 1 || k == 12 || (k >= 3 && k <= 5)) bad = p[k] != e[k]
+            split("pad W_finger N_fingers N_islands n_cuts S low typical high strap difference verdict to_pad", name, " ")
+            if (split(expected, e, " ") != 13) { print "expected row has not 13 fields"; exit }
+            if (split(printed, p, " ") != 13) { print "printed row \"" printed "\" has not 13 fields"; exit }
+            for (k = 1; k <= 13; k++) {
+                if (k == 1 || k == 12 || (k >= 3 && k <= 5) || e[k] == "none") bad = p[k] != e[k]
                 else if (k == 11) bad = away(p[k], e[k]) > percent_tolerance
                 else bad = away(p[k], e[k]) > tolerance * (e[k] < 0 ? -e[k] : e[k])
                 if (bad) {
@@ -214,7 +214,7 @@ run_case() {
     tool_name=$(case_values "$file" tool)
     fixture=$(case_values "$file" fixture)
     gds_kind=$(case_values "$file" gds)
-    netlist_kind=$(case_values "$file" netlist)
+    netlist_kind=$(case_values "$file" network)
     tech=$(case_values "$file" tech)
     statuses=$(case_values "$file" status)
     message=$(case_values "$file" message)
@@ -235,7 +235,7 @@ run_case() {
         return
     fi
     if [ "$tool_name" = report ] && [ -z "$netlist_kind" ]; then
-        echo "FAIL ballast/$name: a report case needs a netlist"
+        echo "FAIL ballast/$name: a report case needs a network"
         return
     fi
 
@@ -250,8 +250,8 @@ run_case() {
     fi
     command=("$python" "$tool" "$tool_name" "$gds")
     if [ "$tool_name" = report ]; then
-        if ! netlist=$(case_netlist "$dir" "$netlist_kind"); then
-            echo "FAIL ballast/$name: the netlist was not written (see $dir)"
+        if ! netlist=$(case_network "$dir" "$netlist_kind"); then
+            echo "FAIL ballast/$name: the network was not written (see $dir)"
             return
         fi
         if ! tech_path=$(tech_file "${tech:-kit}" "$dir"); then

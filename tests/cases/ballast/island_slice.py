@@ -31,12 +31,35 @@ ROW_BOTTOM = 2.0
 # Each pair of fingers, left to right: source, gate, drain, ballast,
 # island, ballast, drain, gate, source. The island's Metal1 column
 # rises to the pad strap; the drains keep a local Metal1 strip.
-def draw_half(drawing, options, pad):
+def half_sizes(options, pad):
     width = getattr(options, f"{pad.lower()}_width") or options.width
     pairs = getattr(options, f"{pad.lower()}_pairs") or options.pairs
     ballast = getattr(options, f"{pad.lower()}_ballast") or options.ballast
     lengths = {int(finger): float(length) for half, finger, length in options.ballast_of
                if half == pad}
+    return width, pairs, ballast, lengths
+
+
+# Island Activ boxes and the pad label of one half, as draw_half places
+# them, for the fixture network
+def half_plan(options, pad):
+    width, pairs, ballast, lengths = half_sizes(options, pad)
+    bottom, top = ROW_BOTTOM, ROW_BOTTOM + width
+    boxes = []
+    x = 0.0
+    for pair in range(1, pairs + 1):
+        x += SOURCE + GATE + DRAIN + lengths.get(2 * pair - 1, ballast)
+        boxes.append((x, bottom, x + ISLAND, top))
+        x += ISLAND + lengths.get(2 * pair, ballast) + DRAIN + GATE + SOURCE + SPACE
+    label = (x / 2, top + 1.5)
+    if pad == "PADN":
+        boxes = [(left, -upper, right, -lower) for left, lower, right, upper in boxes]
+        label = (label[0], -label[1])
+    return boxes, label
+
+
+def draw_half(drawing, options, pad):
+    width, pairs, ballast, lengths = half_sizes(options, pad)
     dropped = {(int(island), int(cut)) for half, island, cut in options.drop_cut if half == pad}
 
     bottom, top = ROW_BOTTOM, ROW_BOTTOM + width
@@ -105,7 +128,7 @@ def column(bottom, top):
 # Main
 # ----------------------------------------------------------------------
 
-def arguments():
+def arguments(words=None):
     parser = argparse.ArgumentParser(prog="island_slice.py")
     parser.add_argument("gds")
     parser.add_argument("--cell", default="ballast_fixture")
@@ -123,7 +146,7 @@ def arguments():
     parser.add_argument("--drop-cut", nargs=3, action="append", default=[],
                         metavar=("PAD", "ISLAND", "CUT"))
     parser.add_argument("--no-salblock", action="store_true")
-    return parser.parse_args()
+    return parser.parse_args(words)
 
 
 if __name__ == "__main__":
