@@ -138,6 +138,7 @@ ballast-check: views
 # device outside the 15 percent agreement fails the report unless
 # signoff/pending holds its unmet:ballast_agreement row.
 BALLASTED_RANGE := $(shell awk '!/^\#/ && NF && $$2 != "plain" { print $$1 }' $(RANGE_LIST))
+BALLAST_PENDING ?= signoff/pending
 
 ballast-report: views range
 	signoff extract signoff/bdrv.toml $(BALLASTED) --out $(BUILD)/ballast/extract --to $(BUILD)/extracted -j 2
@@ -147,10 +148,10 @@ ballast-report: views range
 	    $(foreach cell,$(BALLASTED),$(BUILD)/gds/$(cell).gds $(BUILD)/ballast/extract/cells/$(cell)/rc/flat.res.ext) \
 	    $(foreach cell,$(BALLASTED_RANGE),$(BUILD)/gds/$(cell).gds \
 	        $(BUILD)/ballast/extract_range/cells/$(cell)/rc/flat.res.ext) \
-	    --doc doc/ballast.rst --pending signoff/pending \
+	    --doc doc/ballast.rst --pending $(BALLAST_PENDING) \
 	    --date $$(date +%F) --commit $$(git rev-parse --short HEAD); \
 	status=$$?; \
-	if [ $$status -eq 1 ] && grep -q '^unmet:ballast_agreement ' signoff/pending; then \
+	if [ $$status -eq 1 ] && grep -q '^unmet:ballast_agreement ' $(BALLAST_PENDING); then \
 	    echo "ballast report: the miss stands in signoff/pending"; status=0; \
 	fi; \
 	test $$status -eq 0
