@@ -20,6 +20,14 @@ XLN_N   LS      DB     IOVSS  IOVSS  sg13_hv_nmos w=12u   l=0.45u ng=4  m=1
 XLP_P   LSB     LS     IOVDD  IOVDD  sg13_hv_pmos w=1.2u  l=0.45u ng=1  m=1
 XLP_N   LS      LSB    IOVDD  IOVDD  sg13_hv_pmos w=1.2u  l=0.45u ng=1  m=1
 
+* VDD-present stage. With VDD off the thin inverter and both pull-downs
+* are dead, so XLH_N holds LS low and the latch in the D-low state.
+* XLV_P also has its gate on VDD, which cuts its current with VDD up to
+* about 1.3 uA at tt and 2.3 uA at ff.
+XLV_N   VDDOFF  VDD    IOVSS  IOVSS  sg13_hv_nmos w=1u    l=0.45u ng=1  m=1
+XLV_P   VDDOFF  VDD    IOVDD  IOVDD  sg13_hv_pmos w=0.3u  l=7.5u  ng=1  m=1
+XLH_N   LS      VDDOFF IOVSS  IOVSS  sg13_hv_nmos w=1u    l=0.45u ng=1  m=1
+
 * Buffers: LSB_BUF feeds the PADP half, LS_BUF the PADN half. Both are
 * skewed towards the edges that follow D falling (XLB_P_P, XLB_N_N),
 * because that edge reaches the latch one inverter (XLI) later.

@@ -15,6 +15,9 @@ namespace eval bdrv {
         XLB_P_P sg13_hv_pmos 3.5  0.45 1
         XLB_N_N sg13_hv_nmos 3    0.45 1
         XLB_N_P sg13_hv_pmos 2.6  0.45 1
+        XLV_N   sg13_hv_nmos 1    0.45 1
+        XLH_N   sg13_hv_nmos 1    0.45 1
+        XLV_P   sg13_hv_pmos 0.3  7.5  1
     }
 
     # distance of both device rows from the axis, room for three track
@@ -37,13 +40,13 @@ namespace eval bdrv {
 proc bdrv::band_half {} {
     variable band_row
     set below 0
-    foreach name [concat {XLI_N XLN_P XLN_N} [buffer_names N]] {
+    foreach name [concat {XLI_N XLN_P XLN_N} [buffer_names N] {XLV_N XLH_N}] {
         lassign [levelup_size $name] model w
         set below [expr {max($below, $w + 0.74)}]
     }
     lassign [levelup_size XLI_P] model w
     set above [expr {$w + 0.37 + 1.03}]
-    foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
+    foreach name [concat {XLP_P XLP_N} [buffer_names P] XLV_P] {
         lassign [levelup_size $name] model w
         set above [expr {max($above, $w + 0.62 + 1.2)}]
     }
@@ -76,7 +79,7 @@ proc bdrv::band_places {} {
     variable origin
     set places {}
     set x_next 0
-    foreach {name x} {XLI_N 5.0 XLN_P 9.5 XLN_N "" XLB_P_N "" XLB_N_N ""} {
+    foreach {name x} {XLI_N 5.0 XLN_P 9.5 XLN_N "" XLB_P_N "" XLB_N_N "" XLV_N "" XLH_N ""} {
         if {$x eq ""} { set x [expr {max($x_next, 12.5)}] }
         lassign [levelup_size $name] model w l nf
         dict set places $name $x
@@ -86,13 +89,19 @@ proc bdrv::band_places {} {
     return $places
 }
 
-# Right end of the band: the IOVDD well edge beyond the last column
+# Right end of the band: the IOVDD well edge beyond the last column of
+# either row. The long pull-up XLV_P starts over XLV_N and reaches past
+# the NMOS row.
 proc bdrv::band_right {} {
     variable origin
     set places [band_places]
     set name [lindex [dict keys $places] end]
     lassign [levelup_size $name] model w l nf
-    return [expr {[snap [dict get $places $name]] + [lindex [dict get $origin $model] 0] + $nf * ($l + 0.38) + 0.77}]
+    set n_last [expr {[snap [dict get $places $name]] + [lindex [dict get $origin $model] 0] + $nf * ($l + 0.38)}]
+    set x0 [expr {[snap [dict get $places XLV_N]] + [lindex [dict get $origin sg13_hv_nmos] 0]}]
+    lassign [levelup_size XLV_P] model w l nf
+    set p_last [expr {$x0 + $nf * ($l + 0.38)}]
+    return [expr {max($n_last, $p_last) + 0.77}]
 }
 
 # ----------------------------------------------------------------------
@@ -113,6 +122,7 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x vbias} {
     set drops [draw_band_latch $devices]
     draw_band_input $frame $devices $drops
     draw_band_buffers $frame $devices $drops
+    draw_band_hold $frame $devices $straps
     return $straps
 }
 
@@ -124,7 +134,7 @@ proc bdrv::draw_levelup {width spine_left spine_right input_x d_x vbias} {
 proc bdrv::place_band_devices {} {
     variable band_row
     set devices {}
-    set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N XLB_P_P XLB_P_N XLB_N_P XLB_N_N}
+    set pairs {XLI_P XLI_N XLP_P XLN_P XLP_N XLN_N XLB_P_P XLB_P_N XLB_N_P XLB_N_N XLV_P XLV_N}
     dict for {name x} [band_places] {
         lassign [levelup_size $name] model w l nf
         dict set devices $name [device $model $w $l $nf $x [expr {-$band_row - $w - 0.74}]]
@@ -154,7 +164,7 @@ proc bdrv::draw_band_wells {frame devices} {
     rect metal1 [expr {$c0 - 0.15}] [lindex $lv_tap 0] [expr {$c_end + 0.15}] [lindex $lv_tap 1]
 
     set p_left [lindex [dict get $devices XLP_P columns] 0]
-    set p_right [lindex [dict get $devices [lindex [buffer_names P] end] columns] end]
+    set p_right [lindex [dict get $devices XLV_P columns] end]
     set hv_top 0
     foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
         set hv_top [expr {max($hv_top, [dict get $devices $name top])}]
@@ -189,9 +199,11 @@ proc bdrv::draw_band_supplies {frame devices ties} {
     rect metal2 0 {*}[lindex $vss_strap 0] $width [lindex $vss_strap 1]
     rect metal2 0 {*}[lindex $vdd_strap 0] $width [lindex $vdd_strap 1]
 
-    # TopMetal1 over both rails, so that a block's grid reaches them
-    set vss_top [list [expr {-$hb + 0.75}] [expr {-$hb + 2.65}]]
-    set vdd_top [list [expr {$hb - 2.65}] [expr {$hb - 0.75}]]
+    # TopMetal1 over both rails, each 2.0 um wide and 2.0 um from the
+    # IOVSS strap beyond the band edge, so that a block can lay TopMetal2
+    # exactly over it
+    set vss_top [list [expr {-$hb + 1.0}] [expr {-$hb + 3.0}]]
+    set vdd_top [list [expr {$hb - 3.0}] [expr {$hb - 1.0}]]
     set input_rail [list [expr {$input_x - $rail_width / 2.0}] [expr {$input_x + $rail_width / 2.0}]]
     foreach strap [list $vss_strap $vdd_strap] strap_top [list $vss_top $vdd_top] {
         rect metal6 0 {*}[lindex $strap_top 0] $width [lindex $strap_top 1]
@@ -215,16 +227,16 @@ proc bdrv::draw_band_supplies {frame devices ties} {
         stack 1 2 [expr {$xc - 0.2}] {*}[lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $lv_tap 1]
         rect metal2 [expr {$xc - 0.2}] [lindex $lv_tap 0] [expr {$xc + 0.2}] [lindex $vdd_strap 0]
     }
-    foreach name [concat {XLN_P XLN_N} [buffer_names N]] {
+    foreach {name parity} [concat {XLN_P 0 XLN_N 0} {*}[lmap name [buffer_names N] {list $name 0}] {XLV_N 1 XLH_N 0}] {
         set n [dict get $devices $name]
-        foreach xc [columns $n 0] {
+        foreach xc [columns $n $parity] {
             column_metal2 $xc [lindex $ptap 0] [expr {[dict get $n bottom] + 0.03}]
             stack 1 2 [expr {$xc - 0.2}] [lindex $ptap 0] [expr {$xc + 0.2}] [lindex $ptap 1]
         }
     }
-    foreach name [concat {XLP_P XLP_N} [buffer_names P]] {
+    foreach {name parity} [concat {XLP_P 0 XLP_N 0} {*}[lmap name [buffer_names P] {list $name 0}] {XLV_P 1}] {
         set p [dict get $devices $name]
-        foreach xc [columns $p 0] {
+        foreach xc [columns $p $parity] {
             column_metal2 $xc [expr {[dict get $p top] - 0.03}] [lindex $hv_tap 1]
             stack 1 2 [expr {$xc - 0.2}] [lindex $hv_tap 0] [expr {$xc + 0.2}] [lindex $hv_tap 1]
         }
@@ -356,4 +368,54 @@ proc bdrv::draw_band_buffers {frame devices drops} {
     rect metal3 [dict get $drop_p XLP_P] [expr {$y_ls - $half_track}] [dict get $x_in XLB_P] [expr {$y_ls + $half_track}]
     rect metal4 [expr {$input_x - $rail}] [expr {$y_buf - 0.2}] [expr {$input_x + $rail}] $hb
     rect metal4 [expr {$input_x - $rail}] -$hb [expr {$input_x + $rail}] [expr {-$y_buf + 0.2}]
+}
+
+# VDD-present stage: XLV_N and the long pull-up XLV_P, both gated by VDD,
+# make VDDOFF, which holds LS low through XLH_N while VDD is off. The
+# VDD feed rises on metal2 from the XLV_N gate through the XLV_P gate bar
+# to the VDD rail. VDDOFF runs on the LS_BUF track row beyond its end.
+proc bdrv::draw_band_hold {frame devices straps} {
+    variable band_tracks
+    dict with frame {}
+    dict with band_tracks {}
+    set sense [dict get $devices XLV_N]
+    set pull [dict get $devices XLV_P]
+    set hold [dict get $devices XLH_N]
+    lassign [dict get $sense columns] off_x source_x
+    lassign [dict get $hold columns] hold_source hold_drain
+    set y_off [expr {-$y_buf}]
+
+    # VDD to both gates
+    set vdd_x [expr {$source_x + 0.55}]
+    lassign [dict get $sense gate_top] gy0 gy1
+    rect metal1 $source_x $gy0 [expr {$source_x + 0.75}] $gy1
+    set y_via [expr {$gy1 + 0.5}]
+    rect metal1 [expr {$vdd_x - 0.2}] $gy0 [expr {$vdd_x + 0.2}] $y_via
+    cstack 1 2 $vdd_x $y_via 0.4 0.4
+    lassign [dict get $pull gate_bottom] gy0 gy1
+    cstack 1 2 $vdd_x [expr {($gy0 + $gy1) / 2.0}] 0.4 0.4
+    rect metal2 [expr {$vdd_x - 0.15}] $y_via [expr {$vdd_x + 0.15}] [lindex [dict get $straps vdd] 1]
+
+    # The contacts of the narrow pull-up hold too little metal1, so each
+    # column's metal1 is widened away from the gate
+    lassign [dict get $pull columns] pull_drain pull_source
+    set y_mid [expr {([dict get $pull bottom] + [dict get $pull top]) / 2.0}]
+    rect metal1 [expr {$pull_drain - 0.45}] [expr {$y_mid - 0.105}] $pull_drain [expr {$y_mid + 0.105}]
+    rect metal1 $pull_source [expr {$y_mid - 0.105}] [expr {$pull_source + 0.45}] [expr {$y_mid + 0.105}]
+
+    # VDDOFF: sense drain up to the pull-up drain, across to the hold gate
+    column_metal2 $off_x [expr {[dict get $sense top] - 0.03}] [expr {[dict get $pull bottom] + 0.03}]
+    column_via2 $off_x [expr {$y_off - $half_track}] [expr {$y_off + $half_track}]
+    set gate_x [expr {$hold_source - 0.55}]
+    lassign [dict get $hold gate_top] gy0 gy1
+    rect metal1 [expr {$hold_source - 0.75}] $gy0 $hold_source $gy1
+    rect metal1 [expr {$gate_x - 0.2}] $gy0 [expr {$gate_x + 0.2}] $y_off
+    cstack 1 3 $gate_x $y_off 0.4 0.4
+    rect metal3 [expr {$off_x - 0.15}] [expr {$y_off - $half_track}] $gate_x [expr {$y_off + $half_track}]
+
+    # LS: the latch track carried on to the hold drain
+    set ls_end [expr {[lindex [dict get $devices XLB_P_N columns] 0] - 0.55}]
+    column_metal2 $hold_drain [expr {[dict get $hold top] - 0.03}] [expr {$y_ls + $half_track}]
+    column_via2 $hold_drain [expr {$y_ls - $half_track}] [expr {$y_ls + $half_track}]
+    rect metal3 $ls_end [expr {$y_ls - $half_track}] [expr {$hold_drain + 0.15}] [expr {$y_ls + $half_track}]
 }
