@@ -44,8 +44,18 @@ burst_tolerance=0.002
 short_points=("padn high" "padp high" "padp low" "padn low")
 short_tolerance=0.01
 
-# One transient and one operating point for each held pad
-analyses=5
+# Step figures (mV) and the level with VDD off (V)
+balance_tolerance=0.05
+vddoff_tolerance=0.001
+
+# The main transient, one operating point for each held pad, and the
+# power-up transient
+analyses=6
+
+# Rows of the locked limits that each case is judged against, with the
+# figure that each row reads
+limits=$repo/signoff/bdrv.limits.toml
+row_figures=(swing:swing_v vos_step:vos_step_mv vod_step:vod_step_mv vddoff:vddoff_v)
 
 # ----------------------------------------------------------------------
 # Cases
@@ -53,7 +63,8 @@ analyses=5
 
 styles=(plain island typea typeb)
 kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge
-       rate_inside rate_past short_first short_last short_stuck short_swapped)
+       rate_inside rate_past short_first short_last short_stuck short_swapped
+       balance_inside balance_past vddoff_high vddoff_below)
 
 # Swing of the stand-in sources (V), or none where no figure may come out
 declare -A source_swing=(
@@ -72,6 +83,10 @@ declare -A source_swing=(
     [short_last]=-
     [short_stuck]=-
     [short_swapped]=-
+    [balance_inside]=1.09701
+    [balance_past]=1.09599
+    [vddoff_high]=1.0
+    [vddoff_below]=1.0
 )
 
 # Delay of the stand-ins (ns), none where no figure may come out, and -
@@ -92,6 +107,10 @@ declare -A source_delay=(
     [short_last]=-
     [short_stuck]=-
     [short_swapped]=-
+    [balance_inside]=-
+    [balance_past]=-
+    [vddoff_high]=-
+    [vddoff_below]=-
 )
 
 # IOVDD current of the stand-ins at D high and at D low (mA), none
@@ -112,6 +131,10 @@ declare -A source_current=(
     [short_last]=-
     [short_stuck]=-
     [short_swapped]=-
+    [balance_inside]="3.0 3.0"
+    [balance_past]="3.0 3.0"
+    [vddoff_high]="3.0 3.0"
+    [vddoff_below]="3.0 3.0"
 )
 
 # Capacitance that the stand-ins charge from IOVDD through every swing of
@@ -139,6 +162,10 @@ declare -A source_lag=(
     [short_last]=-
     [short_stuck]=-
     [short_swapped]=-
+    [balance_inside]=-
+    [balance_past]=-
+    [vddoff_high]=-
+    [vddoff_below]=-
 )
 
 # Pads of the stand-ins for the short current: wiring (normal, stuck at
@@ -162,6 +189,87 @@ declare -A source_short=(
     [short_last]="normal 4.5 5.5 6.5 3.5 2.0 1.0"
     [short_stuck]="stuck 5.5 0 0 6.5 2.0 1.0"
     [short_swapped]="swapped 5.5 4.5 3.5 6.5 2.0 1.0"
+    [balance_inside]=-
+    [balance_past]=-
+    [vddoff_high]=-
+    [vddoff_below]=-
+)
+
+# Output common-mode step and swing step of the stand-ins (mV): "pads"
+# and the four settled pad voltages (V) of a hand-worked case, PADP and
+# PADN at D high and then at D low; or the steps at the sources, of which
+# the swing step reaches the pads scaled as the levels; none where no
+# figure may come out, and - where they are not checked. A stuck stand-in
+# reads the sum of its two equal levels, and a swapped one reads as
+# balanced.
+declare -A source_balance=(
+    [high_larger]="0 200"
+    [low_larger]="0 200"
+    [stuck]="0 2000"
+    [swapped]="0 0"
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]="0 0"
+    [rise_later]="0 0"
+    [edge_charge]="0 0"
+    [rate_inside]="0 0"
+    [rate_past]="0 0"
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
+    [balance_inside]="pads 2.23625 1.11175 1.08725 2.16275"
+    [balance_past]="pads 2.13725 1.06275 1.08825 2.21375"
+    [vddoff_high]="0 0"
+    [vddoff_below]="0 0"
+)
+
+# Level of the stand-in sources after the power-up with VDD off (V), none
+# where no figure may come out, and - where it is not checked
+declare -A source_vddoff=(
+    [high_larger]=-0.8
+    [low_larger]=-1.0
+    [stuck]=1.0
+    [swapped]=1.0
+    [missing_port]=none
+    [no_cell]=none
+    [fall_later]=-1.0
+    [rise_later]=-1.0
+    [edge_charge]=-1.0
+    [rate_inside]=-1.0
+    [rate_past]=-1.0
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
+    [balance_inside]=-0.5202
+    [balance_past]=-0.4998
+    [vddoff_high]=1.0
+    [vddoff_below]=-4.0902
+)
+
+# Rows of row_figures that each stand-in must fail, and - where they are
+# not judged
+declare -A failing_rows=(
+    [high_larger]="vod_step"
+    [low_larger]="vod_step"
+    [stuck]="swing vod_step vddoff"
+    [swapped]="swing vddoff"
+    [missing_port]=-
+    [no_cell]=-
+    [fall_later]=""
+    [rise_later]=""
+    [edge_charge]=""
+    [rate_inside]=""
+    [rate_past]=""
+    [short_first]=-
+    [short_last]=-
+    [short_stuck]=-
+    [short_swapped]=-
+    [balance_inside]=""
+    [balance_past]="vos_step vod_step vddoff"
+    [vddoff_high]="vddoff"
+    [vddoff_below]="vddoff"
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -211,6 +319,10 @@ run_case() {
         "$run" "$status" "$error"
     check_rate "$name" "$kind" "$run" "$status" "$error"
     check_short "$name" "$kind" "$run" "$status" "$error"
+    check_balance "$name" "$kind" "$run" "$status" "$error"
+    check_figure "$name" vddoff_v "${source_vddoff[$kind]}" "$vddoff_tolerance" \
+        "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
+    check_rows "$name" "$kind" "$style" "$run" "$status" "$error"
 }
 
 # Count of the analyses that ngspice ran, where the stand-in lets it run
@@ -226,6 +338,98 @@ check_analyses() {
         echo "PASS $name/analyses"
     else
         echo "FAIL $name/analyses: ngspice ran $count analyses, $analyses expected"
+    fi
+}
+
+# Common-mode step and swing step, from four pads or from the sources
+check_balance() {
+    local name=$1 kind=$2 run=$3 status=$4 error=$5
+    local spec=${source_balance[$kind]} vos vod
+    local scale="$((load_ohms))/$((load_ohms + 2 * series_ohms))"
+    case $spec in
+        -)
+            return
+            ;;
+        none)
+            check_figure "$name" vos_step_mv none 0 1 "$run" "$status" "$error"
+            check_figure "$name" vod_step_mv none 0 1 "$run" "$status" "$error"
+            return
+            ;;
+        pads\ *)
+            read -r vos vod <<< "$(hand_balance ${spec#pads })"
+            scale=1
+            ;;
+        *)
+            read -r vos vod <<< "$spec"
+            ;;
+    esac
+    check_figure "$name" vos_step_mv "$vos" "$balance_tolerance" 1 "$run" "$status" "$error"
+    check_figure "$name" vod_step_mv "$vod" "$balance_tolerance" "$scale" "$run" "$status" "$error"
+}
+
+# Both steps (mV) from the settled pads at D high and at D low: the
+# change of their mid-point, and the change of their distance
+hand_balance() {
+    awk -v padp_high="$1" -v padn_high="$2" -v padp_low="$3" -v padn_low="$4" '
+        function magnitude(x) { return x < 0 ? -x : x }
+        BEGIN {
+            common = (padp_high + padn_high) / 2 - (padp_low + padn_low) / 2
+            swing = magnitude(padp_high - padn_high) - magnitude(padp_low - padn_low)
+            printf "%.6f %.6f", magnitude(common) * 1e3, magnitude(swing) * 1e3
+        }'
+}
+
+# Bounds of one row of the locked limits, "-" where it has none; status 1
+# when the row is not there
+row_limits() {
+    awk -v row="$1" '
+        /^[[:space:]]*\[/ { inside = 0 }
+        /^[[:space:]]*name[[:space:]]*=/ {
+            value = $0
+            sub(/^[^=]*=[[:space:]]*/, "", value)
+            gsub(/"/, "", value)
+            inside = (value == row)
+            if (inside) found++
+        }
+        inside && /^[[:space:]]*min[[:space:]]*=/ { low = $3 }
+        inside && /^[[:space:]]*max[[:space:]]*=/ { high = $3 }
+        END {
+            if (found != 1) exit 1
+            printf "%s %s\n", (low == "" ? "-" : low), (high == "" ? "-" : high)
+        }' "$limits"
+}
+
+# The rows of row_figures that the printed figures fail, against those
+# that the stand-in must fail
+check_rows() {
+    local name=$1 kind=$2 style=$3 run=$4 status=$5 error=$6
+    local expected=${failing_rows[$kind]} pair row figure bounds low high value values=() failing=()
+    [ "$expected" = - ] && return
+    [ -f "$limits" ] || { echo "FAIL $name/rows: signoff/bdrv.limits.toml is missing"; return; }
+
+    for pair in "${row_figures[@]}"; do
+        row=${pair%%:*}
+        figure=${pair#*:}
+        if ! bounds=$(row_limits "${row}_$style"); then
+            echo "FAIL $name/rows: no single row ${row}_$style in signoff/bdrv.limits.toml"
+            return
+        fi
+        read -r low high <<< "$bounds"
+        mapfile -t values < <(printed_values "$run/stdout" "$figure")
+        if ! value=$(single_figure "$name" "rows" "$status" "$error" "${values[@]}"); then
+            echo "$value ($figure)"
+            return
+        fi
+        if awk -v value="$value" -v low="$low" -v high="$high" \
+            'BEGIN { exit !((low != "-" && value < low + 0) || (high != "-" && value > high + 0)) }'; then
+            failing+=("$row")
+        fi
+    done
+
+    if [ "${failing[*]}" = "$expected" ]; then
+        echo "PASS $name/rows"
+    else
+        echo "FAIL $name/rows: fails ${failing[*]:-no row}, expected ${expected:-no row}"
     fi
 }
 
