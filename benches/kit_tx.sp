@@ -1,4 +1,4 @@
-kit_tx: swing, delay, current, rate and short current of two sg13g2_IOPadOut16mA
+kit_tx: swing, balance, delay, current, rate and short current of two sg13g2_IOPadOut16mA
 * ======================================================================
 * kit_tx.sp              Kit output cell pair in the standard load
 * ======================================================================
@@ -106,6 +106,18 @@ VPADNDOWN  PADNDOWN  0      0
 .meas tran delay_ns   param='max(out_rise - d_rise, out_fall - d_fall)*1e9'
 
 * ======================================================================
+* Balance
+* ======================================================================
+
+* Both steps are magnitudes, from the same two settled states as the
+* swing, as in the slice benches. The swing step adds the two levels
+* with their signs, so a pair stuck at one level reads twice that level.
+.meas tran common_high find par('(v(PADP)+v(PADN))/2') at=21.9n
+.meas tran common_low  find par('(v(PADP)+v(PADN))/2') at=41.9n
+.meas tran vos_step_mv param='abs(common_high - common_low)*1e3'
+.meas tran vod_step_mv param='abs(swing_high + swing_low)*1e3'
+
+* ======================================================================
 * Current
 * ======================================================================
 
@@ -160,6 +172,8 @@ VPADNDOWN  PADNDOWN  0      0
 * ======================================================================
 * Analyses
 * ======================================================================
+
+.options klu
 
 * Every analysis starts from this block, and the .meas lines above are
 * taken on its transient. A .tran line beside it would run the

@@ -12,7 +12,7 @@ work_root=${1:-$(mktemp -d "${TMPDIR:-/tmp}/bdrv-kit.XXXXXX")}
 mkdir -p "$work_root"
 
 timeout_seconds=180
-figures=(swing_v delay_ns current_ma rate_mbps short_ma)
+figures=(swing_v delay_ns current_ma rate_mbps short_ma vos_step_mv vod_step_mv)
 
 # ----------------------------------------------------------------------
 # Cases
@@ -22,28 +22,40 @@ figures=(swing_v delay_ns current_ma rate_mbps short_ma)
 # tests/cases/kit, which is a sed script applied to the deck.
 kinds=(as_written no_complement swapped_pads garbled_cell missing_netlist)
 
-# Expected figures at tt, 27 C: value and tolerance, "max" and a bound,
-# none where no figure may come out, or - where the figure is not checked
+# Expected figures at tt, 27 C: value and tolerance, "max" or "min" and a
+# bound, none where no figure may come out, or - where the figure is not
+# checked. Both kit cells are alike, so the pair steps by no more than
+# the solver's residue; driven alike, both pads move together.
 declare -A expected=(
     [as_written/swing_v]="1.204 0.005"
     [as_written/delay_ns]="1.016 0.02"
     [as_written/current_ma]="11.985 0.05"
     [as_written/rate_mbps]="800 0.5"
     [as_written/short_ma]="15.93 0.1"
+    [as_written/vos_step_mv]="max 0.5"
+    [as_written/vod_step_mv]="max 0.5"
     [no_complement/swing_v]="max 0.001"
     [no_complement/rate_mbps]="0 0.5"
+    [no_complement/vos_step_mv]="min 1000"
+    [no_complement/vod_step_mv]="max 0.5"
     [swapped_pads/swing_v]="-1.204 0.005"
     [swapped_pads/rate_mbps]="0 0.5"
+    [swapped_pads/vos_step_mv]="max 0.5"
+    [swapped_pads/vod_step_mv]="max 0.5"
     [garbled_cell/swing_v]=none
     [garbled_cell/delay_ns]=none
     [garbled_cell/current_ma]=none
     [garbled_cell/rate_mbps]=none
     [garbled_cell/short_ma]=none
+    [garbled_cell/vos_step_mv]=none
+    [garbled_cell/vod_step_mv]=none
     [missing_netlist/swing_v]=none
     [missing_netlist/delay_ns]=none
     [missing_netlist/current_ma]=none
     [missing_netlist/rate_mbps]=none
     [missing_netlist/short_ma]=none
+    [missing_netlist/vos_step_mv]=none
+    [missing_netlist/vod_step_mv]=none
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -170,6 +182,14 @@ check_figure() {
             echo "PASS $name/$figure"
         else
             echo "FAIL $name/$figure: $figure = $value, expected at most $tolerance"
+        fi
+        return
+    fi
+    if [ "$target" = min ]; then
+        if awk -v got="$value" -v bound="$tolerance" 'BEGIN { exit !(got >= bound) }'; then
+            echo "PASS $name/$figure"
+        else
+            echo "FAIL $name/$figure: $figure = $value, expected at least $tolerance"
         fi
         return
     fi
