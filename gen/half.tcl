@@ -34,6 +34,13 @@ namespace eval bdrv {
 
     # P+ island diode of type B (dpantenna), width and length, um
     variable diode {8 0.78}
+
+    # VBIAS decoupling under the IOVSS strap: finger width, longest
+    # gate, left diffusion edge and diffusion bottom, um
+    variable decap_width  12.0
+    variable decap_length 5.0
+    variable decap_left   1.0
+    variable decap_bottom 0.8
 }
 
 # ----------------------------------------------------------------------
@@ -150,8 +157,11 @@ proc bdrv::draw_output_row {params frame} {
     set l [dict get $params l_drawn]
     set width [dict get $frame width]
 
-    # inner strap rows, tie row and row origin
-    set iovss [list 1.0 [expr {1.0 + $row_strap}]]
+    # decoupling row, inner strap over its upper end, tie row and row
+    # origin
+    set decap [decap_plan $params]
+    set decap_top [expr {[dict get $decap bottom] + [dict get $decap w] + 0.1}]
+    set iovss [list [expr {$decap_top - $row_strap}] $decap_top]
     set tie [list [expr {[lindex $iovss 1] + 0.4}] [expr {[lindex $iovss 1] + 0.88}]]
     set bottom [expr {[lindex $tie 1] + 1.0}]
     set row [draw_stacked $style [dict get $params wf] $l [dict get $params s] \
@@ -211,10 +221,62 @@ proc bdrv::draw_output_row {params frame} {
     # IOVSS plate down over the tie row to the inner strap
     rect metal4 $left [lindex $iovss 0] $right $plate_bottom
 
+    draw_decap $decap $iovss $tie $vbias_x
+
     return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
         drain_plate $pad_plate \
         iovss $iovss pad_plate $pad_plate mns_bar $mns_bar drive_x $drive_x \
         vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]]]
+}
+
+# ----------------------------------------------------------------------
+# VBIAS decoupling
+# ----------------------------------------------------------------------
+
+# Thick-oxide NMOS from VBIAS to IOVSS across the pitch, from decap_left
+# to short of the right spine, in as few fingers as keep the gate within
+# decap_length. The generator puts metal2 on every source and drain
+# column, so the last one keeps 0.3 um from the spine, which is IOVDD.
+# Returns the finger count, finger width, gate length, left edge and
+# diffusion bottom.
+proc bdrv::decap_plan {params} {
+    variable decap_width
+    variable decap_length
+    variable decap_left
+    variable decap_bottom
+    variable spine_width
+    variable spine_inset
+    set right [expr {[pitch $params] - $spine_inset - $spine_width - 0.35}]
+    set room [expr {$right - $decap_left - 0.30}]
+    set nf [expr {int(ceil($room / ($decap_length + 0.38)))}]
+    set l [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
+    return [dict create nf $nf w $decap_width l $l left $decap_left bottom $decap_bottom]
+}
+
+# Gates contacted at the bottom end, where a stack joins their metal1
+# bar to the VBIAS stub. The stack sits 0.1 um below the bar, so its
+# metal2 keeps clear of the column metal2 above. Sources and drains rise
+# into a metal1 bar along the tie row and stack up to the IOVSS strap's
+# metal3 over them. The diffusion ends 0.1 um under the strap, so the
+# gates keep 0.4 um from the tie row's pSD (pSD.j1).
+proc bdrv::draw_decap {decap iovss tie vbias_x} {
+    set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] [dict get $decap nf] \
+        [dict get $decap left] [expr {[dict get $decap bottom] - 0.37}] 0 1]
+    set columns [dict get $device columns]
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+
+    # gates to VBIAS
+    lassign [dict get $device gate_bottom] g0 g1
+    rect metal1 [expr {min($first, $vbias_x)}] $g0 [expr {max($last, $vbias_x)}] $g1
+    stack 1 4 [expr {$vbias_x - 0.5}] [expr {$g1 - 0.6}] [expr {$vbias_x + 0.5}] [expr {$g1 - 0.1}]
+
+    # sources and drains to IOVSS
+    rect metal1 [expr {$first - 0.2}] [expr {[dict get $device top] - 0.3}] [expr {$last + 0.2}] [lindex $tie 1]
+    lassign $iovss s0 s1
+    foreach x $columns {
+        stack 1 3 [expr {$x - 0.2}] [expr {$s0 + 0.1}] [expr {$x + 0.2}] [expr {$s1 - 0.1}]
+    }
 }
 
 # Inner IOVSS strap: metal3 short of the cell edges under a TopMetal1

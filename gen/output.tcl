@@ -76,24 +76,28 @@ proc bdrv::write_schematic {name params path} {
     close $handle
 
     set l [format_size [dict get $params l_drawn]]
+    set decap [decap_plan $params]
     set sizes [dict create \
-        MP  [list [format_size [dict get $params wp]] [dict get $params nf_p]] \
-        MNC [list [format_size [dict get $params wn]] [dict get $params nf_n]] \
-        MNS [list [format_size [dict get $params wn]] [dict get $params nf_n]]]
+        MP  [list [format_size [dict get $params wp]] $l [dict get $params nf_p]] \
+        MNC [list [format_size [dict get $params wn]] $l [dict get $params nf_n]] \
+        MNS [list [format_size [dict get $params wn]] $l [dict get $params nf_n]] \
+        MCD [list [format_size [expr {[dict get $decap w] * [dict get $decap nf]}]] \
+            [format_size [dict get $decap l]] [dict get $decap nf]]]
 
     set lines {}
     set replaced 0
     foreach line [split $text \n] {
-        if {[regexp {^X[PN]_(MP|MNC|MNS)\s} $line -> device]} {
-            lassign [dict get $sizes $device] w nf
-            set count [regsub {w=\S+\s+l=\S+\s+ng=\S+} $line "w=${w}u l=${l}u ng=$nf" line]
+        if {[regexp {^X[PN]_(MP|MNC|MNS|MCD)\s} $line -> device]} {
+            lassign [dict get $sizes $device] w length nf
+            set count [regsub {w=\S+\s+l=\S+\s+ng=\S+} $line "w=${w}u l=${length}u ng=$nf" line]
             incr replaced $count
         }
         regsub -all "\\mbdrv_slice_$style\\M" $line $name line
         lappend lines $line
     }
-    if {$replaced != 6} {
-        error "schematic: $source holds $replaced sized output devices, 6 expected"
+    if {$replaced != 8} {
+        error "schematic: $source holds $replaced sized output devices and\
+               decoupling capacitors, 8 expected"
     }
 
     set handle [open $path w]
