@@ -221,7 +221,7 @@ proc bdrv::draw_output_row {params frame} {
     # IOVSS plate down over the tie row to the inner strap
     rect metal4 $left [lindex $iovss 0] $right $plate_bottom
 
-    draw_decap $decap $iovss $tie $vbias_x
+    draw_decap $decap $frame $iovss $tie $vbias_x
 
     return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
         drain_plate $pad_plate \
@@ -259,7 +259,7 @@ proc bdrv::decap_plan {params} {
 # into a metal1 bar along the tie row and stack up to the IOVSS strap's
 # metal3 over them. The diffusion ends 0.1 um under the strap, so the
 # gates keep 0.4 um from the tie row's pSD (pSD.j1).
-proc bdrv::draw_decap {decap iovss tie vbias_x} {
+proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
     set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] [dict get $decap nf] \
         [dict get $decap left] [expr {[dict get $decap bottom] - 0.37}] 0 1]
     set columns [dict get $device columns]
@@ -273,10 +273,20 @@ proc bdrv::draw_decap {decap iovss tie vbias_x} {
 
     # sources and drains to IOVSS
     rect metal1 [expr {$first - 0.2}] [expr {[dict get $device top] - 0.3}] [expr {$last + 0.2}] [lindex $tie 1]
-    lassign $iovss s0 s1
+    set bottom [dict get $device bottom]
     foreach x $columns {
-        stack 1 3 [expr {$x - 0.2}] [expr {$s0 + 0.1}] [expr {$x + 0.2}] [expr {$s1 - 0.1}]
+        stack 1 3 [expr {$x - 0.2}] [expr {$bottom + 0.1}] [expr {$x + 0.2}] [lindex $iovss 1]
     }
+
+    # The IOVSS strap's metal3 widened down over the whole row and joined
+    # to the band's IOVSS spine at the inner edge. The two halves' IOVSS
+    # meet only through that spine, and the decoupling follows its own
+    # half's IOVSS, so every ohm between the halves shows on VBIAS.
+    variable lower_inset
+    variable spine_width
+    set width [dict get $frame width]
+    rect metal3 $lower_inset [expr {$g1 + 0.2}] [expr {$width - $lower_inset}] [lindex $iovss 1]
+    rect metal3 $lower_inset 0 [expr {$lower_inset + $spine_width}] [lindex $iovss 1]
 }
 
 # Inner IOVSS strap: metal3 short of the cell edges under a TopMetal1
