@@ -127,6 +127,7 @@ proc bdrv::draw_half {params width} {
 
     set output [draw_output_row $params $frame]
     set nmos [draw_predriver_nmos [dict get $output top] $frame]
+    draw_side_decap $params $output $nmos
     set pmos [draw_pmos_row $params $frame $nmos]
     set edge [draw_edge_band $frame $pmos]
     draw_iovss_strap $frame $output
@@ -225,8 +226,9 @@ proc bdrv::draw_output_row {params frame} {
 
     return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
         drain_plate $pad_plate \
-        iovss $iovss pad_plate $pad_plate mns_bar $mns_bar drive_x $drive_x \
-        vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]]]
+        iovss $iovss pad_plate $pad_plate mns_bar $mns_bar mnc_bar $mnc_bar drive_x $drive_x \
+        vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]] \
+        islands [concat {*}[dict values [dict get $bands islands]]]]
 }
 
 # ----------------------------------------------------------------------
@@ -287,6 +289,98 @@ proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
     set width [dict get $frame width]
     rect metal3 $lower_inset [expr {$g1 + 0.2}] [expr {$width - $lower_inset}] [lindex $iovss 1]
     rect metal3 $lower_inset 0 [expr {$lower_inset + $spine_width}] [lindex $iovss 1]
+}
+
+# Second decoupling device right of the pre-driver NMOS, from 0.2 um
+# past their row to 0.5 um short of the MNS drive column, with the
+# pre-driver's tie row below it and 1.1 um of the wiring gap above it.
+# The kit's generator puts metal2 on every column, so it must not reach
+# the drive column. Returns a finger count of 0 where there is no room
+# for a gate of 1 um.
+proc bdrv::side_decap_plan {params} {
+    variable predriver
+    variable decap_length
+    set l [dict get $params l_drawn]
+    set last [expr {[output_left] + [stacked_width [dict get $params style] $l \
+        [dict get $params s] [dict get $params nf_n]] - 0.15}]
+    set drive_x [expr {max([predriver_end] + 0.6, $last - 1.0)}]
+    set left [expr {[predriver_end] + 0.2}]
+    set room [expr {$drive_x - 0.5 - $left - 0.30}]
+
+    set finger 0
+    foreach {name wp wn nf} $predriver {
+        set finger [expr {max($finger, double($wn) / $nf)}]
+    }
+    set w [expr {0.67 + $finger + 0.37 + 1.1 - 0.5}]
+
+    set nf [expr {int(ceil($room / ($decap_length + 0.38)))}]
+    set gate 0.0
+    if {$nf > 0} {
+        set gate [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
+    }
+    if {$gate < 1.0} {
+        return [dict create nf 0 w $w l 0 left $left]
+    }
+    return [dict create nf $nf w [format %.2f $w] l $gate left $left]
+}
+
+# Gates contacted at the top end and joined on metal1 to a stack on the
+# VBIAS stub, which runs up beside the output row. Sources and drains
+# drop into the tie row, which is lengthened under the device and
+# stacked onto a metal4 tongue of the output row's IOVSS plate.
+proc bdrv::draw_side_decap {params output nmos} {
+    set decap [side_decap_plan $params]
+    set nf [dict get $decap nf]
+    if {$nf == 0} return
+    lassign [dict get $nmos tie] t0 t1
+    set bottom [expr {$t1 + 0.5}]
+    set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] $nf \
+        [dict get $decap left] [expr {$bottom - 0.37}] 1 0]
+    set columns [dict get $device columns]
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    lassign [dict get $output vbias] v0 v1
+
+    # gates to VBIAS
+    lassign [dict get $device gate_top] g0 g1
+    rect metal1 $first $g0 $v1 $g1
+    stack 1 4 $v0 $g0 $v1 [expr {$g0 + 0.5}]
+    rect metal4 $v0 [lindex [dict get $output mnc_bar] 0] $v1 [expr {$g0 + 0.5}]
+
+    # sources and drains to IOVSS
+    ptap_row [expr {[dict get $nmos end] - 0.5}] [expr {$last + 0.35}] $t0 $t1
+    rect metal1 [expr {$first - 0.2}] $t0 [expr {$last + 0.2}] [expr {[dict get $device bottom] + 0.3}]
+    set tongue [list [expr {$first - 0.2}] [expr {min($last + 0.2, [lindex [dict get $output plate] 1])}]]
+    draw_tongue $output $tongue $t1
+    set drive_x [dict get $output drive_x]
+    foreach x [stack_positions {*}$tongue [list [list [expr {$drive_x - 0.2}] [expr {$drive_x + 0.2}]]]] {
+        stack 1 4 $x $t0 [expr {$x + 1.5}] $t1
+    }
+}
+
+# Metal4 from the top of the output row's IOVSS plate up to y over the
+# span, in necks between the pad islands of the plate's top band and in
+# a bar that keeps 0.25 um above them (M4.b)
+proc bdrv::draw_tongue {output span y} {
+    variable island_gap
+    lassign $span x0 x1
+    set plate_top [expr {[dict get $output top] + 0.1}]
+    set bar $plate_top
+    set blocked {}
+    foreach box [dict get $output islands] {
+        lassign $box bx0 by0 bx1 by1
+        if {$by1 < $plate_top - 0.5 || $bx1 + $island_gap < $x0 || $bx0 - $island_gap > $x1} continue
+        lappend blocked [list [expr {$bx0 - $island_gap}] [expr {$bx1 + $island_gap}]]
+        set bar [expr {max($bar, $by1 + 0.25)}]
+    }
+    rect metal4 $x0 $bar $x1 $y
+    set x $x0
+    foreach gap [lsort -real -index 0 $blocked] {
+        lassign $gap g0 g1
+        if {$g0 - $x >= 0.5} { rect metal4 $x $plate_top $g0 $bar }
+        set x [expr {max($x, $g1)}]
+    }
+    if {$x1 - $x >= 0.5} { rect metal4 $x $plate_top $x1 $bar }
 }
 
 # Inner IOVSS strap: metal3 short of the cell edges under a TopMetal1

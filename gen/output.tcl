@@ -83,14 +83,27 @@ proc bdrv::write_schematic {name params path} {
         MNS [list [format_size [dict get $params wn]] $l [dict get $params nf_n]] \
         MCD [list [format_size [expr {[dict get $decap w] * [dict get $decap nf]}]] \
             [format_size [dict get $decap l]] [dict get $decap nf]]]
+    set side [side_decap_plan $params]
+    dict set sizes MCS [list [format_size [expr {[dict get $side w] * [dict get $side nf]}]] \
+        [format_size [dict get $side l]] [dict get $side nf]]
 
     set lines {}
     set replaced 0
     foreach line [split $text \n] {
+        # The device beside the pre-driver comes and goes with the sizes,
+        # so it is written after the one under the strap, never copied
+        if {[regexp {^X[PN]_MCS\s} $line]} continue
         if {[regexp {^X[PN]_(MP|MNC|MNS|MCD)\s} $line -> device]} {
             lassign [dict get $sizes $device] w length nf
             set count [regsub {w=\S+\s+l=\S+\s+ng=\S+} $line "w=${w}u l=${length}u ng=$nf" line]
             incr replaced $count
+            if {$device eq "MCD" && [dict get $side nf] > 0} {
+                lassign [dict get $sizes MCS] w length nf
+                regsub {_MCD\M} $line _MCS side_line
+                regsub {w=\S+\s+l=\S+\s+ng=\S+} $side_line "w=${w}u l=${length}u ng=$nf" side_line
+                lappend lines $line
+                set line $side_line
+            }
         }
         regsub -all "\\mbdrv_slice_$style\\M" $line $name line
         lappend lines $line
