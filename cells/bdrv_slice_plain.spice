@@ -54,7 +54,7 @@ XP_MNC  PADP   VBIAS  P_MID  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 XP_MNS  P_MID  P_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
 * VBIAS decoupling to IOVSS under the inner IOVSS strap
-XP_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=84u   l=4.74u ng=7  m=1
+XP_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
 
 * ======================================================================
 * PADN half
@@ -78,6 +78,6 @@ XN_MNC  PADN   VBIAS  N_MID  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 XN_MNS  N_MID  N_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
 * VBIAS decoupling to IOVSS under the inner IOVSS strap
-XN_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=84u   l=4.74u ng=7  m=1
+XN_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
 
 .ends bdrv_slice_plain

@@ -57,7 +57,7 @@ XP_MNS  P_MID  P_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
 * VBIAS decoupling to IOVSS, under the inner IOVSS strap and beside
 * the pre-driver NMOS
-XP_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=84u   l=4.74u ng=7  m=1
+XP_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
 XP_MCS  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=16.92u l=4.05u ng=3  m=1
 
 * ======================================================================
@@ -83,7 +83,7 @@ XN_MNS  N_MID  N_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
 * VBIAS decoupling to IOVSS, under the inner IOVSS strap and beside
 * the pre-driver NMOS
-XN_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=84u   l=4.74u ng=7  m=1
+XN_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
 XN_MCS  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=16.92u l=4.05u ng=3  m=1
 
 .ends bdrv_slice_typea

@@ -37,7 +37,7 @@ namespace eval bdrv {
 
     # VBIAS decoupling under the IOVSS strap: finger width, longest
     # gate, left diffusion edge and diffusion bottom, um
-    variable decap_width  12.0
+    variable decap_width  10.0
     variable decap_length 5.0
     variable decap_left   1.0
     variable decap_bottom 0.8
