@@ -311,17 +311,17 @@ proc bdrv::side_decap_plan {params} {
     foreach {name wp wn nf} $predriver {
         set finger [expr {max($finger, double($wn) / $nf)}]
     }
-    set w [expr {0.67 + $finger + 0.37 + 1.1 - 0.5}]
+    set w [format %.2f [expr {0.67 + $finger + 0.37 + 1.1 - 0.5}]]
 
     set nf [expr {int(ceil($room / ($decap_length + 0.38)))}]
-    set gate 0.0
+    set length 0.0
     if {$nf > 0} {
-        set gate [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
+        set length [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
     }
-    if {$gate < 1.0} {
+    if {$length < 1.0} {
         return [dict create nf 0 w $w l 0 left $left]
     }
-    return [dict create nf $nf w [format %.2f $w] l $gate left $left]
+    return [dict create nf $nf w $w l $length left $left]
 }
 
 # Gates contacted at the top end and joined on metal1 to a stack on the
