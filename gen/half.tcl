@@ -325,7 +325,9 @@ proc bdrv::side_decap_plan {params} {
 }
 
 # Gates contacted at the top end and joined on metal1 to a stack on the
-# VBIAS stub, which runs up beside the output row. Sources and drains
+# VBIAS stub, which runs up beside the output row. The stack ends with
+# the gate bar, 0.25 um under the MP gate drops that may pass over the
+# stub. Sources and drains
 # drop into the tie row, which is lengthened under the device and
 # stacked onto a metal4 tongue of the output row's IOVSS plate.
 proc bdrv::draw_side_decap {params output nmos} {
@@ -344,8 +346,8 @@ proc bdrv::draw_side_decap {params output nmos} {
     # gates to VBIAS
     lassign [dict get $device gate_top] g0 g1
     rect metal1 $first $g0 $v1 $g1
-    stack 1 4 $v0 $g0 $v1 [expr {$g0 + 0.5}]
-    rect metal4 $v0 [lindex [dict get $output mnc_bar] 0] $v1 [expr {$g0 + 0.5}]
+    stack 1 4 $v0 [expr {$g1 - 0.5}] $v1 $g1
+    rect metal4 $v0 [lindex [dict get $output mnc_bar] 0] $v1 $g1
 
     # sources and drains to IOVSS
     ptap_row [expr {[dict get $nmos end] - 0.5}] [expr {$last + 0.35}] $t0 $t1
