@@ -53,8 +53,10 @@ XP_MP   PADP   P_GP   IOVDD  IOVDD  sg13_hv_pmos w=100u  l=0.6u  ng=10 m=1
 XP_MNC  PADP   VBIAS  P_MID  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 XP_MNS  P_MID  P_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
-* VBIAS decoupling to IOVSS under the inner IOVSS strap
+* VBIAS decoupling to IOVSS, under the inner IOVSS strap and beside
+* the pre-driver NMOS
 XP_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
+XP_MCS  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=22.56u l=3.68u ng=4  m=1
 
 * ======================================================================
 * PADN half
@@ -77,7 +79,9 @@ XN_MP   PADN   N_GP   IOVDD  IOVDD  sg13_hv_pmos w=100u  l=0.6u  ng=10 m=1
 XN_MNC  PADN   VBIAS  N_MID  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 XN_MNS  N_MID  N_GN   IOVSS  IOVSS  sg13_hv_nmos w=60u   l=0.6u  ng=6  m=1
 
-* VBIAS decoupling to IOVSS under the inner IOVSS strap
+* VBIAS decoupling to IOVSS, under the inner IOVSS strap and beside
+* the pre-driver NMOS
 XN_MCD  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=70u   l=4.74u ng=7  m=1
+XN_MCS  IOVSS  VBIAS  IOVSS  IOVSS  sg13_hv_nmos w=22.56u l=3.68u ng=4  m=1
 
 .ends bdrv_slice_plain

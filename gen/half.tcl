@@ -291,21 +291,36 @@ proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
     rect metal3 $lower_inset 0 [expr {$lower_inset + $spine_width}] [lindex $iovss 1]
 }
 
-# Second decoupling device right of the pre-driver NMOS, from 0.2 um
-# past their row to 0.5 um short of the MNS drive column, with the
-# pre-driver's tie row below it and 1.1 um of the wiring gap above it.
-# The kit's generator puts metal2 on every column, so it must not reach
-# the drive column. Returns a finger count of 0 where there is no room
-# for a gate of 1 um.
+# Second decoupling device beside the pre-driver NMOS, with their tie
+# row below it and 1.1 um of the wiring gap above it. It takes the
+# wider of two spans: from 0.2 um past the pre-driver to 0.5 um short of
+# the MNS drive column, or from past the drive column and the VBIAS
+# stub to short of the right spine, which a short output row leaves
+# free. The kit's generator puts metal2 on every column, so the device
+# keeps clear of the drive column, the stub's stack and the spine.
+# Returns a finger count of 0 where neither span holds a gate of 1 um.
 proc bdrv::side_decap_plan {params} {
     variable predriver
     variable decap_length
+    variable spine_width
+    variable spine_inset
     set l [dict get $params l_drawn]
     set last [expr {[output_left] + [stacked_width [dict get $params style] $l \
         [dict get $params s] [dict get $params nf_n]] - 0.15}]
     set drive_x [expr {max([predriver_end] + 0.6, $last - 1.0)}]
-    set left [expr {[predriver_end] + 0.2}]
-    set room [expr {$drive_x - 0.5 - $left - 0.30}]
+    set vbias_x [expr {$last + [lindex [column_widths [expr {$l + 0.38}] 1] 1] / 2.0 + 1.2}]
+    set spans [list \
+        inner [list [expr {[predriver_end] + 0.2}] [expr {$drive_x - 0.5}]] \
+        outer [list [expr {max($drive_x + 0.5, $vbias_x + 1.2)}] \
+            [expr {[pitch $params] - $spine_inset - $spine_width - 0.35}]]]
+    set side inner
+    dict for {name span} $spans {
+        lassign $span x0 x1
+        lassign [dict get $spans $side] b0 b1
+        if {$x1 - $x0 > $b1 - $b0} { set side $name }
+    }
+    lassign [dict get $spans $side] left right
+    set room [expr {$right - $left - 0.30}]
 
     set finger 0
     foreach {name wp wn nf} $predriver {
@@ -319,17 +334,21 @@ proc bdrv::side_decap_plan {params} {
         set length [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
     }
     if {$length < 1.0} {
-        return [dict create nf 0 w $w l 0 left $left]
+        return [dict create nf 0 w $w l 0 left $left side $side]
     }
-    return [dict create nf $nf w $w l $length left $left]
+    return [dict create nf $nf w $w l $length left $left side $side]
 }
 
-# Gates contacted at the top end and joined on metal1 to a stack on the
-# VBIAS stub, which runs up beside the output row. The stack ends with
-# the gate bar, 0.25 um under the MP gate drops that may pass over the
-# stub. Sources and drains
-# drop into the tie row, which is lengthened under the device and
-# stacked onto a metal4 tongue of the output row's IOVSS plate.
+# Gates contacted at the top end. Over the inner span their metal1 bar
+# runs to a stack on the VBIAS stub, which rises beside the output row,
+# and the stack ends with the bar, 0.25 um under the MP gate drops that
+# may pass over the stub. Over the outer span the stub passes between
+# the pre-driver and the MNS drive column, where a stack finds no room,
+# so the stack sits beside the output row and a metal1 riser climbs to
+# the bar just right of the stub. Sources and drains drop into a tie row
+# under the device, which stacks onto a metal4 tongue of the output
+# row's IOVSS plate over the inner span, and onto metal3 that reaches
+# down to the inner IOVSS strap over the outer span.
 proc bdrv::draw_side_decap {params output nmos} {
     set decap [side_decap_plan $params]
     set nf [dict get $decap nf]
@@ -345,18 +364,37 @@ proc bdrv::draw_side_decap {params output nmos} {
 
     # gates to VBIAS
     lassign [dict get $device gate_top] g0 g1
-    rect metal1 $first $g0 $v1 $g1
-    stack 1 4 $v0 [expr {$g1 - 0.5}] $v1 $g1
-    rect metal4 $v0 [lindex [dict get $output mnc_bar] 0] $v1 $g1
+    set mnc_bar [lindex [dict get $output mnc_bar] 0]
+    if {[dict get $decap side] eq "inner"} {
+        rect metal1 $first $g0 $v1 $g1
+        stack 1 4 $v0 [expr {$g1 - 0.5}] $v1 $g1
+        rect metal4 $v0 $mnc_bar $v1 $g1
+        ptap_row [expr {[dict get $nmos end] - 0.5}] [expr {$last + 0.35}] $t0 $t1
+    } else {
+        set middle [expr {([dict get $output bottom] + [dict get $output top]) / 2.0}]
+        set riser [expr {$v1 + 0.3}]
+        stack 1 4 $v0 [expr {$middle - 0.25}] $v1 [expr {$middle + 0.25}]
+        rect metal4 $v0 $mnc_bar $v1 [expr {$middle + 0.25}]
+        rect metal1 $v1 [expr {$middle - 0.25}] [expr {$riser + 0.15}] [expr {$middle + 0.25}]
+        rect metal1 [expr {$riser - 0.15}] $middle [expr {$riser + 0.15}] $g1
+        rect metal1 [expr {$riser - 0.15}] $g0 $last $g1
+        ptap_row [expr {$first - 0.2}] [expr {$last + 0.35}] $t0 $t1
+    }
 
     # sources and drains to IOVSS
-    ptap_row [expr {[dict get $nmos end] - 0.5}] [expr {$last + 0.35}] $t0 $t1
     rect metal1 [expr {$first - 0.2}] $t0 [expr {$last + 0.2}] [expr {[dict get $device bottom] + 0.3}]
-    set tongue [list [expr {$first - 0.2}] [expr {min($last + 0.2, [lindex [dict get $output plate] 1])}]]
-    draw_tongue $output $tongue $t1
+    set span [list [expr {$first - 0.2}] [expr {$last + 0.2}]]
+    if {[dict get $decap side] eq "inner"} {
+        lset span 1 [expr {min($last + 0.2, [lindex [dict get $output plate] 1])}]
+        draw_tongue $output $span $t1
+        set top 4
+    } else {
+        rect metal3 {*}[lindex $span 0] [lindex [dict get $output iovss] 1] [lindex $span 1] $t1
+        set top 3
+    }
     set drive_x [dict get $output drive_x]
-    foreach x [stack_positions {*}$tongue [list [list [expr {$drive_x - 0.2}] [expr {$drive_x + 0.2}]]]] {
-        stack 1 4 $x $t0 [expr {$x + 1.5}] $t1
+    foreach x [stack_positions {*}$span [list [list [expr {$drive_x - 0.2}] [expr {$drive_x + 0.2}]]]] {
+        stack 1 $top $x $t0 [expr {$x + 1.5}] $t1
     }
 }
 
