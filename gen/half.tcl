@@ -311,8 +311,10 @@ proc bdrv::side_decap_plan {params} {
     set vbias_x [expr {$last + [lindex [column_widths [expr {$l + 0.38}] 1] 1] / 2.0 + 1.2}]
     set spans [list \
         inner [list [expr {[predriver_end] + 0.2}] [expr {$drive_x - 0.5}]] \
-        outer [list [expr {max($drive_x + 0.5, $vbias_x + 1.2)}] \
+        outer [list [expr {max($drive_x + 0.5, $vbias_x + 1.3)}] \
             [expr {[pitch $params] - $spine_inset - $spine_width - 0.35}]]]
+    # The riser of the outer span must pass right of the pre-driver
+    if {$vbias_x + 0.5 < [predriver_end] - 0.2} { dict set spans outer {0 0} }
     set side inner
     dict for {name span} $spans {
         lassign $span x0 x1
