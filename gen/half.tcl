@@ -262,6 +262,8 @@ proc bdrv::decap_plan {params} {
 # metal3 over them. The diffusion ends 0.1 um under the strap, so the
 # gates keep 0.4 um from the tie row's pSD (pSD.j1).
 proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
+    variable lower_inset
+    variable spine_width
     set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] [dict get $decap nf] \
         [dict get $decap left] [expr {[dict get $decap bottom] - 0.37}] 0 1]
     set columns [dict get $device columns]
@@ -284,8 +286,6 @@ proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
     # to the band's IOVSS spine at the inner edge. The two halves' IOVSS
     # meet only through that spine, and the decoupling follows its own
     # half's IOVSS, so every ohm between the halves shows on VBIAS.
-    variable lower_inset
-    variable spine_width
     set width [dict get $frame width]
     rect metal3 $lower_inset [expr {$g1 + 0.2}] [expr {$width - $lower_inset}] [lindex $iovss 1]
     rect metal3 $lower_inset 0 [expr {$lower_inset + $spine_width}] [lindex $iovss 1]
