@@ -34,6 +34,13 @@ namespace eval bdrv {
 
     # P+ island diode of type B (dpantenna), width and length, um
     variable diode {8 0.78}
+
+    # VBIAS decoupling under the IOVSS strap: finger width, longest
+    # gate, left diffusion edge and diffusion bottom, um
+    variable decap_width  10.0
+    variable decap_length 5.0
+    variable decap_left   1.0
+    variable decap_bottom 0.8
 }
 
 # ----------------------------------------------------------------------
@@ -120,6 +127,7 @@ proc bdrv::draw_half {params width} {
 
     set output [draw_output_row $params $frame]
     set nmos [draw_predriver_nmos [dict get $output top] $frame]
+    draw_side_decap $params $output $nmos
     set pmos [draw_pmos_row $params $frame $nmos]
     set edge [draw_edge_band $frame $pmos]
     draw_iovss_strap $frame $output
@@ -150,8 +158,11 @@ proc bdrv::draw_output_row {params frame} {
     set l [dict get $params l_drawn]
     set width [dict get $frame width]
 
-    # inner strap rows, tie row and row origin
-    set iovss [list 1.0 [expr {1.0 + $row_strap}]]
+    # decoupling row, inner strap over its upper end, tie row and row
+    # origin
+    set decap [decap_plan $params]
+    set decap_top [expr {[dict get $decap bottom] + [dict get $decap w] + 0.1}]
+    set iovss [list [expr {$decap_top - $row_strap}] $decap_top]
     set tie [list [expr {[lindex $iovss 1] + 0.4}] [expr {[lindex $iovss 1] + 0.88}]]
     set bottom [expr {[lindex $tie 1] + 1.0}]
     set row [draw_stacked $style [dict get $params wf] $l [dict get $params s] \
@@ -211,10 +222,207 @@ proc bdrv::draw_output_row {params frame} {
     # IOVSS plate down over the tie row to the inner strap
     rect metal4 $left [lindex $iovss 0] $right $plate_bottom
 
+    draw_decap $decap $frame $iovss $tie $vbias_x
+
     return [dict create bottom $bottom top $top span [list $x0 $x1] plate [list $left $right] \
         drain_plate $pad_plate \
-        iovss $iovss pad_plate $pad_plate mns_bar $mns_bar drive_x $drive_x \
-        vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]]]
+        iovss $iovss pad_plate $pad_plate mns_bar $mns_bar mnc_bar $mnc_bar drive_x $drive_x \
+        vbias [list [expr {$vbias_x - 0.5}] [expr {$vbias_x + 0.5}]] \
+        islands [concat {*}[dict values [dict get $bands islands]]]]
+}
+
+# ----------------------------------------------------------------------
+# VBIAS decoupling
+# ----------------------------------------------------------------------
+
+# Thick-oxide NMOS from VBIAS to IOVSS across the pitch, from decap_left
+# to short of the right spine, in as few fingers as keep the gate within
+# decap_length. The generator puts metal2 on every source and drain
+# column, so the last one keeps 0.3 um from the spine, which is IOVDD.
+# Returns the finger count, finger width, gate length, left edge and
+# diffusion bottom.
+proc bdrv::decap_plan {params} {
+    variable decap_width
+    variable decap_length
+    variable decap_left
+    variable decap_bottom
+    variable spine_width
+    variable spine_inset
+    set right [expr {[pitch $params] - $spine_inset - $spine_width - 0.35}]
+    set room [expr {$right - $decap_left - 0.30}]
+    set nf [expr {int(ceil($room / ($decap_length + 0.38)))}]
+    set l [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
+    return [dict create nf $nf w $decap_width l $l left $decap_left bottom $decap_bottom]
+}
+
+# Gates contacted at the bottom end, where a stack joins their metal1
+# bar to the VBIAS stub. The stack sits 0.1 um below the bar, so its
+# metal2 keeps clear of the column metal2 above. Sources and drains rise
+# into a metal1 bar along the tie row and stack up to the IOVSS strap's
+# metal3 over them. The diffusion ends 0.1 um under the strap, so the
+# gates keep 0.4 um from the tie row's pSD (pSD.j1).
+proc bdrv::draw_decap {decap frame iovss tie vbias_x} {
+    variable lower_inset
+    variable spine_width
+    set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] [dict get $decap nf] \
+        [dict get $decap left] [expr {[dict get $decap bottom] - 0.37}] 0 1]
+    set columns [dict get $device columns]
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+
+    # gates to VBIAS
+    lassign [dict get $device gate_bottom] g0 g1
+    rect metal1 [expr {min($first, $vbias_x)}] $g0 [expr {max($last, $vbias_x)}] $g1
+    stack 1 4 [expr {$vbias_x - 0.5}] [expr {$g1 - 0.6}] [expr {$vbias_x + 0.5}] [expr {$g1 - 0.1}]
+
+    # sources and drains to IOVSS
+    rect metal1 [expr {$first - 0.2}] [expr {[dict get $device top] - 0.3}] [expr {$last + 0.2}] [lindex $tie 1]
+    set bottom [dict get $device bottom]
+    foreach x $columns {
+        stack 1 3 [expr {$x - 0.2}] [expr {$bottom + 0.1}] [expr {$x + 0.2}] [lindex $iovss 1]
+    }
+
+    # The IOVSS strap's metal3 widened down over the whole row and joined
+    # to the band's IOVSS spine at the inner edge. The two halves' IOVSS
+    # meet only through that spine, and the decoupling follows its own
+    # half's IOVSS, so every ohm between the halves shows on VBIAS.
+    set width [dict get $frame width]
+    rect metal3 $lower_inset [expr {$g1 + 0.2}] [expr {$width - $lower_inset}] [lindex $iovss 1]
+    rect metal3 $lower_inset 0 [expr {$lower_inset + $spine_width}] [lindex $iovss 1]
+}
+
+# Second decoupling device beside the pre-driver NMOS, with their tie
+# row below it and 1.1 um of the wiring gap above it. It takes the
+# wider of two spans: from 0.2 um past the pre-driver to 0.5 um short of
+# the MNS drive column, or from past the drive column and the VBIAS
+# stub to short of the right spine, which a short output row leaves
+# free. The kit's generator puts metal2 on every column, so the device
+# keeps clear of the drive column, the stub's stack and the spine.
+# Returns a finger count of 0 where neither span holds a gate of 1 um.
+proc bdrv::side_decap_plan {params} {
+    variable predriver
+    variable decap_length
+    variable spine_width
+    variable spine_inset
+    set l [dict get $params l_drawn]
+    set last [expr {[output_left] + [stacked_width [dict get $params style] $l \
+        [dict get $params s] [dict get $params nf_n]] - 0.15}]
+    set drive_x [expr {max([predriver_end] + 0.6, $last - 1.0)}]
+    set vbias_x [expr {$last + [lindex [column_widths [expr {$l + 0.38}] 1] 1] / 2.0 + 1.2}]
+    set spans [list \
+        inner [list [expr {[predriver_end] + 0.2}] [expr {$drive_x - 0.5}]] \
+        outer [list [expr {max($drive_x + 0.5, $vbias_x + 1.3)}] \
+            [expr {[pitch $params] - $spine_inset - $spine_width - 0.35}]]]
+    # The riser of the outer span must pass right of the pre-driver
+    if {$vbias_x + 0.5 < [predriver_end] - 0.2} { dict set spans outer {0 0} }
+    set side inner
+    dict for {name span} $spans {
+        lassign $span x0 x1
+        lassign [dict get $spans $side] b0 b1
+        if {$x1 - $x0 > $b1 - $b0} { set side $name }
+    }
+    lassign [dict get $spans $side] left right
+    set room [expr {$right - $left - 0.30}]
+
+    set finger 0
+    foreach {name wp wn nf} $predriver {
+        set finger [expr {max($finger, double($wn) / $nf)}]
+    }
+    set w [format %.2f [expr {0.67 + $finger + 0.37 + 1.1 - 0.5}]]
+
+    set nf [expr {int(ceil($room / ($decap_length + 0.38)))}]
+    set length 0.0
+    if {$nf > 0} {
+        set length [expr {floor(($room / $nf - 0.38) * 100 + 1e-6) / 100.0}]
+    }
+    if {$length < 1.0} {
+        return [dict create nf 0 w $w l 0 left $left side $side]
+    }
+    return [dict create nf $nf w $w l $length left $left side $side]
+}
+
+# Gates contacted at the top end. Over the inner span their metal1 bar
+# runs to a stack on the VBIAS stub, which rises beside the output row,
+# and the stack ends with the bar, 0.25 um under the MP gate drops that
+# may pass over the stub. Over the outer span the stub passes between
+# the pre-driver and the MNS drive column, where a stack finds no room,
+# so the stack sits beside the output row and a metal1 riser climbs to
+# the bar just right of the stub. Sources and drains drop into a tie row
+# under the device, which stacks onto a metal4 tongue of the output
+# row's IOVSS plate over the inner span, and onto metal3 that reaches
+# down to the inner IOVSS strap over the outer span.
+proc bdrv::draw_side_decap {params output nmos} {
+    set decap [side_decap_plan $params]
+    set nf [dict get $decap nf]
+    if {$nf == 0} return
+    lassign [dict get $nmos tie] t0 t1
+    set bottom [expr {$t1 + 0.5}]
+    set device [device sg13_hv_nmos [dict get $decap w] [dict get $decap l] $nf \
+        [dict get $decap left] [expr {$bottom - 0.37}] 1 0]
+    set columns [dict get $device columns]
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    lassign [dict get $output vbias] v0 v1
+
+    # gates to VBIAS
+    lassign [dict get $device gate_top] g0 g1
+    set mnc_bar [lindex [dict get $output mnc_bar] 0]
+    if {[dict get $decap side] eq "inner"} {
+        rect metal1 $first $g0 $v1 $g1
+        stack 1 4 $v0 [expr {$g1 - 0.5}] $v1 $g1
+        rect metal4 $v0 $mnc_bar $v1 $g1
+        ptap_row [expr {[dict get $nmos end] - 0.5}] [expr {$last + 0.35}] $t0 $t1
+    } else {
+        set middle [expr {([dict get $output bottom] + [dict get $output top]) / 2.0}]
+        set riser [expr {$v1 + 0.3}]
+        stack 1 4 $v0 [expr {$middle - 0.25}] $v1 [expr {$middle + 0.25}]
+        rect metal4 $v0 $mnc_bar $v1 [expr {$middle + 0.25}]
+        rect metal1 $v1 [expr {$middle - 0.25}] [expr {$riser + 0.15}] [expr {$middle + 0.25}]
+        rect metal1 [expr {$riser - 0.15}] $middle [expr {$riser + 0.15}] $g1
+        rect metal1 [expr {$riser - 0.15}] $g0 $last $g1
+        ptap_row [expr {$first - 0.2}] [expr {$last + 0.35}] $t0 $t1
+    }
+
+    # sources and drains to IOVSS
+    rect metal1 [expr {$first - 0.2}] $t0 [expr {$last + 0.2}] [expr {[dict get $device bottom] + 0.3}]
+    set span [list [expr {$first - 0.2}] [expr {$last + 0.2}]]
+    if {[dict get $decap side] eq "inner"} {
+        lset span 1 [expr {min($last + 0.2, [lindex [dict get $output plate] 1])}]
+        draw_tongue $output $span $t1
+        set top 4
+    } else {
+        rect metal3 {*}[lindex $span 0] [lindex [dict get $output iovss] 1] [lindex $span 1] $t1
+        set top 3
+    }
+    set drive_x [dict get $output drive_x]
+    foreach x [stack_positions {*}$span [list [list [expr {$drive_x - 0.2}] [expr {$drive_x + 0.2}]]]] {
+        stack 1 $top $x $t0 [expr {$x + 1.5}] $t1
+    }
+}
+
+# Metal4 from the top of the output row's IOVSS plate up to y over the
+# span, in necks between the pad islands of the plate's top band and in
+# a bar that keeps 0.25 um above them (M4.b)
+proc bdrv::draw_tongue {output span y} {
+    variable island_gap
+    lassign $span x0 x1
+    set plate_top [expr {[dict get $output top] + 0.1}]
+    set bar $plate_top
+    set blocked {}
+    foreach box [dict get $output islands] {
+        lassign $box bx0 by0 bx1 by1
+        if {$by1 < $plate_top - 0.5 || $bx1 + $island_gap < $x0 || $bx0 - $island_gap > $x1} continue
+        lappend blocked [list [expr {$bx0 - $island_gap}] [expr {$bx1 + $island_gap}]]
+        set bar [expr {max($bar, $by1 + 0.25)}]
+    }
+    rect metal4 $x0 $bar $x1 $y
+    set x $x0
+    foreach gap [lsort -real -index 0 $blocked] {
+        lassign $gap g0 g1
+        if {$g0 - $x >= 0.5} { rect metal4 $x $plate_top $g0 $bar }
+        set x [expr {max($x, $g1)}]
+    }
+    if {$x1 - $x >= 0.5} { rect metal4 $x $plate_top $x1 $bar }
 }
 
 # Inner IOVSS strap: metal3 short of the cell edges under a TopMetal1
