@@ -21,8 +21,8 @@ module bdrv_slice_plain (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.04209, 0.811572);
-        (D => PADN) = (1.05503, 0.818089);
+        (D => PADP) = (1.06554, 0.827192);
+        (D => PADN) = (1.06345, 0.819786);
     endspecify
 
 endmodule

@@ -21,8 +21,8 @@ module bdrv_slice_typeb (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.06636, 0.84032);
-        (D => PADN) = (1.08087, 0.848931);
+        (D => PADP) = (1.09071, 0.85774);
+        (D => PADN) = (1.08853, 0.851492);
     endspecify
 
 endmodule

@@ -13,7 +13,10 @@ findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
 random parameter sets accepted by the generator showed in drc and lvs.
 C1, C3, C5 and D1 to D3 come from the same review and its addendum on
-supply and pad pins for use in a routed block. The
+supply and pad pins for use in a routed block. E2 and E3 come from the
+review of the drive rows and the routed block, F1 and F2 from an
+independent bench of the first build, and C6 from a probe of the current
+check. The
 table below gives, for every finding, the case that fails, its severity,
 the fix now in the plan and the test or run that covers it. A part that
 is not built yet is named as the one that will carry the check.
@@ -97,13 +100,13 @@ is not built yet is named as the one that will carry the check.
      - The formula includes the island contact term, only the typical
        variant is compared with the extraction (within 15 percent), and
        the minimum is stated as a geometric floor with no ESD claim.
-     - ``make ballast-report`` in ``make test`` on bdrv_slice_island,
-       bdrv_slice_typea and bdrv_slice_typeb, written to doc/ballast.rst;
-       the island slice agrees at -4.2 percent, typea and typeb miss (B5).
-       tests/run group ballast: a hand calculation (report_hand), cases
-       just past and just inside 15 percent, worst devices in both
-       orders, a technology file with a variant or value missing, a
-       netlist with no path, an unreadable GDS. The 1.0 um floor is held
+     - ``make ballast-report`` in ``make test`` on the ballasted slices
+       and range variants, written to doc/ballast.rst; the default slices
+       agree at +7.2 percent in both halves (B5, B6). tests/run group
+       ballast: a hand calculation (report_hand), cases just past and just
+       inside 15 percent, worst devices in both orders, a technology file
+       with a variant or value missing, a missing or garbled network, an
+       unreadable GDS. The 1.0 um floor is held
        by the generator (refuse/s_under_min_island) and by the ballast
        check with the planted fault ballast_gap.
    * - R7
@@ -331,28 +334,39 @@ is not built yet is named as the one that will carry the check.
        refuse/s_over_max_typeb, and the range variants
        bdrv_range_offgrid_typea and bdrv_range_long_typeb.
    * - B5
-     - In typea and typeb the RC extraction gives 2.569 ohm between the
-       MNC drains and the islands against 2.150 ohm from the formula,
-       19.5 percent above, and 3.061 ohm (42.4 percent above) in the PADP
-       half of typeb, while the island slice of the same ballast geometry
-       agrees at -4.2 percent.
+     - In typea and typeb the ballast report read 2.569 ohm between the
+       MNC drains and the islands against 2.150 ohm from the formula (+19.5
+       percent), and 3.061 ohm (+42.4 percent) in the PADP half of typeb,
+       while the island slice agreed at -4.2 percent.
      - medium
-     - Open. The strapped drain columns of typea and typeb are the only
-       difference in the ballast path; the extraction of that region is
-       not yet understood. The miss stands in doc/ballast.rst and in
-       signoff/pending (unmet:ballast_agreement).
-     - ``make ballast-report``, which fails when a device misses and the
-       pending row is gone.
+     - The cause was the report, not the layout. It joined to the port every
+       inner node that the reduced netlist kept and that the port reached
+       without passing a drain, and those nodes differ between styles and
+       halves. The report now measures between the joined MNC drains and
+       the joined island straps in the unreduced resistor network of
+       signoff's RC extraction, with every other node open. The default
+       island, typea and typeb slices read 2.304 ohm in both halves (+7.2
+       percent). A second method, ngspice DC on the reduced netlist with the
+       transistors removed, gave the drains-to-pad figure of typeb
+       (3.061 ohm) within 0.05 percent of the report's.
+     - ``make ballast-report`` in ``make test``, and the tests/run group
+       ballast: report_slice_island (a hand calculation against the real
+       extraction), report_halves_differ, the range ends
+       report_range_long_narrow and report_range_short_wide, a missing and
+       a garbled network.
    * - B6
-     - The ballast report, run once on the extractions of the island range
-       variants outside CI, agrees within 15 percent only for
-       bdrv_range_wide_island and bdrv_range_floor_island; the others lie
-       21 to 182 percent above the formula. Magic's reduced netlist lumps
-       an island's contact column unevenly.
+     - Run on the extractions of the island range variants, the report lay
+       21 to 182 percent above the formula for most of them.
      - low
-     - None yet. The report gates the library slices only; the range
-       variants are held to drc, lvs, pex, lef and their two rows.
-     - Not covered.
+     - Same cause as B5. ``make ballast-report`` now covers the ten
+       ballasted range variants, and all but three agree within 15 percent.
+       bdrv_range_tall_island reads +15.0 percent, because extresist merges
+       each island's Via1 column and Metal1 strap with its contacts.
+       bdrv_range_cap_island and bdrv_range_fine_island have no island-strap
+       figure, because extresist leaves no node over their end islands.
+       These stand in signoff/pending (unmet:ballast_agreement).
+     - ``make ballast-report`` on the range variants in ``make test``, and
+       the case report_no_strap.
    * - B7
      - ``make test`` copied the built LEF and Liberty into lef/ and lib/
        before ``signoff run``, so the rebuilt check compared each
@@ -364,14 +378,80 @@ is not built yet is named as the one that will carry the check.
      - rebuilt of bdrv.toml (LEF and Liberty) and of bdrv_row.toml
        (bdrv_row_pairs LEF) in every CI run.
    * - B8
-     - VBIAS moves 146 mV peak to peak at tt, 27 C with 8 typeb slices
+     - VBIAS moved 146 mV peak to peak at tt, 27 C with 8 typeb slices
        switching 1010 at 400 Mb/s (96 mV at ss, 196 mV at ff), against
-       50 mV. The cascode gates couple about 80 mV into VBIAS at each
-       edge of D, more than an ideal 10 pF would hold.
+       50 mV. The cascode gates couple charge into VBIAS at each edge of D,
+       and an ideal 10 pF on the bias cell still gave 92 mV.
      - high
-     - Open. A design change is needed (decoupling in every slice or a
-       lower VBIAS impedance) rather than a larger bias cell. The rows
-       stand in signoff/pending.
-     - Rows bias_ripple and bias_ripple_temps (bias bench on the
-       extracted bdrv_bias with 8 extracted typeb slices), which also
-       stands in for the bias cell's logic.
+     - Every half carries its own VBIAS decoupling to IOVSS, thick-oxide
+       MOS capacitors of 400 um2 of gate (about 3.5 pF per slice), under the
+       inner IOVSS strap and beside the pre-driver NMOS. The slice grew to
+       5,400 um2 against the 6,000 um2 row.
+     - Rows bias_ripple and bias_ripple_temps (bias bench on the extracted
+       bdrv_bias with 8 extracted typeb slices), which also stands in for
+       the bias cell's logic, and the area row area_typeb.
+   * - C6
+     - A 0.74 um Metal2 column necked to 0.52 um over 0.2 um of length
+       passed the current check at 0.933, while a hand calculation gives
+       about 1.07. The piece was cut into sub-faces across the flow, and
+       each 0.26 um sub-face was allowed the fixed small-width current of
+       0.6 mA.
+     - medium
+     - The fixed small-width current applies only where the whole piece is
+       at or under the bound width across the flow. The neck now reads
+       1.077.
+     - tests/run group current: metal2_neck_past, metal2_neck_inside and
+       metal2_neck_long.
+   * - E2
+     - A block lays a TopMetal2 strap exactly over every TopMetal1 strap,
+       and TopMetal2 needs 2.0 um of width and of space (a TopVia2 needs
+       1.9 um of both metals). The VDD and VSS straps were 1.9 um wide and
+       1.75 um from the IOVSS straps, and the pad straps 1.7 um from the
+       IOVDD straps.
+     - medium
+     - Every TopMetal1 strap of a slice, bdrv_bias and bdrv_term is at least
+       2.0 um wide and at least 2.0 um from the next. The offsets are in
+       the README and the datasheet.
+     - The rail check (checks/rail.py) on every cell and row in
+       ``make rail``, with the cases strap_narrow, strap_close_below,
+       strap_close_above, strap_overlap, strap_partial and strap_exact.
+       The routed block's DRC and LVS when it is built.
+   * - E3
+     - The budget counted on moving the tx benches to the KLU solver.
+     - medium
+     - KLU was measured on the tx bench and not taken. Over the first 5 ns
+       of tx_typeb at tt it took 14,659 timepoints and 768 s, against 120
+       timepoints and 1.2 s with the default solver, after a singular
+       matrix at the noise node of a thick-oxide MOS capacitor of the bias
+       cell and dynamic gmin stepping. The kit bench moved to KLU with no
+       change of cost or figure.
+     - The README budget table, with the run that measured each stage, and
+       the CI time of every landing.
+   * - F1
+     - An independent bench found the PADP half of the typeb slice stronger
+       in both directions (107 ohm up and 79 ohm down, against 121 and
+       85 ohm), so the output common-mode level stepped by 105 mV between
+       the two states at tt.
+     - high
+     - The halves are drawn as mirror images. The difference came from the
+       extraction's single port node, which lay on the PADP half's IOVDD
+       and IOVSS straps and left the PADN half to reach it through the
+       spines. IOVDD and IOVSS now have their last port label on the spines
+       at the axis, so both halves see the same path, and the step fell to
+       about 1 mV.
+     - Rows vos_step_STYLE and vod_step_STYLE at tt, ss and ff, and
+       vos_step_temps_typeb and vod_step_temps_typeb (tx benches), and the
+       tests/run group bench (unequal values in both orders, stuck and
+       swapped slices, a hand calculation from four pad voltages, cases
+       just inside and just past 50 mV).
+   * - F2
+     - With IOVDD ramped in 1 us, VDD at 0 V and D low, the extracted typeb
+       slice settled in the D-high state (PADP 2.09 V, PADN 0.97 V) at tt,
+       and with both pads at IOVDD at ff, so slices of a row could drive
+       against each other.
+     - high
+     - A VDD-present stage (XLV_N and XLV_P gated by VDD, XLH_N on LS)
+       holds the latch in the D-low state while VDD is off, and draws at
+       most about 2.8 uA from IOVDD with VDD up.
+     - Rows vddoff_STYLE at tt, ss and ff (vddoff_v of the tx benches), and
+       the tests/run cases vddoff_high and vddoff_below of every style.

@@ -23,7 +23,7 @@ Every cell has a LEF abstract in lef/. The four slices have Liberty at tt, ss an
 
 ## 3. Slice layout
 
-Every slice is 39.84 um wide (83 tracks of the 0.48 um Metal2 grid) and 121.14 um tall (4,826 um2), whatever its style: the pitch is set by the ballasted output row, so the four styles of the same sizes are interchangeable in a row. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap, the output row, the pre-driver NMOS, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, a diode row, the pad strap and the IOVDD strap at the outer edge. The level-up stage and the two buffers after its latch fill the band around the axis.
+Every slice is 39.84 um wide (83 tracks of the 0.48 um Metal2 grid) and 135.54 um tall (5,400 um2), whatever its style: the pitch is set by the ballasted output row, so the four styles of the same sizes are interchangeable in a row. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap over the VBIAS decoupling row, the output row, the pre-driver NMOS beside a second decoupling device, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, a diode row, the pad strap and the IOVDD strap at the outer edge. The level-up stage, the two buffers after its latch and the VDD-present stage fill the band around the axis.
 
 In the output row each finger of the switch MNS and its finger of the cascode MNC share one diffusion (S, MNS gate, MID, MNC gate, drain), so the MID current never leaves the silicon; the MID columns are joined only by a thin band for LVS. MNS gates are contacted at the top end of the row and MNC gates (VBIAS) at the bottom end. The styles differ as below.
 
@@ -34,30 +34,53 @@ In the output row each finger of the switch MNS and its finger of the cascode MN
 | typea  | as island                                                                 | strapped to the MNC drain diffusions, so its current passes the ballast |
 | typeb  | as island                                                                 | as typea, and a P+ island (dpantenna, 8 um by 0.78 um) in MP's well strapped to the pad |
 
-The ballast is unsalicided N+ Activ (hvndiffres under SalBlock, 1.75 um by default). In typea and typeb the MNC drain diffusions have strap bands of their own, lifted to a Metal5 plate that carries MP's drain current down from MP.
+The ballast is unsalicided N+ Activ (hvndiffres under SalBlock, 1.75 um by default). In typea and typeb the MNC drain diffusions have strap bands of their own, lifted to a Metal5 plate that carries MP's drain current down from MP. Where the output row has only two NMOS fingers, its pad islands are fewer so that no Metal5 neck is left narrower than 0.6 um, and the Metal5 drain trunk widens over MP's plate where the row lies mostly beside MP.
 
 Every horizontal strap runs the full width, so slices placed side by side share their rails. The pins, from the LEF of every style, are listed below (y in um from the bottom edge).
 
-| Pin   | Layer     | Shape                                           | Direction |
-|-------|-----------|-------------------------------------------------|-----------|
-| D     | Metal2    | x 0.6 to 1.6, y 0 to 0.6                        | input     |
-| VBIAS | Metal4    | full width, y 60.07 to 61.07                    | input     |
-| PADP  | TopMetal1 | full width, y 112.44 to 115.44                  | output    |
-| PADP  | Metal5    | x 0.3 to 39.54, y 111.64 to 114.94              | output    |
-| PADN  | TopMetal1 | full width, y 5.70 to 8.70                      | output    |
-| PADN  | Metal5    | x 0.3 to 39.54, y 6.20 to 9.50                  | output    |
-| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 117.14 to 121.14     | power     |
-| IOVSS | TopMetal1 | full width, y 45.62 to 48.62 and 72.52 to 75.52 | ground    |
-| VDD   | TopMetal1 | full width, y 68.87 to 70.77                    | power     |
-| VDD   | Metal2    | full width, y 69.42 to 70.22                    | power     |
-| VSS   | TopMetal1 | full width, y 50.37 to 52.27                    | ground    |
-| VSS   | Metal2    | full width, y 50.92 to 51.72                    | ground    |
+| Pin   | Layer     | Shape                                            | Direction |
+|-------|-----------|--------------------------------------------------|-----------|
+| D     | Metal2    | x 0.6 to 1.6, y 0 to 0.6                         | input     |
+| VBIAS | Metal4    | full width, y 67.27 to 68.27                     | input     |
+| PADP  | TopMetal1 | full width, y 126.54 to 129.54                   | output    |
+| PADP  | Metal5    | x 0.3 to 39.54, y 125.74 to 129.04               | output    |
+| PADN  | TopMetal1 | full width, y 6.00 to 9.00                       | output    |
+| PADN  | Metal5    | x 0.3 to 39.54, y 6.50 to 9.80                   | output    |
+| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 131.54 to 135.54      | power     |
+| IOVDD | Metal3    | x 37.54 to 39.54, y 57.77 to 75.86 (right spine) | power     |
+| IOVSS | TopMetal1 | full width, y 45.92 to 48.92 and 86.62 to 89.62  | ground    |
+| IOVSS | Metal3    | x 0.3 to 2.3, y 60.48 to 77.77 (left spine)      | ground    |
+| VDD   | TopMetal1 | full width, y 75.72 to 77.72                     | power     |
+| VDD   | Metal2    | full width, y 76.62 to 77.42                     | power     |
+| VSS   | TopMetal1 | full width, y 57.82 to 59.82                     | ground    |
+| VSS   | Metal2    | full width, y 58.12 to 58.92                     | ground    |
 
-The IOVSS straps lie at the inner edge of each half, beside the band, where the output row returns its current; the pad and IOVDD straps lie at the outer edge. A block reaches each supply strap with a TopMetal2 strap of the same net laid along it at these offsets, and draws each pad connection as a TopMetal1 or TopMetal2 wire at least 2.83 um wide.
+The IOVSS straps lie at the inner edge of each half, beside the band, where the output row returns its current; the pad and IOVDD straps lie at the outer edge. All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction.
 
-All substrate ties are IOVSS. VSS is only the source of the thin-oxide input inverter, whose body is IOVSS, because two grounds that both tap the substrate would be shorted by the extraction.
+A block reaches every TopMetal1 strap with a TopMetal2 strap of the same net laid exactly over it, at the offsets below, joined by rows of TopVia2, and draws each pad connection as a TopMetal1 or TopMetal2 wire at least 2.83 um wide. TopMetal2 needs 2.0 um of width and of space, and a TopVia2 (0.9 um with 0.5 um of enclosure) needs 1.9 um of both metals, so every strap is at least 2.0 um wide and at least 2.0 um from the next. The slices, bdrv_bias and bdrv_term share these offsets (bdrv_term's pad metal reaches 3 um further towards the axis under its LEF pins), and the rail check holds every cell and row to the two rules from its LEF.
 
-### 3.1 DC current rating
+| Net   | TopMetal1 and TopMetal2 strap, y (um) | Width (um) | Space to the next strap (um) |
+|-------|---------------------------------------|------------|------------------------------|
+| IOVDD | 0.00 to 4.00                          | 4.00       | 2.00                         |
+| PADN  | 6.00 to 9.00                          | 3.00       | 36.92                        |
+| IOVSS | 45.92 to 48.92                        | 3.00       | 8.90                         |
+| VSS   | 57.82 to 59.82                        | 2.00       | 15.90                        |
+| VDD   | 75.72 to 77.72                        | 2.00       | 8.90                         |
+| IOVSS | 86.62 to 89.62                        | 3.00       | 36.92                        |
+| PADP  | 126.54 to 129.54                      | 3.00       | 2.00                         |
+| IOVDD | 131.54 to 135.54                      | 4.00       |                              |
+
+IOVDD and IOVSS also have a small Metal3 pin on their spines where these cross the axis. It lies under the obstructions and is not meant to be reached by a router. signoff's RC extraction gives every net one port node, at the last port label made, and with that node on one half's outer strap the other half reached it through the whole spine (8.6 ohm more pull-up and 6.6 ohm more pull-down resistance in the first typeb build), so the output common-mode level stepped by 105 mV between the two states. From the axis both halves see the same path, and the common-mode step of the extracted slices falls to about 1 mV. In a block each half is fed at its own strap, which the bench's single port cannot show, so the benches read both halves slightly weaker than a block sees them.
+
+### 3.1 VBIAS decoupling
+
+Every half decouples VBIAS to IOVSS with thick-oxide MOS capacitors (sg13_hv_nmos, gate on VBIAS, source, drain and bulk on IOVSS): a row of 7 fingers of 10 um by 4.74 um under the inner IOVSS strap, whose Metal3 widens over the row and joins the band's IOVSS spine, and 3 fingers of 5.64 um by 4.05 um beside the pre-driver NMOS. That is 400 um2 of gate per half, about 3.5 pF per slice at 3.3 V. The cascode gates of a row inject charge into VBIAS at every edge of D, and a row of 8 slices on one bdrv_bias then holds about 28 pF. The kit's thick-oxide NMOS model has a gate resistance in every device instance, so the capacitance is split into many fingers. The capacitor sizes follow the pitch, and the schematic of a range variant carries the sizes drawn for it.
+
+### 3.2 Core supply off
+
+While VDD is off the thin-oxide input inverter is dead and both pull-downs of the level-up latch are off, so a latch would settle wherever its leakage takes it, and two slices of a row that settle apart drive their pads against each other. A VDD-present stage holds the latch in the D-low state until VDD is up. XLV_N (1 um by 0.45 um, gate on VDD) pulls the node VDDOFF low against XLV_P (0.3 um by 7.5 um from IOVDD, also gated by VDD), and XLH_N (1 um by 0.45 um, gate on VDDOFF) pulls LS low while VDD is off. With VDD up the stage draws at most about 2.8 uA from IOVDD (sf, -40 C, VDD 1.08 V and IOVDD 3.6 V, on the schematic), and it added 0.01 to 0.03 ns to the extracted delay. The stage sits at the right end of the band and does not change the band's height. It sets the pitch of the narrowest range variants (38.88 um in place of 28.80 um), because XLV_P's long gate lies beside the buffers.
+
+### 3.3 DC current rating
 
 A terminated driver carries DC current for as long as D is static. Every conductor of a slice's output path is sized for 18 mA from IOVDD through MP to its pad and from the other pad through MNC and MNS to IOVSS, within the limits of the SG13G2 Process Specification, section 2.15 (11 years at 105 C). The output columns are widened as far as the wide-line spaces allow (Metal1 1.0 um and Metal2 1.04 um in the output row at the default length) and tapped by strap bands across the fingers, each column by two or three Via2 cuts across. One net of each device takes a Metal4 plate over it, the other Metal4 islands up to Metal5 and TopMetal1. The pad leaves the output row on a TopMetal1 trunk.
 
@@ -67,24 +90,28 @@ The rating holds only when every slice of a row is driven with the same data. A 
 
 The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI runs of 2026-12-20 at commits 45e1f82 and b847483 the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row, on the 3 um TopMetal1 pad straps.
 
-### 3.2 Ballast
+### 3.4 Ballast
 
-The ballast of every ballasted slice is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance of the RC-extracted netlist in doc/ballast.rst, which `make ballast-report` writes. `checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`. The island slice agrees with its extraction within 15 percent (-4.2 percent); typea and typeb do not yet (+19.5 percent, and +42.4 percent in the PADP half of typeb), and stand in signoff/pending.
+The ballast of every ballasted slice and every ballasted range variant is recomputed from its built GDS by `checks/ballast.py report` (section 5.3.2 of the ballasting study, with the island contacts added) and set beside the resistance that signoff's RC extraction gives between the joined MNC drains and the joined island straps of each half, read from the unreduced resistor network that `signoff extract` leaves in its folder. `make ballast-report` writes the table, each half on its own row, to doc/ballast.rst. The resistance from the drains to the pad port is printed beside it and not judged, because it also holds the islands' via stacks and the trunk to the TopMetal1 pad strap, which the formula leaves out.
 
-### 3.3 Bias cell, termination and row
+Magic keeps every contact cut of an island column as a contact of its own, so the column extracts as R_cont / n_cuts, as the formula has it, but extresist merges the island's Via1 column and Metal1 strap into the same resistor. The default island, typea and typeb slices read 2.304 ohm against 2.150 ohm from the formula (+7.2 percent) in both halves. Of the range variants, bdrv_range_tall_island (W_finger 16 um, S 1.0 um) reads +15.0 percent, just outside 15 percent, and bdrv_range_cap_island and bdrv_range_fine_island have no island-strap figure, because extresist leaves no node over the first and last island of each device. These three stand in signoff/pending with their cause. The earlier report joined every inner node that the reduced netlist kept to the port, and those nodes differ between styles and halves, which gave the old -4.2, +19.5 and +42.4 percent.
+
+`checks/ballast.py check` holds every island to its full contact column and every ballast to the 1.0 um minimum and to its neighbours (`make ballast-check`). Both run in `make test`.
+
+### 3.5 Bias cell, termination and row
 
 The bias cell and the termination are drawn on the tracks of the default slice, taken from the slice that the generator draws first in the same run, so every strap of section 3 runs through them on the same rows and they abut at either end of a row. Their pad, supply and VBIAS straps carry their pins as in a slice; bdrv_term adds CT on Metal5 at the bottom edge.
 
 | Cell      | Size (um)        | Contents                                                                                         |
 |-----------|------------------|--------------------------------------------------------------------------------------------------|
-| bdrv_bias | 39.84 by 121.14  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
-| bdrv_term | 54.24 by 121.14  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
-| bdrv_row  | 173.76 by 121.14 | bdrv_bias, two bdrv_slice_typeb and bdrv_term abutted and flattened; one D pin for both slices; VBIAS inside, with no pin |
-| bdrv_row_pairs | 825.60 by 121.14 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
+| bdrv_bias | 39.84 by 135.54  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
+| bdrv_term | 54.24 by 135.54  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
+| bdrv_row  | 173.76 by 135.54 | bdrv_bias, two bdrv_slice_typeb and bdrv_term abutted and flattened; one D pin for both slices; VBIAS inside, with no pin |
+| bdrv_row_pairs | 825.60 by 135.54 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
 
 Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA within the kit's 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8) and holds at least 142 contacts at 0.3 mA per cut in the single row of cuts that the kit's rppd generator draws. Magic writes no EXTBlock for rppd, so the build adds it to the GDS (gen/extblock.py) as the resistor's poly grown by 0.18 um. The centre tap between the arms runs on Metal3 and Metal5 stripes across the middle of the cell, under the TopMetal1 straps.
 
-The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every cell of the same height, the slices on one pitch, and both rows of the same height. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
+The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every TopMetal1 pin a strap of the full width, at least 2.0 um wide and at least 2.0 um from the next strap, every cell of the same height, the slices on one pitch, and both rows of the same height. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
 
 ## 4. Use
 
@@ -96,7 +123,7 @@ which writes the GDS, .mag and LEF of every cell under build/, characterises the
 
     make test
 
-which builds the views and the Liberty under build/ only (`make views` and `make characterise`), so that signoff's rebuilt check compares the committed LEF and Liberty with a fresh build. It then builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.1 and the ballast check and report of section 3.2, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml.
+which builds the views and the Liberty under build/ only (`make views` and `make characterise`), so that signoff's rebuilt check compares the committed LEF and Liberty with a fresh build. It then builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.3 and the ballast check and report of section 3.4, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml.
 
 The datasheet and its pictures are written from the sign-off run that `make test` leaves in build/signoff/bdrv by
 
