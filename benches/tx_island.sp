@@ -269,7 +269,10 @@ alter VVDD dc = 0
 * pwl, so both are set.
 alter VIOVDD dc = 0
 alter VIOVDD pwl = [ 0 0 1u $&iovdd_level ]
-tran 50n 10u
+* The step is bounded at 20 ns. Unbounded, the typeb slice's pad diode
+* (dpantenna, whose model carries a long transit time) stalled the run
+* with "Timestep too small" a quarter of the way up the ramp.
+tran 50n 10u 0 20n
 let off_diff = v(PADP) - v(PADN)
 meas tran vddoff_v find off_diff at=10u
 quit

@@ -52,7 +52,7 @@ NOT_MEASURED = "not measured"
 CELL_WORDS = re.compile(r"\b(slices?|bdrv_slice_\w+|bdrv_bias|bdrv_term|bias cell|"
                         r"termination|tx|kit_\w*|ballast)\b", re.IGNORECASE)
 
-BALLAST_TITLE = "Drain ballast of the ballasted slices"
+BALLAST_TITLE = "Drain ballast of the ballasted slices and range variants"
 LOAD_CELLS = re.compile(r"^X\S*\s[^\n]*\bbdrv_(term|bias)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -290,7 +290,7 @@ def read_ballast(path):
     ruler = lines[header_at - 1]
     spans = [match.span() for match in re.finditer(r"=+", ruler)]
     names = [lines[header_at][start:end].strip() for start, end in spans]
-    needed = ("Cell", "Device", "Typical", "Extracted", "Difference (%)", "Verdict")
+    needed = ("Cell", "Device", "Typical", "Island strap", "Difference (%)", "Verdict")
     if any(name not in names for name in needed):
         raise DatasheetError(f"ballast report {path} lacks a column of {', '.join(needed)}")
     devices = []
@@ -687,15 +687,16 @@ def block_section(doc, config, figures, statuses, run):
 
 def ballast_section(doc, ballast):
     doc.title("4. Ballast")
-    doc.paragraph("The ballast of every ballasted slice is recomputed from its GDS and compared "
-                  "with the resistance of its RC-extracted netlist in the report "
+    doc.paragraph("The ballast of every ballasted slice and range variant is recomputed from "
+                  "its GDS and compared with the resistance that the RC extraction gives "
+                  "between the drains and the island straps of each half, in the report "
                   f'"{BALLAST_TITLE}" of {ballast["date"]} at commit {ballast["commit"]}. '
                   "The typical figure must agree with the extraction within 15 percent. "
                   "Its device table is summarised below, one line per cell where both halves "
                   "agree, resistances in ohm.")
     rows, seen = [], {}
     for device in ballast["devices"]:
-        figures = (device["Typical"], device["Extracted"], device["Difference (%)"],
+        figures = (device["Typical"], device["Island strap"], device["Difference (%)"],
                    device["Verdict"])
         seen.setdefault((device["Cell"], figures), []).append(device["Device"])
     for (cell, figures), devices in seen.items():
