@@ -12,7 +12,12 @@ PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 STYLES   := plain island typea typeb
 CELLS    := $(addprefix bdrv_slice_,$(STYLES))
 BALLASTED := $(addprefix bdrv_slice_,island typea typeb)
-BLOCKS   := bdrv_bias bdrv_term bdrv_row bdrv_row_pairs
+BLOCKS   := bdrv_bias bdrv_term bdrv_row_pairs
+
+# Drive rows: the committed ones, with LEF, schematic, Liberty and
+# Verilog, and the x1 rows of the other styles, built for sign-off only
+COMMITTED_ROWS := bdrv_tx_typeb_x1 bdrv_tx_typeb_x2
+ROWS           := $(COMMITTED_ROWS) $(addprefix bdrv_tx_,$(addsuffix _x1,plain island typea))
 
 # ----------------------------------------------------------------------
 # Default slice parameters (um)
@@ -25,12 +30,17 @@ WF    ?= 10
 L     ?= 0.6
 S     ?= 1.75
 NAME  ?=
+N     ?= 2
+
+# A row holds the library slices, whose schematics are the committed
+# ones, so it is always built at the library sizes
+ROW_SIZES := BDRV_WP=100 BDRV_WN=60 BDRV_WF=10 BDRV_L=0.6 BDRV_S=1.75
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all views slice lef lib characterise range current ballast-check ballast-report rail extract datasheet test clean
+.PHONY: all views slice row lef schematics lib characterise range current ballast-check ballast-report rail extract datasheet test clean
 
-all: lef lib
+all: lef schematics lib
 
 # ----------------------------------------------------------------------
 # Layout
@@ -54,6 +64,22 @@ $(BUILD)/gds/bdrv_%.gds: $(GEN_SOURCES) gen/extblock.py | $(BUILD)/log
 	    || { tail -20 $(BUILD)/log/bdrv_$*.log; exit 1; }
 	$(PYTHON) gen/extblock.py $@
 
+# One drive row of N slices of STYLE, with its schematic in build/spice.
+# A refused STYLE or N stops Magic before anything is written.
+row:
+	BDRV_CELL=row BDRV_STYLE='$(STYLE)' BDRV_COUNT='$(N)' $(ROW_SIZES) BDRV_BUILD='$(BUILD)' \
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gen/build.tcl </dev/null
+	$(PYTHON) gen/extblock.py $(BUILD)/gds/bdrv_tx_$(STYLE)_x$(N).gds
+
+row_style = $(word 1,$(subst _x, ,$(1)))
+row_count = $(word 2,$(subst _x, ,$(1)))
+
+$(BUILD)/gds/bdrv_tx_%.gds: $(GEN_SOURCES) gen/extblock.py cells/bdrv_bias.spice \
+        $(wildcard cells/bdrv_slice_*.spice) | $(BUILD)/log
+	$(MAKE) --no-print-directory row STYLE=$(call row_style,$*) N=$(call row_count,$*) BUILD=$(BUILD) \
+	    > $(BUILD)/log/bdrv_tx_$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/bdrv_tx_$*.log; exit 1; }
+
 $(BUILD)/log:
 	mkdir -p $@
 
@@ -61,10 +87,13 @@ $(BUILD)/log:
 # into the repository, so that signoff's rebuilt check compares the
 # committed ones with a fresh build.
 views: | $(BUILD)/log
-	$(MAKE) $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/gds/$(cell).gds)
+	$(MAKE) $(foreach cell,$(CELLS) $(BLOCKS) $(ROWS),$(BUILD)/gds/$(cell).gds)
 
 lef: views
-	cp $(foreach cell,$(CELLS) $(BLOCKS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach cell,$(CELLS) $(BLOCKS) $(COMMITTED_ROWS),$(BUILD)/lef/$(cell).lef) lef/
+
+schematics: views
+	cp $(foreach cell,$(COMMITTED_ROWS),$(BUILD)/spice/$(cell).spice) cells/
 
 # ----------------------------------------------------------------------
 # Liberty and Verilog
@@ -111,7 +140,8 @@ extract: views
 	signoff extract signoff/bdrv.toml
 
 # DC current check of every slice at its 18 mA rating, of the termination
-# arms and of the row straps at the row's 42.35 mA
+# arms, and of the straps along the test row and the committed drive
+# rows at the row's 42.35 mA
 current: views
 	status=0; \
 	for cell in $(CELLS); do \
@@ -120,9 +150,11 @@ current: views
 	done; \
 	echo "current check: bdrv_term"; \
 	$(PYTHON) checks/current.py $(BUILD)/gds/bdrv_term.gds --path PADP:PADN --current 42.35 || status=1; \
-	echo "current check: bdrv_row"; \
-	$(PYTHON) checks/current.py $(BUILD)/gds/bdrv_row.gds --through PADP,PADN,IOVDD,IOVSS \
-	    --current 42.35 || status=1; \
+	for cell in bdrv_row_pairs $(COMMITTED_ROWS); do \
+	    echo "current check: $$cell"; \
+	    $(PYTHON) checks/current.py $(BUILD)/gds/$$cell.gds --through PADP,PADN,IOVDD,IOVSS \
+	        --current 42.35 || status=1; \
+	done; \
 	test $$status -eq 0
 
 # Ballast check of every ballasted slice, on the GDS alone
@@ -160,7 +192,7 @@ ballast-report: views range
 # slices on one pitch, and the rows' height
 rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
-	$(PYTHON) checks/rail.py $(foreach cell,bdrv_row bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
+	$(PYTHON) checks/rail.py $(foreach cell,$(ROWS) bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
 
 test: views
 	$(MAKE) -j$(JOBS) range

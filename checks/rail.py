@@ -22,7 +22,10 @@ STRAP_LAYER   = "TopMetal1"
 STRAP_MIN_UM  = Decimal("2.0")
 
 SLICE_CELL = re.compile(r"bdrv_slice_\w+")
-ROW_CELL   = re.compile(r"bdrv_row(_\w+)?")
+ROW_CELL   = re.compile(r"bdrv_row_\w+|bdrv_tx_[a-z]+_x[1-9][0-9]*")
+
+# A drive row is bdrv_bias and N slices, each one slice pitch wide
+DRIVE_ROW  = re.compile(r"bdrv_tx_[a-z]+_x([1-9][0-9]*)")
 
 # ----------------------------------------------------------------------
 # LEF syntax
@@ -274,6 +277,15 @@ def height_findings(macro, first):
             f"not the {um(first.size[1])} um of {first.name}"]
 
 
+def row_width_findings(macro, first):
+    count = int(DRIVE_ROW.fullmatch(macro.name)[1])
+    width = (count + 1) * first.size[0]
+    if macro.size[0] == width:
+        return []
+    return [f"{macro.name}: width {um(macro.size[0])} um, not the {um(width)} um of "
+            f"bdrv_bias and {count} slices at the pitch of {first.name}"]
+
+
 def pitch_findings(macro, first):
     if macro.size[0] == first.size[0]:
         return []
@@ -298,7 +310,8 @@ def arguments():
     parser.add_argument("lefs", nargs="+", metavar="LEF",
                         help="LEF of a cell, as written by Magic's lef write")
     parser.add_argument("--row", action="store_true",
-                        help="the cells include a row cell, checked for its height only")
+                        help="the cells include a row cell, checked for its height, "
+                             "and a drive row also for its width")
     return parser.parse_args()
 
 
@@ -312,6 +325,10 @@ def check(options):
         raise CheckError(f"{rows[0].name} is a row cell, which needs --row")
     if options.row and not rows:
         raise CheckError("--row is given, but no LEF holds a row cell")
+    drive_rows = [macro for macro in rows if DRIVE_ROW.fullmatch(macro.name)]
+    if drive_rows and not slices:
+        raise CheckError(f"{drive_rows[0].name} is a drive row, whose width needs "
+                         f"the LEF of a slice")
 
     # Findings
     findings = []
@@ -322,6 +339,8 @@ def check(options):
         findings += height_findings(macro, macros[0])
         if macro in slices:
             findings += pitch_findings(macro, slices[0])
+        if macro in drive_rows:
+            findings += row_width_findings(macro, slices[0])
 
     for finding in findings:
         print(finding)

@@ -4,6 +4,7 @@
 
 set gendir [file dirname [file normalize [info script]]]
 source [file join $gendir bdrv.tcl]
+source [file join $gendir row_schematic.tcl]
 
 proc env_or_empty {name} {
     if {[info exists ::env($name)]} { return $::env($name) }
@@ -36,21 +37,31 @@ if {[catch {
             bdrv::build_cell bdrv_term $build [list bdrv::draw_term bdrv_term $tracks]
         }
         row {
-            set slice bdrv_slice_[dict get $params style]
+            set style [dict get $params style]
+            set count [bdrv::check_row_count [env_or_empty BDRV_COUNT]]
+            set name bdrv_tx_${style}_x$count
+            set slice bdrv_slice_$style
+            set names [concat bdrv_bias [lrepeat $count $slice]]
+            set schematic [bdrv::row_schematic $name "Drive row, bias and $count $style slices" $names]
+
             lassign [bdrv::draw_slice $slice $params] width height tracks
             bdrv::draw_bias bdrv_bias $tracks $width
-            bdrv::draw_term bdrv_term $tracks
-            set cells [bdrv::row_cells [list bdrv_bias $slice $slice bdrv_term] $width]
-            bdrv::build_cell bdrv_row $build [list bdrv::draw_row bdrv_row $cells $tracks]
+            bdrv::build_cell $name $build [list bdrv::draw_row $name \
+                [bdrv::row_cells $names $width] $tracks {} output]
+            bdrv::write_row_schematic [file join $build spice $name.spice] $schematic
         }
         row_pairs {
+            set names [concat bdrv_term bdrv_bias \
+                [lmap style $bdrv::style_pairs {string cat bdrv_slice_ $style}] bdrv_term]
+            set schematic [bdrv::row_schematic bdrv_row_pairs "Style test row, every pair of styles" \
+                $names {CT_LEFT CT_RIGHT}]
+
             lassign [bdrv::draw_styles $raw] width tracks
             bdrv::draw_bias bdrv_bias $tracks $width
             bdrv::draw_term bdrv_term $tracks
-            set names [concat bdrv_term bdrv_bias \
-                [lmap style $bdrv::style_pairs {string cat bdrv_slice_ $style}] bdrv_term]
             bdrv::build_cell bdrv_row_pairs $build [list bdrv::draw_row bdrv_row_pairs \
                 [bdrv::row_cells $names $width] $tracks {CT_LEFT CT_RIGHT}]
+            bdrv::write_row_schematic [file join $build spice bdrv_row_pairs.spice] $schematic
         }
         default {
             error "CELL: unknown cell '[env_or_empty BDRV_CELL]', the cells are bias, term, row\

@@ -9,14 +9,17 @@
 # Rows of every strap that runs along a row of cells, in um from the
 # bottom edge, from a slice's half and band: VBIAS on the axis, IOVDD and
 # IOVSS TopMetal1 straps of both halves, VDD and VSS on metal2 and
-# TopMetal1, and the pad straps on metal5 and TopMetal1.
+# TopMetal1, and the pad straps on metal5 and TopMetal1. The slice's
+# IOVSS and IOVDD spines (x in the slice) go with them for the axis
+# ports of a row.
 proc bdrv::slice_tracks {half band height hb width} {
     variable rail_width
     set top [expr {2 * ($height + $hb)}]
     set axis [expr {$height + $hb}]
     set rail [expr {$rail_width / 2.0}]
     set tracks [dict create height $top axis $axis \
-        VBIAS [list [expr {$axis - $rail}] [expr {$axis + $rail}]]]
+        VBIAS [list [expr {$axis - $rail}] [expr {$axis + $rail}]] \
+        spines [dict create IOVSS [dict get $half spine_left] IOVDD [dict get $half spine_right]]]
 
     foreach {net key} {IOVDD iovdd_top IOVSS iovss} {
         lassign [dict get $half $key] y0 y1

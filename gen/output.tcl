@@ -45,7 +45,7 @@ proc bdrv::build_cell {name build draw {params {}}} {
 proc bdrv::write_views {name draw params scratch} {
     lassign [{*}$draw] width height
     load $name
-    property LEFclass BLOCK
+    property LEFclass [lef_class $name]
     puts "bdrv: $name [format %.2f $width] x [format %.2f $height] um"
 
     set here [pwd]
@@ -58,6 +58,16 @@ proc bdrv::write_views {name draw params scratch} {
     if {$params ne ""} {
         write_schematic $name $params [file join $scratch $name.spice]
     }
+}
+
+# A block places the drive rows and the termination as area I/O cells,
+# because signoff lets a port off unbuffered only at a pad cell. The
+# slices and bdrv_bias are only ever placed inside a row.
+proc bdrv::lef_class {name} {
+    if {$name eq "bdrv_term" || [regexp {^bdrv_tx_\w+_x[0-9]+$} $name]} {
+        return "PAD AREAIO"
+    }
+    return BLOCK
 }
 
 # ----------------------------------------------------------------------

@@ -18,6 +18,9 @@ namespace eval bdrv {
     # drive of one slice, W/L of each device: floor and cap
     variable ratio_p    {20 167}
     variable ratio_n    {12 100}
+
+    # slices in a drive row
+    variable row_count  {1 8}
 }
 
 # ----------------------------------------------------------------------
@@ -244,4 +247,32 @@ proc bdrv::check_drive {nm} {
                    of $high"
         }
     }
+}
+
+# ----------------------------------------------------------------------
+# Drive row
+# ----------------------------------------------------------------------
+
+# Returns the number of slices of a drive row. The count names the cell
+# (bdrv_tx_typeb_x2), so it must be written plainly, without a sign or a
+# leading zero. The ripple row is specified with 8 slices on one bias
+# cell, which sets the largest row.
+proc bdrv::check_row_count {text} {
+    variable row_count
+    lassign $row_count low high
+    if {$text eq ""} {
+        error "N: value is missing"
+    }
+    if {![regexp {^(0|[1-9][0-9]*)$} $text]} {
+        error "N: value '$text' is not a whole number of slices written\
+               without sign or leading zero"
+    }
+    if {[string length $text] > 2 || $text > $high} {
+        error "N: $text slices is over the row maximum of $high, the\
+               slices that one bias cell is specified for"
+    }
+    if {$text < $low} {
+        error "N: $text slices is under the row minimum of $low"
+    }
+    return $text
 }

@@ -46,8 +46,9 @@ proc bdrv::row_cells {names slice_width} {
 # flattened. The D pins of the slices are joined by a metal2 strap along
 # the bottom edge to one D pin, and VBIAS stays inside the row with no
 # pin. Every bdrv_term keeps its centre tap as a pin, named in order
-# from taps. Returns the width and height.
-proc bdrv::draw_row {name cells tracks {taps CT}} {
+# from taps, and pads gives the direction of PADP and PADN. Returns the
+# width and height.
+proc bdrv::draw_row {name cells tracks {taps CT} {pads inout}} {
     random seed 1
     cellname create ${name}_draw
     load ${name}_draw
@@ -57,7 +58,7 @@ proc bdrv::draw_row {name cells tracks {taps CT}} {
 
     flatten -nolabels $name
     load $name
-    row_pins $tracks $width $slices $terms $taps
+    row_pins $tracks $width $slices $terms $taps $pads
     return [list $width [dict get $tracks height]]
 }
 
@@ -88,8 +89,8 @@ proc bdrv::row_strap {slices} {
 }
 
 # D on the first slice, the frame's tracks with the pad labels on the
-# first slice, and a CT pin on every bdrv_term
-proc bdrv::row_pins {tracks width slices terms taps} {
+# first slice, a CT pin on every bdrv_term, and the axis ports
+proc bdrv::row_pins {tracks width slices terms taps pads} {
     variable d_x
     variable rail_width
     if {[llength $taps] != [llength $terms]} {
@@ -100,10 +101,25 @@ proc bdrv::row_pins {tracks width slices terms taps} {
     lassign [lindex $slices 0] first slice_width
     set d [expr {$first + $d_x}]
     pin D metal2 [expr {$d - $rail}] 0 [expr {$d + $rail}] 0.6 input signal
-    frame_pins $tracks $width {PADP inout PADN inout} \
+    frame_pins $tracks $width [list PADP $pads PADN $pads] \
         [list [expr {$first + 0.3}] [expr {$first + $slice_width - 0.3}]]
 
     foreach tap $taps term_x $terms {
         pin $tap metal5 [expr {$term_x + 0.5}] 0 [expr {$term_x + 1.3}] 1.2 inout signal
+    }
+    row_axis_pins $tracks $first
+}
+
+# IOVSS and IOVDD ports on the first slice's spines where they cross the
+# axis, made last. The RC extraction puts a net's one port node at the
+# last port made, and the straps' labels would put it on one half, so
+# the other half of every slice would reach it through a spine and the
+# common-mode level would step between the two states.
+proc bdrv::row_axis_pins {tracks first} {
+    set axis [dict get $tracks axis]
+    foreach {net use} {IOVSS ground IOVDD power} {
+        lassign [dict get $tracks spines $net] x0 x1
+        pin $net metal3 [expr {$first + $x0}] [expr {$axis - 0.5}] [expr {$first + $x1}] \
+            [expr {$axis + 0.5}] inout $use
     }
 }
