@@ -41,7 +41,6 @@ CELL_FUNCTIONS = {
     "bdrv_slice_typeb":  "slice, as typea with a P+ island diode in the PMOS well",
     "bdrv_bias":         "VBIAS supply, filtered from IOVDD",
     "bdrv_term":         "100 ohm differential termination with centre tap CT",
-    "bdrv_row":          "abutted row of bdrv_bias, two typeb slices and bdrv_term",
 }
 CELL_ORDER = tuple(CELL_FUNCTIONS)
 

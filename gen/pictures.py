@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELLS = ("bdrv_slice_plain", "bdrv_slice_island", "bdrv_slice_typea", "bdrv_slice_typeb",
-         "bdrv_bias", "bdrv_term", "bdrv_row")
+         "bdrv_bias", "bdrv_term")
 LAYER_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 MAX_BYTES = 150 * 1024
 CELL_HEIGHT_PIXELS = 720

@@ -18,7 +18,7 @@ timeout_seconds=60
 keys='values|table|report|status|line|message'
 
 pictures=(bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb
-          bdrv_bias bdrv_term bdrv_row tx_typeb_tt)
+          bdrv_bias bdrv_term tx_typeb_tt)
 
 # ----------------------------------------------------------------------
 # Inputs

@@ -1,6 +1,6 @@
 #!/bin/bash
 # ======================================================================
-# slice_case.sh          One refusal or acceptance case of make slice
+# slice_case.sh          One refusal or acceptance case of make slice or row
 # ======================================================================
 set -u
 
@@ -32,8 +32,10 @@ fail() {
 
 args=()
 param=""
+target=slice
 args_lines=0
 param_lines=0
+target_lines=0
 line_number=0
 while IFS= read -r line || [ -n "$line" ]; do
     line_number=$((line_number + 1))
@@ -48,6 +50,10 @@ while IFS= read -r line || [ -n "$line" ]; do
             read -r param <<< "${line#param:}"
             param_lines=$((param_lines + 1))
             ;;
+        target:*)
+            read -r target <<< "${line#target:}"
+            target_lines=$((target_lines + 1))
+            ;;
         *)
             fail "line $line_number of the case file is not understood: $line"
             ;;
@@ -55,11 +61,19 @@ while IFS= read -r line || [ -n "$line" ]; do
 done < "$case_file"
 
 [ "$args_lines" -eq 1 ] || fail "case file needs exactly one args line"
+[ "$target_lines" -le 1 ] || fail "case file has more than one target line"
+case $target in
+    slice) params="STYLE WP WN WF L S" ;;
+    row)   params="STYLE N" ;;
+    *)     fail "target '$target' is neither slice nor row" ;;
+esac
 style=""
+count=""
 for arg in "${args[@]}"; do
     case $arg in
         BUILD=*)          fail "case file must not set BUILD" ;;
         STYLE=*)          style=${arg#STYLE=} ;;
+        N=*)              count=${arg#N=} ;;
         [A-Z]*=*)         ;;
         *)                fail "argument '$arg' is no VARIABLE=value" ;;
     esac
@@ -68,14 +82,15 @@ done
 case $kind in
     refuse)
         [ "$param_lines" -eq 1 ] || fail "refusal case needs exactly one param line"
-        case $param in
-            STYLE | WP | WN | WF | L | S) ;;
-            *) fail "param '$param' is none of STYLE WP WN WF L S" ;;
+        case " $params " in
+            *" $param "*) ;;
+            *) fail "param '$param' is none of $params" ;;
         esac
         ;;
     accept)
         [ "$param_lines" -eq 0 ] || fail "acceptance case takes no param line"
         [ -n "$style" ] || fail "acceptance case must set STYLE"
+        [ "$target" = slice ] || [ -n "$count" ] || fail "acceptance case of a row must set N"
         ;;
     *)
         fail "unknown case kind '$kind'"
@@ -86,11 +101,11 @@ esac
 # Build
 # ----------------------------------------------------------------------
 
-timeout "$timeout_seconds" make -s -C "$repo" slice "${args[@]}" BUILD="$build" \
+timeout "$timeout_seconds" make -s -C "$repo" "$target" "${args[@]}" BUILD="$build" \
     > "$work/stdout" 2> "$work/stderr" < /dev/null
 status=$?
 if [ "$status" -eq 124 ]; then
-    fail "make slice timed out after $timeout_seconds s"
+    fail "make $target timed out after $timeout_seconds s"
 fi
 last_error=$(grep -m 1 'bdrv:' "$work/stderr" || tail -n 1 "$work/stderr")
 
@@ -99,7 +114,7 @@ last_error=$(grep -m 1 'bdrv:' "$work/stderr" || tail -n 1 "$work/stderr")
 # ----------------------------------------------------------------------
 
 if [ "$kind" = refuse ]; then
-    [ "$status" -ne 0 ] || fail "make slice exited 0, a refusal naming $param was expected"
+    [ "$status" -ne 0 ] || fail "make $target exited 0, a refusal naming $param was expected"
     grep -q -F "bdrv: $param:" "$work/stderr" \
         || fail "stderr lacks 'bdrv: $param:' (exit $status, stderr: $last_error)"
     written=$(find "$build" -mindepth 1 | wc -l)
@@ -110,10 +125,15 @@ if [ "$kind" = refuse ]; then
     finish "PASS $name"
 fi
 
-[ "$status" -eq 0 ] || fail "make slice exited $status (stderr: $last_error)"
+[ "$status" -eq 0 ] || fail "make $target exited $status (stderr: $last_error)"
+views="gds mag lef"
 cell=bdrv_slice_$style
+if [ "$target" = row ]; then
+    views="gds mag lef spice"
+    cell=bdrv_tx_${style}_x$count
+fi
 missing=""
-for view in gds mag lef; do
+for view in $views; do
     [ -s "$build/$view/$cell.$view" ] || missing="$missing $view/$cell.$view"
 done
 [ -z "$missing" ] || fail "exit 0 but missing or empty:$missing"
