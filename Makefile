@@ -55,9 +55,11 @@ $(BUILD)/gds/bdrv_slice_%.gds: $(GEN_SOURCES) cells/bdrv_slice_%.spice
 	$(MAKE) --no-print-directory slice STYLE=$* BUILD=$(BUILD) > $(BUILD)/log/bdrv_slice_$*.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/bdrv_slice_$*.log; exit 1; }
 
-# Bias cell and termination on the tracks of the default typeb slice.
+# Bias cell, termination and style test row on the tracks of the default
+# typeb slice; the test row also writes its schematic to build/spice.
 # Magic writes no EXTBlock for rppd, so it is added to the GDS after.
-$(BUILD)/gds/bdrv_%.gds: $(GEN_SOURCES) gen/extblock.py | $(BUILD)/log
+$(BUILD)/gds/bdrv_%.gds: $(GEN_SOURCES) gen/extblock.py cells/bdrv_bias.spice cells/bdrv_term.spice \
+        $(wildcard cells/bdrv_slice_*.spice) | $(BUILD)/log
 	BDRV_CELL='$*' BDRV_STYLE=typeb BDRV_WP='$(WP)' BDRV_WN='$(WN)' BDRV_WF='$(WF)' \
 	BDRV_L='$(L)' BDRV_S='$(S)' BDRV_BUILD='$(BUILD)' \
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gen/build.tcl </dev/null > $(BUILD)/log/bdrv_$*.log 2>&1 \
@@ -189,7 +191,8 @@ ballast-report: views range
 	test $$status -eq 0
 
 # Rail check: every cell on the slices' VBIAS track and height, the
-# slices on one pitch, and the rows' height
+# slices on one pitch, the rows' height, and each drive row as wide as
+# bdrv_bias and its slices
 rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
 	$(PYTHON) checks/rail.py $(foreach cell,$(ROWS) bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
