@@ -48,9 +48,14 @@ short_tolerance=0.01
 balance_tolerance=0.05
 vddoff_tolerance=0.001
 
-# The main transient, one operating point for each held pad, and the
-# power-up transient
-analyses=6
+# The main transient, one operating point for each held pad (slice) or
+# two for each pull of each pad (row), and the power-up transient
+declare -A analyses=([slice]=6 [row]=10)
+
+# Pulls of the row's resistance points, in the order the stand-in gives
+# their conductances
+drive_figures=(rup_padp_ohm rdown_padp_ohm rup_padn_ohm rdown_padn_ohm)
+drive_tolerance=0.01
 
 # Rows of the locked limits that each case is judged against, with the
 # figure that each row reads
@@ -61,10 +66,13 @@ row_figures=(swing:swing_v vos_step:vos_step_mv vod_step:vod_step_mv vddoff:vddo
 # Cases
 # ----------------------------------------------------------------------
 
-styles=(plain island typea typeb)
-kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge
-       rate_inside rate_past short_first short_last short_stuck short_swapped
-       balance_inside balance_past vddoff_high vddoff_below)
+styles=(plain island typea typeb typeb_x2)
+slice_kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge
+             rate_inside rate_past short_first short_last short_stuck short_swapped
+             balance_inside balance_past vddoff_high vddoff_below)
+row_kinds=(high_larger low_larger stuck swapped missing_port no_cell fall_later rise_later edge_charge
+           rate_inside rate_past balance_inside balance_past vddoff_high vddoff_below
+           swing_inside swing_past drive_hand)
 
 # Swing of the stand-in sources (V), or none where no figure may come out
 declare -A source_swing=(
@@ -87,6 +95,9 @@ declare -A source_swing=(
     [balance_past]=1.09599
     [vddoff_high]=1.0
     [vddoff_below]=1.0
+    [swing_inside]=1.02102
+    [swing_past]=1.01898
+    [drive_hand]=-
 )
 
 # Delay of the stand-ins (ns), none where no figure may come out, and -
@@ -111,6 +122,9 @@ declare -A source_delay=(
     [balance_past]=-
     [vddoff_high]=-
     [vddoff_below]=-
+    [swing_inside]=-
+    [swing_past]=-
+    [drive_hand]=-
 )
 
 # IOVDD current of the stand-ins at D high and at D low (mA), none
@@ -135,6 +149,9 @@ declare -A source_current=(
     [balance_past]="3.0 3.0"
     [vddoff_high]="3.0 3.0"
     [vddoff_below]="3.0 3.0"
+    [swing_inside]="3.0 3.0"
+    [swing_past]="3.0 3.0"
+    [drive_hand]=-
 )
 
 # Capacitance that the stand-ins charge from IOVDD through every swing of
@@ -166,6 +183,9 @@ declare -A source_lag=(
     [balance_past]=-
     [vddoff_high]=-
     [vddoff_below]=-
+    [swing_inside]=-
+    [swing_past]=-
+    [drive_hand]=-
 )
 
 # Pads of the stand-ins for the short current: wiring (normal, stuck at
@@ -193,6 +213,9 @@ declare -A source_short=(
     [balance_past]=-
     [vddoff_high]=-
     [vddoff_below]=-
+    [swing_inside]=-
+    [swing_past]=-
+    [drive_hand]=-
 )
 
 # Output common-mode step and swing step of the stand-ins (mV): "pads"
@@ -222,6 +245,9 @@ declare -A source_balance=(
     [balance_past]="pads 2.13725 1.06275 1.08825 2.21375"
     [vddoff_high]="0 0"
     [vddoff_below]="0 0"
+    [swing_inside]="0 0"
+    [swing_past]="0 0"
+    [drive_hand]=-
 )
 
 # Level of the stand-in sources after the power-up with VDD off (V), none
@@ -246,6 +272,9 @@ declare -A source_vddoff=(
     [balance_past]=-0.4998
     [vddoff_high]=1.0
     [vddoff_below]=-4.0902
+    [swing_inside]=-1.0
+    [swing_past]=-1.0
+    [drive_hand]=-
 )
 
 # Rows of row_figures that each stand-in must fail, and - where they are
@@ -270,6 +299,41 @@ declare -A failing_rows=(
     [balance_past]="vos_step vod_step vddoff"
     [vddoff_high]="vddoff"
     [vddoff_below]="vddoff"
+    [swing_inside]=""
+    [swing_past]="swing"
+    [drive_hand]=-
+)
+
+# The row's swing row is higher than the slices', so every stand-in at
+# 1.0 V fails it too
+declare -A row_failing_rows=(
+    [high_larger]="swing vod_step"
+    [low_larger]="swing vod_step"
+    [stuck]="swing vod_step vddoff"
+    [swapped]="swing vddoff"
+    [missing_port]=-
+    [no_cell]=-
+    [fall_later]="swing"
+    [rise_later]="swing"
+    [edge_charge]="swing"
+    [rate_inside]="swing"
+    [rate_past]="swing"
+    [balance_inside]=""
+    [balance_past]="vos_step vod_step vddoff"
+    [vddoff_high]="swing vddoff"
+    [vddoff_below]="swing vddoff"
+    [swing_inside]=""
+    [swing_past]="swing"
+    [drive_hand]=-
+)
+
+# Conductances of the pulls of the row's stand-ins (mS), in the order of
+# drive_figures; none where no figure may come out, and - where they are
+# not checked
+declare -A source_drive=(
+    [missing_port]=none
+    [no_cell]=none
+    [drive_hand]="16.5 27.5 18.5 24.5"
 )
 
 number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
@@ -310,7 +374,7 @@ run_case() {
     status=$run_status
     error=$run_error
 
-    check_analyses "$name" "$kind" "$run" "$status" "$error"
+    check_analyses "$name" "$kind" "$style" "$run" "$status" "$error"
     check_figure "$name" swing_v "${source_swing[$kind]}" "$swing_tolerance" \
         "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
     check_figure "$name" delay_ns "${source_delay[$kind]}" "$delay_tolerance" 1 \
@@ -322,22 +386,41 @@ run_case() {
     check_balance "$name" "$kind" "$run" "$status" "$error"
     check_figure "$name" vddoff_v "${source_vddoff[$kind]}" "$vddoff_tolerance" \
         "$((load_ohms))/$((load_ohms + 2 * series_ohms))" "$run" "$status" "$error"
+    check_drive "$name" "$kind" "$style" "$run" "$status" "$error"
     check_rows "$name" "$kind" "$style" "$run" "$status" "$error"
+}
+
+# Slice or row
+shape_of() {
+    case $1 in
+        *_x[0-9]*) echo row ;;
+        *) echo slice ;;
+    esac
+}
+
+# Cases of one style
+kinds_of() {
+    if [ "$(shape_of "$1")" = row ]; then
+        echo "${row_kinds[@]}"
+    else
+        echo "${slice_kinds[@]}"
+    fi
 }
 
 # Count of the analyses that ngspice ran, where the stand-in lets it run
 check_analyses() {
-    local name=$1 kind=$2 run=$3 status=$4 error=$5 count
+    local name=$1 kind=$2 style=$3 run=$4 status=$5 error=$6 count expected
+    expected=${analyses[$(shape_of "$style")]}
     [ "${source_swing[$kind]}" = none ] && return
     if [ "$status" -ne 0 ]; then
         echo "FAIL $name/analyses: ngspice exited $status ($error)"
         return
     fi
     count=$(grep -c '^Doing analysis at TEMP' "$run/stdout")
-    if [ "$count" -eq "$analyses" ]; then
+    if [ "$count" -eq "$expected" ]; then
         echo "PASS $name/analyses"
     else
-        echo "FAIL $name/analyses: ngspice ran $count analyses, $analyses expected"
+        echo "FAIL $name/analyses: ngspice ran $count analyses, $expected expected"
     fi
 }
 
@@ -403,7 +486,12 @@ row_limits() {
 # that the stand-in must fail
 check_rows() {
     local name=$1 kind=$2 style=$3 run=$4 status=$5 error=$6
-    local expected=${failing_rows[$kind]} pair row figure bounds low high value values=() failing=()
+    local expected pair row figure bounds low high value values=() failing=()
+    if [ "$(shape_of "$style")" = row ]; then
+        expected=${row_failing_rows[$kind]}
+    else
+        expected=${failing_rows[$kind]}
+    fi
     [ "$expected" = - ] && return
     [ -f "$limits" ] || { echo "FAIL $name/rows: signoff/bdrv.limits.toml is missing"; return; }
 
@@ -483,6 +571,32 @@ burst_ratio() {
                 + step * tau * (1 - exp(-start / tau))
             printf "%.6f", area / ramp
         }'
+}
+
+# Resistance of each pull of the row, the inverse of its conductance.
+# A slice prints none.
+check_drive() {
+    local name=$1 kind=$2 style=$3 run=$4 status=$5 error=$6
+    local spec=${source_drive[$kind]:--} figure index conductances
+    [ "$(shape_of "$style")" = row ] || return
+    case $spec in
+        -)
+            return
+            ;;
+        none)
+            for figure in "${drive_figures[@]}"; do
+                check_figure "$name" "$figure" none 0 1 "$run" "$status" "$error"
+            done
+            return
+            ;;
+    esac
+
+    read -r -a conductances <<< "$spec"
+    for index in "${!drive_figures[@]}"; do
+        check_figure "$name" "${drive_figures[index]}" \
+            "$(awk -v millisiemens="${conductances[index]}" 'BEGIN { printf "%.6f", 1000 / millisiemens }')" \
+            "$drive_tolerance" 1 "$run" "$status" "$error"
+    done
 }
 
 # Every held pad and the largest of them
@@ -607,7 +721,7 @@ check_figure() {
 # ----------------------------------------------------------------------
 
 for style in "${styles[@]}"; do
-    for kind in "${kinds[@]}"; do
+    for kind in $(kinds_of "$style"); do
         run_case "$style" "$kind"
     done
 done
@@ -619,7 +733,7 @@ for standin in "$cases"/*; do
     stem=${file%.sp}
     known=no
     for style in "${styles[@]}"; do
-        for kind in "${kinds[@]}"; do
+        for kind in $(kinds_of "$style"); do
             [ "$file" = "${style}_$kind.sp" ] && known=yes
         done
     done
