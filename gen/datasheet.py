@@ -16,6 +16,14 @@ STYLES = ("plain", "island", "typea", "typeb")
 SLICE_FIGURES = ("swing_v", "current_ma", "delay_ns", "rate_mbps", "short_ma",
                  "vos_step_mv", "vod_step_mv", "vddoff_v")
 KIT_BENCH = "kit_tx"
+KIT_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
+ROW_BENCH = "tx_typeb_x2"
+ROW_CELL = "bdrv_tx_typeb_x2"
+TYPICAL = ("tt", 27.0)
+
+# Printed figures of the row bench's resistance points: figure, pad, pull
+DRIVE_FIGURES = (("rup_padp_ohm", "PADP", "up"), ("rdown_padp_ohm", "PADP", "down"),
+                 ("rup_padn_ohm", "PADN", "up"), ("rdown_padn_ohm", "PADN", "down"))
 
 FIGURE_NAMES = {
     "swing_v":    "Differential swing",
@@ -324,6 +332,87 @@ def read_pending(path, name):
         elif not owner.startswith(name) and CELL_WORDS.search(line):
             rows.append((key, reason.strip()))
     return rows
+
+
+# Figures of the kit pairs from the table of the kit choice, by cell. A
+# choice without a table gives none; a table that cannot be read fails.
+def read_kit_table(path):
+    if not path or not os.path.isfile(path):
+        return {}
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"kit choice {path} is unreadable ({error})")
+    header_at = next((k for k, line in enumerate(lines) if line.split()[:1] == ["Cell"]), None)
+    if header_at is None:
+        return {}
+    if header_at < 1 or not lines[header_at - 1].startswith("="):
+        raise DatasheetError(f"kit choice {path}: the Cell header has no ruler above it")
+    spans = [match.span() for match in re.finditer(r"=+", lines[header_at - 1])]
+    names = [lines[header_at][start:end].strip().split(" ")[0] for start, end in spans]
+    table = {}
+    for line_number, line in enumerate(lines[header_at + 2:], start=header_at + 3):
+        if line.startswith("="):
+            break
+        cells = [line[start:end if k < len(spans) - 1 else None].strip()
+                 for k, (start, end) in enumerate(spans)]
+        figures = {}
+        for name, text in zip(names[1:], cells[1:]):
+            try:
+                figures[name] = float(text)
+            except ValueError:
+                raise DatasheetError(f"kit choice {path} line {line_number}: {name} '{text}' "
+                                     "is not a number")
+        table[cells[0]] = figures
+    unknown = sorted(set(table) - set(KIT_CELLS))
+    if unknown or "swing_v" not in names:
+        raise DatasheetError(f"kit choice {path}: the table has no swing_v column or names "
+                             f"{', '.join(unknown)}, which is no kit output cell")
+    return table
+
+
+# The kit cell of the kit bench, which both of its instances must name
+def kit_bench_cell(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            deck = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"kit bench {path} is unreadable ({error})")
+    named = set(re.findall(r"^X\S*\s[^\n]*\b(sg13g2_IOPad\w+)\s*$", deck,
+                           re.IGNORECASE | re.MULTILINE))
+    if len(named) != 1:
+        raise DatasheetError(f"kit bench {path} names {len(named)} kit cells, one expected")
+    return named.pop()
+
+
+# Figures that one run of a bench printed, by name. A missing log gives
+# none; a figure printed twice or not as a number fails.
+def read_run_log(run, bench, point):
+    path = os.path.join(run, "spec", bench, point, "run.log")
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        return {}
+    except OSError as error:
+        raise DatasheetError(f"{path} is unreadable ({error})")
+    printed = {}
+    for line_number, line in enumerate(lines, start=1):
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match.group(1) not in [name for name, _, _ in DRIVE_FIGURES]:
+            continue
+        name, text = match.groups()
+        if name in printed:
+            raise DatasheetError(f"{path} line {line_number}: {name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path} line {line_number}: {name} '{text}' is not a number")
+        if value != value or value in (float("inf"), float("-inf")) or value <= 0:
+            raise DatasheetError(f"{path} line {line_number}: {name} '{text}' is no resistance")
+        printed[name] = value
+    return printed
 
 
 # An reStructuredText fragment, taken as written without its comment lines
@@ -661,15 +750,83 @@ def slice_section(doc, config, figures, statuses, run, kit_choice):
     doc.paragraph(run_note(run))
 
 
+def nearest_kit(swing, kit_table):
+    if swing is None or not kit_table:
+        return None
+    return min(sorted(kit_table), key=lambda cell: abs(kit_table[cell]["swing_v"] - swing))
+
+
+def row_section(doc, config, figures, statuses, run, kit_table, bench_cell, drive):
+    doc.title(f"3. Drive row {ROW_CELL}")
+    doc.paragraph(f"{ROW_CELL} is bdrv_bias followed by two typeb slices, abutted, with VBIAS "
+                  f"inside and one D pin. Its bench {ROW_BENCH} loads it with bdrv_term and the "
+                  "standard load and measures the figures of the slice benches, with the limits "
+                  "of the row.")
+    swing = figures.get((f"{ROW_BENCH}.swing_v", TYPICAL))
+    chosen = nearest_kit(swing[0] if swing else None, kit_table)
+    kit_at = condition_label(TYPICAL)
+
+    if chosen is None:
+        doc.paragraph("No kit pair is set beside the row, because its swing at "
+                      f"{kit_at} or the swings of the kit pairs were not measured.")
+    else:
+        others = [f"{abs(kit_table[cell]['swing_v'] - swing[0]):.3f} V for "
+                  f"{cell.replace('sg13g2_IOPadOut', '')}"
+                  for cell in KIT_CELLS if cell in kit_table and cell != chosen]
+        source = ("the figures of the same run" if chosen == bench_cell else
+                  "the figures of the kit choice table, which were measured with ideal 50 ohm "
+                  "arms in place of bdrv_term")
+        doc.paragraph(f"The nearest kit pair is {chosen}, chosen as for the slice among the pairs "
+                      f"of the kit choice table by settled swing at {kit_at}. Its swing is "
+                      f"{abs(kit_table[chosen]['swing_v'] - swing[0]):.3f} V from the row's "
+                      f"{figure_text(swing[0])} V, against {' and '.join(others)}. The kit column "
+                      f"gives {source}.")
+
+    def kit_value(name):
+        if chosen is None:
+            return NOT_MEASURED
+        if chosen == bench_cell:
+            value = figures.get((f"{KIT_BENCH}.{name}", TYPICAL))
+            return figure_text(value[0]) if value else NOT_MEASURED
+        value = kit_table[chosen].get(name)
+        return figure_text(value) if value is not None else NOT_MEASURED
+
+    conditions, rows = figure_rows(config, ROW_BENCH, figures, statuses, kit_value)
+    if not rows:
+        doc.paragraph(f"No row of the specification covers {ROW_CELL}.")
+    else:
+        label = f"{chosen} ({kit_at})" if chosen else f"Kit pair ({kit_at})"
+        doc.paragraph(f"The figures of {ROW_CELL} are given below at every condition of its "
+                      "rows. The limit column gives the limit that holds at every corner.")
+        doc.table(["Figure", "Unit"] + [condition_label(item) for item in conditions]
+                  + ["Limit", label, "Status"], rows)
+        doc.paragraph(run_note(run))
+
+    doc.paragraph(f"The output resistance of each pad is read at {kit_at} from two operating "
+                  "points with D static and the pad forced to two levels, 0.8 and 0.7 of IOVDD "
+                  "for the pull-up and 0.2 and 0.3 of IOVDD for the pull-down. The resistance "
+                  "is the change of the level over the change of the rail current that the "
+                  "driving device of that pad carries, so the termination and the other pad "
+                  "do not enter it. The figures are given below in ohm.")
+    rows = []
+    for pad in ("PADP", "PADN"):
+        row = [pad]
+        for pull in ("up", "down"):
+            name = next(name for name, which, kind in DRIVE_FIGURES if which == pad and kind == pull)
+            row.append(f"{drive[name]:.1f}" if name in drive else NOT_MEASURED)
+        rows.append(row)
+    doc.table(["Pad", "Pull-up (ohm)", "Pull-down (ohm)"], rows)
+
+
 def block_section(doc, config, figures, statuses, run):
-    doc.title("3. Bias cell and termination")
+    doc.title("4. Bias cell and termination")
     doc.paragraph("bdrv_bias holds VBIAS at IOVDD through an rppd resistor and decouples it to "
                   "IOVSS with a thick-oxide MOS capacitor. bdrv_term places two rppd arms of "
                   "about 50 ohm from PADP and PADN to the centre tap CT. Each is measured by its "
                   "own bench on its extracted netlist.")
     blocks = (("bias", "bdrv_bias"), ("term", "bdrv_term"))
     for section, (bench, cell) in enumerate(blocks, start=1):
-        doc.title(f"3.{section} {cell}", "-")
+        doc.title(f"4.{section} {cell}", "-")
         conditions, rows = figure_rows(config, bench, figures, statuses)
         if not rows:
             doc.paragraph(f"No row of the specification covers {cell}.")
@@ -686,7 +843,7 @@ def block_section(doc, config, figures, statuses, run):
 
 
 def ballast_section(doc, ballast):
-    doc.title("4. Ballast")
+    doc.title("5. Ballast")
     doc.paragraph("The ballast of every ballasted slice is recomputed from its GDS and compared "
                   "with the resistance of its RC-extracted netlist in the report "
                   f'"{BALLAST_TITLE}" of {ballast["date"]} at commit {ballast["commit"]}. '
@@ -705,7 +862,7 @@ def ballast_section(doc, ballast):
 
 
 def pictures_section(doc, cells, images, out_dir, run):
-    doc.title("5. Layout and waveform")
+    doc.title("6. Layout and waveform")
     doc.paragraph("The layout of every cell is shown below as built, with all layers of the kit's "
                   "layer table. PADP lies at the top and PADN at the bottom of every cell.")
     for cell in cells:
@@ -727,7 +884,7 @@ def pictures_section(doc, cells, images, out_dir, run):
 
 
 def pending_section(doc, pending, load_note):
-    doc.title("6. Limits and pending items")
+    doc.title("7. Limits and pending items")
     doc.paragraph(load_note)
     doc.paragraph("The slice carries at most 18 mA of DC current in its output path. A row whose "
                   "slices are driven with different data carries contention current on its pad "
@@ -756,6 +913,8 @@ def arguments():
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--images", default="doc/img")
     parser.add_argument("--kit-choice", default="doc/kit_choice.rst")
+    parser.add_argument("--kit-bench", default="benches/kit_tx.sp",
+                        help="kit deck whose cell the run's kit figures belong to")
     parser.add_argument("--bench", default="benches/tx_typeb.sp",
                         help="tx deck whose load the limits section describes")
     parser.add_argument("--commit", help="commit of the sign-off run")
@@ -796,6 +955,9 @@ def build(options):
     ballast = read_ballast(options.ballast)
     pending = read_pending(options.pending, config["name"])
     kit_choice = read_fragment(options.kit_choice)
+    kit_table = read_kit_table(options.kit_choice)
+    bench_cell = kit_bench_cell(options.kit_bench)
+    drive = read_run_log(options.run, ROW_BENCH, TYPICAL[0])
     note = load_note(options.bench)
     out_dir = os.path.dirname(os.path.abspath(options.out))
 
@@ -815,6 +977,7 @@ def build(options):
                   f"{config['name']} configuration. The verdict of that run is {run['verdict']}.")
     cells_section(doc, cells, config["corners"])
     slice_section(doc, config, figures, statuses, run, kit_choice)
+    row_section(doc, config, figures, statuses, run, kit_table, bench_cell, drive)
     block_section(doc, config, figures, statuses, run)
     ballast_section(doc, ballast)
     pictures_section(doc, cells, options.images, out_dir, run)

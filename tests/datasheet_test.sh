@@ -15,7 +15,7 @@ mkdir -p "$work_root" || exit 1
 
 timeout_seconds=60
 
-keys='values|table|report|status|line|message'
+keys='values|table|report|drive|choice|ballast|status|line|message'
 
 pictures=(bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb
           bdrv_bias bdrv_term bdrv_row tx_typeb_tt)
@@ -25,7 +25,8 @@ pictures=(bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb
 # ----------------------------------------------------------------------
 
 # Copy of a sample file with the case's edit: sample, missing,
-# drop PREFIX (lines starting with it), append LINE or header LINE
+# drop PREFIX (lines starting with it), append LINE, header LINE or
+# swap OLD|NEW (the first OLD in the file)
 edited_copy() {
     local source=$1 target=$2 edit=$3 kind argument
     kind=${edit%% *}
@@ -51,6 +52,16 @@ edited_copy() {
             [ -n "$argument" ] || return 1
             { printf '%s\n' "$argument"; tail -n +2 "$source"; } > "$target"
             ;;
+        swap)
+            [[ $argument == *"|"* ]] || return 1
+            awk -v old="${argument%%|*}" -v new="${argument#*|}" '
+                !done && (at = index($0, old)) {
+                    $0 = substr($0, 1, at - 1) new substr($0, at + length(old))
+                    done = 1
+                }
+                { print }
+                END { exit !done }' "$source" > "$target"
+            ;;
         *)
             return 1
             ;;
@@ -63,7 +74,7 @@ edited_copy() {
 
 run_case() {
     local name=$1 file=$cases/$1 dir=$work_root/$1
-    local values table report statuses message status problem line picture
+    local values table report drive choice ballast statuses message status problem line picture
     local -a lines
     rm -rf "$dir"
     mkdir -p "$dir/run/spec" "$dir/img"
@@ -76,6 +87,9 @@ run_case() {
     values=$(case_values "$file" values)
     table=$(case_values "$file" table)
     report=$(case_values "$file" report)
+    drive=$(case_values "$file" drive)
+    choice=$(case_values "$file" choice)
+    ballast=$(case_values "$file" ballast)
     statuses=$(case_values "$file" status)
     message=$(case_values "$file" message)
     mapfile -t lines < <(case_values "$file" line)
@@ -92,7 +106,11 @@ run_case() {
     # Run folder and pictures
     if ! edited_copy "$sample/values.csv" "$dir/run/spec/values.csv" "$values" \
         || ! edited_copy "$sample/table.md" "$dir/run/spec/table.md" "${table:-sample}" \
-        || ! edited_copy "$sample/report.json" "$dir/run/report.json" "${report:-sample}"; then
+        || ! edited_copy "$sample/report.json" "$dir/run/report.json" "${report:-sample}" \
+        || ! { mkdir -p "$dir/run/spec/tx_typeb_x2/tt" \
+               && edited_copy "$sample/tx_typeb_x2.log" "$dir/run/spec/tx_typeb_x2/tt/run.log" \
+                  "${drive:-missing}"; } \
+        || ! edited_copy "$sample/kit_choice.rst" "$dir/kit_choice.rst" "${choice:-missing}"; then
         echo "FAIL datasheet/$name: the case's edit does not apply"
         return
     fi
@@ -100,10 +118,17 @@ run_case() {
         : > "$dir/img/$picture.png"
     done
 
+    # The ballast report of the repository unless the case takes the sample
+    case ${ballast:-repository} in
+        repository) ballast=doc/ballast.rst ;;
+        sample) ballast=$sample/ballast.rst ;;
+        *) echo "FAIL datasheet/$name: ballast '$ballast' is neither repository nor sample"; return ;;
+    esac
+
     # Generator
     (cd "$repo" && timeout "$timeout_seconds" "$python" -B "$generator" "$dir/run" \
-        --config "$sample/config.toml" --lef lef --ballast doc/ballast.rst \
-        --pending signoff/pending --images "$dir/img" --kit-choice "$dir/no_choice.rst" \
+        --config "$sample/config.toml" --lef lef --ballast "$ballast" \
+        --pending signoff/pending --images "$dir/img" --kit-choice "$dir/kit_choice.rst" \
         --bench benches/tx_typeb.sp --commit 0000000 --out "$dir/datasheet.rst" \
         > "$dir/out" 2> "$dir/err" < /dev/null)
     status=$?

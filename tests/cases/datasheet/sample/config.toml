@@ -66,3 +66,16 @@ figure = "term.r_ohm"
 min    = 85
 max    = 115
 unit   = "ohm"
+
+[[spec]]
+name   = "swing_typeb_x2"
+figure = "tx_typeb_x2.swing_v"
+min    = 1.0
+unit   = "V"
+
+[[spec]]
+name    = "delay_tt_typeb_x2"
+figure  = "tx_typeb_x2.delay_ns"
+max     = 1.2
+unit    = "ns"
+corners = ["tt"]
