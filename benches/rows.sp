@@ -50,6 +50,10 @@ CN3     PADN3  IOVSS  2p
 * Swing and current
 * ======================================================================
 
+* KLU, as in the pairs bench, where it solved the extracted row about
+* 40 times faster than the default solver.
+.options klu
+
 .dc VD 0 {vdd} {vdd}
 
 * Each row keeps the sign of both polarities, so a row stuck at one

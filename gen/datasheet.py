@@ -807,7 +807,9 @@ def row_section(doc, config, figures, statuses, run, kit_table, bench_cell, driv
                   "for the pull-up and 0.2 and 0.3 of IOVDD for the pull-down. The resistance "
                   "is the change of the level over the change of the rail current that the "
                   "driving device of that pad carries, so the termination and the other pad "
-                  "do not enter it. The figures are given below in ohm.")
+                  "do not enter it. It is the slope about the settled level, which is higher "
+                  "than the level over the current that sets the swing. The figures are given "
+                  "below in ohm.")
     rows = []
     for pad in ("PADP", "PADN"):
         row = [pad]
