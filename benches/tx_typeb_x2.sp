@@ -268,6 +268,12 @@ let rdown_padp_ohm = (down_far - down_near)/(down_padp_far - op7.down_padp_near)
 print rdown_padp_ohm
 alter VONP dc = 0
 
+* The forcing sources go back to 0 V. Left at their last levels behind
+* the open switches, they stopped the power-up transient of a scratch
+* x2 row at 265 ns on the typeb island diode (timestep too small).
+alter VFORCEP dc = 0
+alter VFORCEN dc = 0
+
 * ======================================================================
 * Core supply off
 * ======================================================================
