@@ -755,6 +755,16 @@ def pending_reason(path):
     raise CheckError(f"{path} holds no {PENDING_KEY} row with a reason")
 
 
+# A miss stands in the pending list only where its row names the cell
+def unnamed_misses(rows, reason):
+    named = set(re.findall(r"\b\w+\b", reason))
+    unnamed = sorted({row["device"].cell for row in rows
+                      if not row["agrees"] and row["device"].cell not in named})
+    if unnamed:
+        raise CheckError(f"the {PENDING_KEY} row does not name {', '.join(unnamed)}, "
+                         f"which miss")
+
+
 def paragraph(text):
     return textwrap.wrap(text, width=79, break_on_hyphens=False) + [""]
 
@@ -873,6 +883,8 @@ def run_report(options):
         print_report(gds, variants, cell_rows)
         rows += cell_rows
     status, line = verdict(rows)
+    if status == 1 and options.pending:
+        unnamed_misses(rows, pending_reason(options.pending))
     if options.doc:
         write_document(options, variants, rows, status)
         print(f"ballast report: wrote {options.doc}")

@@ -22,7 +22,7 @@ percent_tolerance=0.05
 doc_date=2000-01-01
 doc_commit=fixture
 
-keys='tool|fixture|gds|network|tech|status|message|worst|row|failure|failures'
+keys='tool|fixture|gds|network|tech|pending|status|message|worst|row|failure|failures'
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -201,7 +201,7 @@ judge_document() {
 
 run_case() {
     local name=$1 file=$cases/$1 dir=$work_root/$1
-    local tool_name fixture gds_kind netlist_kind tech statuses message worst failures
+    local tool_name fixture gds_kind netlist_kind tech pending statuses message worst failures
     local gds netlist tech_path status last problem expected printed pad prefix
     local -a expected_rows printed_rows expected_failures command
     mkdir -p "$dir"
@@ -216,6 +216,7 @@ run_case() {
     gds_kind=$(case_values "$file" gds)
     netlist_kind=$(case_values "$file" network)
     tech=$(case_values "$file" tech)
+    pending=$(case_values "$file" pending)
     statuses=$(case_values "$file" status)
     message=$(case_values "$file" message)
     worst=$(case_values "$file" worst)
@@ -260,6 +261,10 @@ run_case() {
         fi
         command+=("$netlist" --tech "$tech_path" --doc "$dir/ballast.rst"
                   --date "$doc_date" --commit "$doc_commit")
+        if [ -n "$pending" ]; then
+            printf 'unmet:ballast_agreement     %s\n' "$pending" > "$dir/pending"
+            command+=(--pending "$dir/pending")
+        fi
     fi
 
     # Run
