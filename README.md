@@ -16,10 +16,12 @@ The library holds the cells below.
 | bdrv_slice_typeb  | slice, as typea with a P+ island diode in the PMOS well        | in the build  |
 | bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | in the build  |
 | bdrv_term         | 100 ohm differential termination with centre tap CT            | in the build  |
-| bdrv_row          | abutted row of bdrv_bias, two typeb slices and bdrv_term       | in the build  |
 | bdrv_row_pairs    | test row in which every ordered pair of styles abuts once      | in the build  |
+| bdrv_tx_typeb_x1  | drive row: bdrv_bias and one typeb slice, about 100 ohm per pad | committed    |
+| bdrv_tx_typeb_x2  | drive row: bdrv_bias and two typeb slices, about 50 ohm per pad, the default drive | committed |
+| bdrv_tx_plain_x1, bdrv_tx_island_x1, bdrv_tx_typea_x1 | drive rows of one slice of the other styles | in the build, no Liberty |
 
-Every cell has a LEF abstract in lef/. The four slices have Liberty at tt, ss and ff in lib/ and a Verilog model in cells/, both written by the characteriser (section 7.2). doc/datasheet.rst is the datasheet.
+Every committed cell has a LEF abstract in lef/. The slices, bdrv_bias and bdrv_row_pairs are LEF class BLOCK, and the drive rows and bdrv_term are class PAD AREAIO, because a block places them as area I/O cells whose pad and centre-tap nets end at pad pins. The four slices and the two typeb rows have Liberty at tt, ss and ff in lib/ and a Verilog model in cells/, both written by the characteriser (section 7.2); the rows are marked dont_use, so that synthesis never maps logic onto them. doc/datasheet.rst is the datasheet.
 
 ## 3. Slice layout
 
@@ -88,7 +90,7 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row. `make current` runs it on the four slices, bdrv_term and bdrv_row, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI runs of 2026-12-20 at commits 45e1f82 and b847483 the highest ratio is 0.890 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row, on the 3 um TopMetal1 pad straps.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row_pairs and of the committed drive rows. `make current` runs it on the four slices, bdrv_term, bdrv_row_pairs, bdrv_tx_typeb_x1 and bdrv_tx_typeb_x2, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-20 at commit CIRUN the highest ratio is CURRENT_SLICES, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row_pairs and the drive rows, on the 3 um TopMetal1 pad straps.
 
 ### 3.4 Ballast
 
@@ -106,12 +108,13 @@ The bias cell and the termination are drawn on the tracks of the default slice, 
 |-----------|------------------|--------------------------------------------------------------------------------------------------|
 | bdrv_bias | 39.84 by 135.54  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
 | bdrv_term | 54.24 by 135.54  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
-| bdrv_row  | 173.76 by 135.54 | bdrv_bias, two bdrv_slice_typeb and bdrv_term abutted and flattened; one D pin for both slices; VBIAS inside, with no pin |
+| bdrv_tx_typeb_x1 | 79.68 by 135.54 | bdrv_bias and one bdrv_slice_typeb abutted and flattened; VBIAS inside, with no pin |
+| bdrv_tx_typeb_x2 | 119.52 by 135.54 | bdrv_bias and two bdrv_slice_typeb; one D pin for both slices; VBIAS inside, with no pin |
 | bdrv_row_pairs | 825.60 by 135.54 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
 
 Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA within the kit's 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8) and holds at least 142 contacts at 0.3 mA per cut in the single row of cuts that the kit's rppd generator draws. Magic writes no EXTBlock for rppd, so the build adds it to the GDS (gen/extblock.py) as the resistor's poly grown by 0.18 um. The centre tap between the arms runs on Metal3 and Metal5 stripes across the middle of the cell, under the TopMetal1 straps.
 
-The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every TopMetal1 pin a strap of the full width, at least 2.0 um wide and at least 2.0 um from the next strap, every cell of the same height, the slices on one pitch, and both rows of the same height. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
+The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every TopMetal1 pin a strap of the full width, at least 2.0 um wide and at least 2.0 um from the next strap, every cell of the same height, the slices on one pitch, and every row of the same height and as wide as its cells. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
 
 ## 4. Use
 
@@ -127,9 +130,17 @@ which builds the views and the Liberty under build/ only (`make views` and `make
 
 The datasheet and its pictures are written from the sign-off run that `make test` leaves in build/signoff/bdrv by
 
-    make datasheet A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
+    make datasheet
+
+A configuration is signed off only when the last line printed by `signoff run` is `SIGNOFF PASS`. Every figure, cell, row or fault that is not met yet is listed in signoff/pending, which CI prints.
 
 tests/run prints one line per case (`PASS name` or `FAIL name: reason`) and a closing count. A case named in tests/known_misses, with its reason on the same line, is printed as `MISS` and counted neither way.
+
+A drive row is built by
+
+    make row STYLE=typeb N=2
+
+which writes build/gds, build/mag, build/lef and build/spice of bdrv_tx_typeb_x2: bdrv_bias and N slices of STYLE at the library sizes, abutted and flattened, with one D pin strapped to every slice and VBIAS inside with no pin. N runs from 1 to 8, because the bias ripple row is specified with 8 slices on one bias cell, and STYLE is one of the four styles; anything else is refused with a message naming the parameter, and nothing is written. Its schematic, written by gen/row_schematic.tcl, holds the row and every subcircuit it uses in one file, so that a block reads it from any folder. A row keeps IOVDD and IOVSS port nodes on its first slice's spines at the axis, as a slice does (section 3).
 
 One slice variant is built by
 
