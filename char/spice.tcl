@@ -10,6 +10,10 @@ namespace eval char {
     variable tmax        50e-12
     variable lead        100e-12
     variable least_ohms  0.05
+    variable driver_ports {D PADP PADN IOVDD IOVSS VDD VSS}
+    variable bias_step   0.1
+    variable bias_ramp   100e-12
+    variable bias_settle 10e-9
 }
 
 # ----------------------------------------------------------------------
@@ -105,11 +109,15 @@ proc char::header {corner} {
 # Netlists
 # ----------------------------------------------------------------------
 
-# Copy of an extracted netlist with every resistor under least_ohms
-# raised to it. Magic's micro-ohm pieces stall ngspice, and signoff
-# raises them the same way before it simulates the cell again.
+# Copy of an extracted netlist in canonical form, with every resistor
+# under least_ohms raised to it. Magic's micro-ohm pieces stall ngspice,
+# and signoff raises them the same way before it simulates the cell
+# again. Magic numbers the nodes of its resistor networks and orders
+# its elements differently from one run to the next, and ngspice's
+# answers move with that order within its tolerances (0.2 percent in a
+# delay, far more in the smallest leakage), so the copy renames every
+# inner node and sorts the elements by the circuit alone.
 proc char::solvable {source target} {
-    variable least_ohms
     if {![file readable $source]} {
         error "netlist $source is missing"
     }
@@ -117,18 +125,201 @@ proc char::solvable {source target} {
     set text [read $handle]
     close $handle
 
-    set out {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^(r\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)(.*)$} $line -> head ohms tail]
-                && $ohms < $least_ohms} {
-            set line "$head$least_ohms$tail"
-        }
-        lappend out $line
-    }
     set handle [open $target w]
-    puts -nonewline $handle [join $out "\n"]
+    puts -nonewline $handle [canonical $text $source]
     close $handle
     return $target
+}
+
+# Subcircuit name, ports and elements of a flat netlist. Each element is
+# {kind signature terminals symmetric}; a resistor's or capacitor's two
+# terminals are interchangeable.
+proc char::parse_netlist {text source} {
+    variable least_ohms
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set name ""
+    set ports {}
+    set elements {}
+    set ended 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {$name ne ""} {
+                error "$source holds more than one subcircuit"
+            }
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {$head eq ".ends"} {
+            set ended 1
+            continue
+        }
+        if {$name eq "" || $ended} {
+            error "$source: line outside the subcircuit: $line"
+        }
+        switch -- [string index $head 0] {
+            r - c {
+                if {[llength $words] < 4} {
+                    error "$source: unreadable element: $line"
+                }
+                set value [lindex $words 3]
+                if {[string index $head 0] eq "r" && [string is double -strict $value]
+                        && $value < $least_ohms} {
+                    set value $least_ohms
+                }
+                set signature [concat [string index $head 0] $value [lrange $words 4 end]]
+                lappend elements [list [string index $head 0] $signature [lrange $words 1 2] 1]
+            }
+            x {
+                set model_at [expr {[llength $words] - 1}]
+                set first_parameter [lsearch -glob $words *=*]
+                if {$first_parameter >= 0} {
+                    set model_at [expr {$first_parameter - 1}]
+                }
+                if {$model_at < 2} {
+                    error "$source: unreadable element: $line"
+                }
+                set signature [concat x [lrange $words $model_at end]]
+                lappend elements [list x $signature [lrange $words 1 [expr {$model_at - 1}]] 0]
+            }
+            default {
+                error "$source: element of an unknown kind: $line"
+            }
+        }
+    }
+    if {$name eq "" || !$ended} {
+        error "$source holds no complete subcircuit"
+    }
+    if {![llength $elements]} {
+        error "$source: subcircuit $name holds no element"
+    }
+    return [list $name $ports $elements]
+}
+
+# Colours of the nodes refined until they split no further: each round
+# a node takes its own colour and those of the elements and nodes around
+# it. Colours are ranks of sorted signatures, so they follow the circuit
+# and never the names.
+proc char::refine {colours incident elements} {
+    set classes [llength [lsort -unique [dict values $colours]]]
+    while 1 {
+        set signatures [dict create]
+        dict for {node colour} $colours {
+            set items {}
+            foreach {index role} [dict get $incident $node] {
+                lassign [lindex $elements $index] kind signature terminals symmetric
+                set around {}
+                foreach terminal $terminals {
+                    lappend around [dict get $colours $terminal]
+                }
+                if {$symmetric} {
+                    set around [lsort -integer [lreplace $around $role $role]]
+                    set role s
+                }
+                lappend items "$signature|$role|[join $around ,]"
+            }
+            dict set signatures $node "$colour;[join [lsort $items] ;]"
+        }
+        set ranks [dict create]
+        foreach signature [lsort -unique [dict values $signatures]] {
+            dict set ranks $signature [dict size $ranks]
+        }
+        dict for {node signature} $signatures {
+            dict set colours $node [dict get $ranks $signature]
+        }
+        if {[dict size $ranks] == $classes} {
+            return $colours
+        }
+        set classes [dict size $ranks]
+    }
+}
+
+# Netlist text in which the inner nodes are named n1, n2 and so on by
+# their refined colour and the elements are sorted, so that two
+# extractions of one layout give the same text. Nodes that refinement
+# cannot tell apart are set apart one at a time in the order of their
+# old names, which gives the same text wherever they are symmetric.
+proc char::canonical {text source} {
+    lassign [parse_netlist $text $source] name ports elements
+
+    set colours [dict create]
+    set incident [dict create]
+    foreach element $elements index [lsearch -all $elements *] {
+        foreach terminal [lindex $element 2] role [lsearch -all [lindex $element 2] *] {
+            dict lappend incident $terminal $index $role
+            dict set colours $terminal 0
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $colours $port]} {
+            dict set incident $port {}
+        }
+    }
+    set port_colours [lsort -unique $ports]
+    foreach port $ports {
+        dict set colours $port [expr {1 + [lsearch -exact $port_colours $port]}]
+    }
+
+    set colours [refine $colours $incident $elements]
+    while {[dict size $colours] > [llength [lsort -unique [dict values $colours]]]} {
+        set members [dict create]
+        foreach node [lsort [dict keys $colours]] {
+            dict lappend members [dict get $colours $node] $node
+        }
+        foreach colour [lsort -integer [dict keys $members]] {
+            if {[llength [dict get $members $colour]] > 1} {
+                break
+            }
+        }
+        dict set colours [lindex [dict get $members $colour] 0] [dict size $colours]
+        set colours [refine $colours $incident $elements]
+    }
+
+    set names [dict create]
+    set count 0
+    foreach {node colour} [lsort -integer -stride 2 -index 1 $colours] {
+        if {$node in $ports} {
+            dict set names $node $node
+        } else {
+            dict set names $node n[incr count]
+        }
+    }
+
+    set rows {}
+    foreach element $elements {
+        lassign $element kind signature terminals symmetric
+        set renamed {}
+        foreach terminal $terminals {
+            lappend renamed [dict get $names $terminal]
+        }
+        if {$symmetric} {
+            set renamed [lsort -dictionary $renamed]
+        }
+        lappend rows [list $kind $renamed [lrange $signature 1 end]]
+    }
+
+    set lines [list "* $name, canonical copy of an extracted netlist" ".subckt $name $ports"]
+    set number [dict create r 0 c 0 x 0]
+    foreach row [lsort -dictionary $rows] {
+        lassign $row kind renamed rest
+        dict incr number $kind
+        lappend lines [join [concat [string toupper $kind][dict get $number $kind] $renamed $rest]]
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
 }
 
 # ----------------------------------------------------------------------
@@ -141,6 +332,39 @@ proc char::ramp {time slew from to} {
     set start [expr {$time - $length / 2}]
     set end [expr {$time + $length / 2}]
     return [format "0 %s %.6e %s %.6e %s" $from $start $from $end $to]
+}
+
+# Ports of the subcircuit that a netlist defines
+proc char::ports {path} {
+    if {![file readable $path]} {
+        error "netlist $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
+        error "$path defines no subcircuit"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# Include lines and instances of the cell under test, each port on the
+# net of its name, and of bdrv_bias when its netlist is given
+proc char::fixture {cell netlist bias_netlist} {
+    variable driver_ports
+    set ports [ports $netlist]
+    foreach port $driver_ports {
+        if {$port ni $ports} {
+            error "$netlist: $cell has no port $port"
+        }
+    }
+    set includes [list ".include \"$netlist\""]
+    set instances [list [format "%-8s%s %s" XDUT [join $ports] $cell]]
+    if {$bias_netlist ne ""} {
+        lappend includes ".include \"$bias_netlist\""
+        lappend instances "XBIAS   VBIAS IOVDD IOVSS VDD VSS PADP PADN bdrv_bias"
+    }
+    return [list $ports $includes $instances]
 }
 
 # One point of the grid: a transient from rest for each edge of D, both
@@ -157,20 +381,26 @@ proc char::deck {point} {
     set middle [expr {$lead + $slew / 1.6}]
     set stop [expr {$middle + $window}]
     set half_vdd [expr {$vdd_volts / 2}]
+    # A slice takes VBIAS from bdrv_bias, whose pad straps join the pads
+    # as in a row; a drive row holds its own bias cell.
+    lassign [fixture $cell $netlist $bias_netlist] ports includes instances
+    if {"VBIAS" in $ports && $bias_netlist eq ""} {
+        error "$cell has a VBIAS port and no bias cell"
+    }
+    if {"VBIAS" ni $ports && $bias_netlist ne ""} {
+        error "$cell has no VBIAS port and a bias cell"
+    }
 
     set lines {}
     lappend lines "* $cell at [dict get $corner name], slew $slew, load $load"
     lappend lines [header $corner]
-    lappend lines ".include \"$netlist\""
-    lappend lines ".include \"$bias_netlist\""
-    lappend lines ""
+    lappend lines {*}$includes ""
     lappend lines "VVDD    VDD    0      {vdd}"
     lappend lines "VVSS    VSS    0      0"
     lappend lines "VIOVDD  IOVDD  0      {iovdd}"
     lappend lines "VIOVSS  IOVSS  0      0"
     lappend lines "VD      D      0      pwl([ramp $middle $slew 0 $vdd_volts])"
-    lappend lines "XDUT    D PADP PADN VBIAS IOVDD IOVSS VDD VSS $cell"
-    lappend lines "XBIAS   VBIAS IOVDD IOVSS VDD VSS PADP PADN bdrv_bias"
+    lappend lines {*}$instances
     lappend lines "CPADP   PADP   0      $load"
     lappend lines "CPADN   PADN   0      $load"
     lappend lines ".option $options"
@@ -197,6 +427,57 @@ proc char::deck {point} {
             lappend lines "meas tran ${edge}_${source}_rest find i($source) at=0"
             lappend lines "meas tran ${edge}_${source}_end find i($source) at=[expr {$stop - 1e-12}]"
         }
+        lappend lines "destroy all"
+    }
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines "\n"]
+}
+
+# VBIAS held by a source that steps down by bias_step with the slice
+# idle, once with D low and once with D high. The step starts from
+# IOVDD, where bdrv_bias holds VBIAS.
+proc char::bias_deck {point} {
+    variable options
+    variable tstep
+    variable tmax
+    variable lead
+    variable bias_step
+    variable bias_ramp
+    variable bias_settle
+    dict with point {}
+
+    set vdd_volts [dict get $corner vdd]
+    set io_volts [dict get $corner param_iovdd]
+    set stop [expr {$lead + $bias_ramp + $bias_settle}]
+    lassign [fixture $cell $netlist ""] ports includes instances
+    if {"VBIAS" ni $ports} {
+        error "$netlist: $cell has no port VBIAS"
+    }
+
+    set lines {}
+    lappend lines "* VBIAS capacitance of $cell at [dict get $corner name]"
+    lappend lines [header $corner]
+    lappend lines {*}$includes ""
+    lappend lines "VVDD    VDD    0      {vdd}"
+    lappend lines "VVSS    VSS    0      0"
+    lappend lines "VIOVDD  IOVDD  0      {iovdd}"
+    lappend lines "VIOVSS  IOVSS  0      0"
+    lappend lines "VD      D      0      0"
+    lappend lines [format "VVBIAS  VBIAS  0      pwl(0 %s %.6e %s %.6e %s)" $io_volts $lead $io_volts \
+        [expr {$lead + $bias_ramp}] [format %.6g [expr {$io_volts - $bias_step}]]]
+    lappend lines {*}$instances
+    lappend lines ".option $options"
+    lappend lines ""
+    lappend lines ".control"
+    foreach state {low high} level [list 0 $vdd_volts] {
+        if {$state eq "high"} {
+            lappend lines "alter VD dc = $level"
+        }
+        lappend lines "tran $tstep $stop 0 $tmax"
+        lappend lines "meas tran ${state}_vvbias_integral integ i(vvbias) from=$lead to=$stop"
+        lappend lines "meas tran ${state}_vvbias_end find i(vvbias) at=[expr {$stop - 1e-12}]"
         lappend lines "destroy all"
     }
     lappend lines "quit"
@@ -335,6 +616,28 @@ proc char::worse {first second} {
         }
     }
     return [expr {max($first, $second)}]
+}
+
+# Capacitance at VBIAS from a bias_deck log: the charge that the step
+# drew beyond the settled leakage, over the step, the larger of the two
+# states of D
+proc char::bias_capacitance {path} {
+    variable bias_step
+    variable bias_ramp
+    variable bias_settle
+    set values [read_log $path]
+    set length [expr {$bias_ramp + $bias_settle}]
+    set capacitances {}
+    foreach state {low high} {
+        set integral [value $values ${state}_vvbias_integral $path]
+        set end [value $values ${state}_vvbias_end $path]
+        set capacitance [expr {($integral - $end * $length) / $bias_step}]
+        if {$capacitance <= 0} {
+            error "$path: VBIAS gave up no charge with D $state"
+        }
+        lappend capacitances $capacitance
+    }
+    return [worse {*}$capacitances]
 }
 
 # Figures of one run: for each edge of D, the delay and slew of each

@@ -22,6 +22,13 @@ proc write_file {path text} {
     close $handle
 }
 
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # The error that script raises, or fail when it raises none
 proc error_of {script} {
     if {![catch {uplevel 1 $script} message]} {
@@ -38,4 +45,49 @@ proc typical_corner {} {
         }
     }
     fail "the limits have no corner tt"
+}
+
+# Netlist text with every inner node renamed, the elements shuffled and
+# two-terminal elements turned round, as two extractions of one layout
+# may differ
+proc relabelled {text seed} {
+    expr {srand($seed)}
+    set ports {}
+    set body {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            set head $line
+        } elseif {[regexp {^[RCXrcx]} $line]} {
+            lappend body $line
+        }
+    }
+    set names [dict create]
+    set shuffled {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        set last [expr {[string match -nocase x* $line] ? [lsearch -glob $words *=*] - 2 : 2}]
+        if {$last < 0} {
+            set last [expr {[llength $words] - 2}]
+        }
+        for {set at 1} {$at <= $last} {incr at} {
+            set node [lindex $words $at]
+            if {$node ni $ports && ![dict exists $names $node]} {
+                dict set names $node q[expr {int(rand() * 1e9)}]_[dict size $names]
+            }
+            if {$node ni $ports} {
+                lset words $at [dict get $names $node]
+            }
+        }
+        if {$last == 2 && ![string match -nocase x* $line] && rand() < 0.5} {
+            set words [lreplace $words 1 2 [lindex $words 2] [lindex $words 1]]
+        }
+        lset words 0 [string index [lindex $words 0] 0]e[llength $shuffled]
+        lappend shuffled [list [expr {rand()}] [join $words]]
+    }
+    set lines [list "* relabelled" $head]
+    foreach item [lsort -real -index 0 $shuffled] {
+        lappend lines [lindex $item 1]
+    }
+    lappend lines ".ends"
+    return "[join $lines \n]\n"
 }
