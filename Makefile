@@ -70,20 +70,21 @@ lef: views
 # Liberty and Verilog
 # ----------------------------------------------------------------------
 
-TCLSH    ?= tclsh
-LIB_TT   := bdrv_tt_1p2V_3p3V_27C.lib
+TCLSH     ?= tclsh
+LIB_TT    := bdrv_tt_1p2V_3p3V_27C.lib
+LIB_CELLS := $(CELLS) bdrv_tx_typeb_x1 bdrv_tx_typeb_x2
 
 # Characterised on the netlists that signoff simulates, extracted into a
 # folder of our own so that a sign-off run's folder is never emptied
 characterise: views
-	signoff extract signoff/bdrv.toml $(CELLS) bdrv_bias bdrv_term --out $(BUILD)/char/extract --to $(BUILD)/extracted
+	signoff extract signoff/bdrv.toml $(LIB_CELLS) bdrv_bias bdrv_term --out $(BUILD)/char/extract --to $(BUILD)/extracted
 	$(TCLSH) char/characterise.tcl -netlists $(BUILD)/extracted -lef $(BUILD)/lef \
-	    -work $(BUILD)/char/runs -out $(BUILD)/lib -jobs $(JOBS)
-	$(TCLSH) char/verilog.tcl $(BUILD)/lib/$(LIB_TT) $(BUILD)/verilog
+	    -work $(BUILD)/char/runs -out $(BUILD)/lib -jobs $(JOBS) -cells '$(LIB_CELLS)'
+	$(TCLSH) char/verilog.tcl $(BUILD)/lib/$(LIB_TT) $(BUILD)/verilog $(LIB_CELLS)
 
 lib: characterise
 	cp $(BUILD)/lib/*.lib lib/
-	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) cells/
+	cp $(foreach cell,$(LIB_CELLS),$(BUILD)/verilog/$(cell).v) cells/
 
 # ----------------------------------------------------------------------
 # Range variants

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ======================================================================
-# characterise.tcl       Liberty of the slices at every corner
+# characterise.tcl       Liberty of the slices and drive rows at every corner
 # ======================================================================
 
 set char_dir [file dirname [file normalize [info script]]]
@@ -26,7 +26,10 @@ set window_base     3e-9
 set window_per_pf   0.7e-9
 set window_slow     1.6
 
-set slices {bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb}
+set drivers {
+    bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb
+    bdrv_tx_typeb_x1 bdrv_tx_typeb_x2
+}
 set blocks {bdrv_bias bdrv_term}
 
 # ----------------------------------------------------------------------
@@ -34,6 +37,7 @@ set blocks {bdrv_bias bdrv_term}
 # ----------------------------------------------------------------------
 
 # -simulate 0 writes the libraries again from the logs of the last run.
+# -slews and -loads replace the grid, for short runs of the tests.
 array set option {
     -limits   signoff/bdrv.limits.toml
     -netlists build/extracted
@@ -44,6 +48,8 @@ array set option {
     -timeout  900
     -cells    {}
     -corners  {}
+    -slews    {}
+    -loads    {}
     -simulate 1
 }
 foreach {key value} $argv {
@@ -57,7 +63,12 @@ if {$option(-jobs) <= 0} {
     set option(-jobs) [exec nproc]
 }
 if {[llength $option(-cells)]} {
-    set slices $option(-cells)
+    set drivers $option(-cells)
+}
+foreach key {-slews -loads} {
+    if {[llength $option($key)]} {
+        set [string range $key 1 end] $option($key)
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -87,16 +98,42 @@ proc lef_view {path} {
 # Runs
 # ----------------------------------------------------------------------
 
-proc main {} {
-    global option slews loads slices blocks window_base window_per_pf window_slow
+proc folder_of {work cell corner point} {
+    return $work/$cell/[dict get $corner name]/$point
+}
 
+proc write_deck {folder text} {
+    file mkdir $folder
+    char::spiceinit $folder
+    set handle [open $folder/deck.sp w]
+    puts $handle $text
+    close $handle
+}
+
+proc main {} {
+    global option slews loads drivers blocks window_base window_per_pf window_slow
+
+    foreach axis {slews loads} {
+        foreach value [set $axis] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$axis: $value is no positive number"
+            }
+        }
+    }
     set corners [char::read_corners $option(-limits)]
     if {[llength $option(-corners)]} {
         set chosen {}
-        foreach corner $corners {
-            if {[dict get $corner name] in $option(-corners)} {
-                lappend chosen $corner
+        foreach name $option(-corners) {
+            set corner {}
+            foreach candidate $corners {
+                if {[dict get $candidate name] eq $name} {
+                    set corner $candidate
+                }
             }
+            if {$corner eq ""} {
+                error "$option(-limits) has no corner $name"
+            }
+            lappend chosen $corner
         }
         set corners $chosen
     }
@@ -106,33 +143,39 @@ proc main {} {
     }
     file mkdir $work/netlists
 
-    # Netlists, small resistors raised
+    # Canonical netlists, small resistors raised
     set bias_netlist [char::solvable $option(-netlists)/bdrv_bias.spice $work/netlists/bdrv_bias.spice]
-    foreach cell $slices {
+    foreach cell $drivers {
         set netlist($cell) [char::solvable $option(-netlists)/$cell.spice $work/netlists/$cell.spice]
+        set biased($cell) [expr {"VBIAS" in [char::ports $netlist($cell)]}]
     }
 
-    # Decks
+    # Decks, and a VBIAS step for every slice
     set folders {}
     foreach corner $corners {
         set factor [expr {[dict get $corner process] eq "ss" ? $window_slow : 1.0}]
-        foreach cell $slices {
+        foreach cell $drivers {
+            set fixture [expr {$biased($cell) ? $bias_netlist : ""}]
             foreach slew $slews slew_at [lsearch -all $slews *] {
                 foreach load $loads load_at [lsearch -all $loads *] {
                     set window [expr {$factor * ($window_base + $window_per_pf * $load / 1e-12)}]
                     set point [dict create cell $cell corner $corner slew $slew load $load \
-                        window $window netlist $netlist($cell) bias_netlist $bias_netlist]
-                    set folder $work/$cell/[dict get $corner name]/slew${slew_at}_load$load_at
+                        window $window netlist $netlist($cell) bias_netlist $fixture]
+                    set folder [folder_of $work $cell $corner slew${slew_at}_load$load_at]
                     if {$option(-simulate)} {
-                        file mkdir $folder
-                        char::spiceinit $folder
-                        set handle [open $folder/deck.sp w]
-                        puts $handle [char::deck $point]
-                        close $handle
+                        write_deck $folder [char::deck $point]
                     }
                     set points($folder) $point
                     lappend folders $folder
                 }
+            }
+            if {$biased($cell)} {
+                set folder [folder_of $work $cell $corner vbias]
+                if {$option(-simulate)} {
+                    write_deck $folder [char::bias_deck [dict create cell $cell corner $corner \
+                        netlist $netlist($cell)]]
+                }
+                lappend folders $folder
             }
         }
     }
@@ -156,14 +199,18 @@ proc main {} {
 
     # Figures
     foreach folder $folders {
-        set figures($folder) [char::figures $points($folder) $folder/run.log]
+        if {[info exists points($folder)]} {
+            set figures($folder) [char::figures $points($folder) $folder/run.log]
+        } else {
+            set figures($folder) [char::bias_capacitance $folder/run.log]
+        }
     }
 
     # Libraries
     file mkdir $option(-out)
     foreach corner $corners {
         set cells_text {}
-        foreach cell $slices {
+        foreach cell $drivers {
             set rows [dict create]
             foreach edge {rise fall} {
                 foreach pad {padp padn} {
@@ -172,7 +219,7 @@ proc main {} {
                         foreach slew_at [lsearch -all $slews *] {
                             set row {}
                             foreach load_at [lsearch -all $loads *] {
-                                set folder $work/$cell/[dict get $corner name]/slew${slew_at}_load$load_at
+                                set folder [folder_of $work $cell $corner slew${slew_at}_load$load_at]
                                 lappend row [dict get $figures($folder) $edge $pad $kind]
                             }
                             lappend table $row
@@ -184,7 +231,7 @@ proc main {} {
                 foreach slew_at [lsearch -all $slews *] {
                     set row {}
                     foreach load_at [lsearch -all $loads *] {
-                        set folder $work/$cell/[dict get $corner name]/slew${slew_at}_load$load_at
+                        set folder [folder_of $work $cell $corner slew${slew_at}_load$load_at]
                         lappend row [dict get $figures($folder) $edge energy]
                     }
                     lappend table $row
@@ -193,15 +240,19 @@ proc main {} {
             }
 
             # Capacitance and leakage from the sharpest edge at the lightest load
-            set first $figures($work/$cell/[dict get $corner name]/slew0_load0)
+            set first $figures([folder_of $work $cell $corner slew0_load0])
             set vdd_volts [dict get $corner vdd]
             set input [dict create \
                 rise [expr {[dict get $first rise input_charge] / $vdd_volts}] \
                 fall [expr {[dict get $first fall input_charge] / $vdd_volts}]]
             set leakage [dict create rise [dict get $first rise] fall [dict get $first fall]]
+            set bias_capacitance ""
+            if {$biased($cell)} {
+                set bias_capacitance $figures([folder_of $work $cell $corner vbias])
+            }
             set view [lef_view $option(-lef)/$cell.lef]
-            lappend cells_text [char::slice_cell $cell [dict get $view area] $corner $slews $loads \
-                $rows $input $leakage]
+            lappend cells_text [char::driver_cell $cell [dict get $view area] $corner $slews $loads \
+                $rows $input $leakage $bias_capacitance]
         }
         foreach cell $blocks {
             set view [lef_view $option(-lef)/$cell.lef]
@@ -212,7 +263,7 @@ proc main {} {
         set name [file rootname $file]
         set handle [open $option(-out)/$file w]
         puts $handle "/* [string repeat = 70] */"
-        puts $handle [format "/* %-70s */" "$file  Slices and blocks of bdrv at [dict get $corner name]"]
+        puts $handle [format "/* %-70s */" "$file  Slices, rows and blocks of bdrv at [dict get $corner name]"]
         puts $handle "/* [string repeat = 70] */"
         puts $handle ""
         puts $handle "/* Generated by char/characterise.tcl from the RC-extracted netlists; do not edit. */"

@@ -1,11 +1,8 @@
 # ======================================================================
-# liberty.tcl            Liberty writer of the slices and blocks
+# liberty.tcl            Liberty writer of the slices, rows and blocks
 # ======================================================================
 
-namespace eval char {
-    variable slice_pins {D PADP PADN VBIAS IOVDD IOVSS VDD VSS}
-    variable supplies   {VDD VSS IOVDD IOVSS}
-}
+namespace eval char {}
 
 # ----------------------------------------------------------------------
 # Formatting
@@ -125,8 +122,10 @@ proc char::library_header {name corner slews loads} {
 # Cells
 # ----------------------------------------------------------------------
 
-# Tables keyed by D edge, pad and kind, a row for each slew
-proc char::slice_cell {cell area corner slews loads rows input leakage} {
+# A slice or a drive row. Tables are keyed by D edge, pad and kind, a
+# row for each slew. A drive row holds its own bias cell and has no
+# VBIAS pin, which bias_capacitance gives as empty.
+proc char::driver_cell {cell area corner slews loads rows input leakage bias_capacitance} {
     set lines {}
     lappend lines "  cell ($cell) \{"
     lappend lines "    area : [number $area];"
@@ -164,11 +163,14 @@ proc char::slice_cell {cell area corner slews loads rows input leakage} {
     lappend lines "    \}"
 
     # Bias input, fed by bdrv_bias and never switched
-    lappend lines "    pin (VBIAS) \{"
-    lappend lines "      direction : input;"
-    lappend lines "      related_power_pin : IOVDD;"
-    lappend lines "      related_ground_pin : IOVSS;"
-    lappend lines "    \}"
+    if {$bias_capacitance ne ""} {
+        lappend lines "    pin (VBIAS) \{"
+        lappend lines "      direction : input;"
+        lappend lines "      related_power_pin : IOVDD;"
+        lappend lines "      related_ground_pin : IOVSS;"
+        lappend lines "      capacitance : [number [expr {$bias_capacitance / 1e-12}]];"
+        lappend lines "    \}"
+    }
 
     # Pads
     foreach pad {PADP PADN} function {D !D} sense {positive_unate negative_unate} {
