@@ -252,6 +252,9 @@ proc char::refine {colours incident elements} {
 # extractions of one layout give the same text. Nodes that refinement
 # cannot tell apart are set apart one at a time in the order of their
 # old names, which gives the same text wherever they are symmetric.
+# Devices come first, then resistors and capacitors, as Magic writes
+# them. With the capacitors first the operating point of the typeb rows
+# failed at the P+ island diode (dpantenna) in half of their runs.
 proc char::canonical {text source} {
     lassign [parse_netlist $text $source] name ports elements
 
@@ -312,11 +315,12 @@ proc char::canonical {text source} {
     }
 
     set lines [list "* $name, canonical copy of an extracted netlist" ".subckt $name $ports"]
-    set number [dict create r 0 c 0 x 0]
-    foreach row [lsort -dictionary $rows] {
-        lassign $row kind renamed rest
-        dict incr number $kind
-        lappend lines [join [concat [string toupper $kind][dict get $number $kind] $renamed $rest]]
+    foreach kind {x r c} {
+        set number 0
+        foreach row [lsort -dictionary [lsearch -all -inline -index 0 -exact $rows $kind]] {
+            lassign $row kind renamed rest
+            lappend lines [join [concat [string toupper $kind][incr number] $renamed $rest]]
+        }
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

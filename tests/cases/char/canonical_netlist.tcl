@@ -66,12 +66,12 @@ R4 z A 0.01
 "
 set expected "* small, canonical copy of an extracted netlist
 .subckt small A B
-C1 B n1 1f
-C2 B n3 1f
 R1 A n2 0.05
 R2 n1 n2 10
 R3 n1 n3 10
 R4 n2 n3 10
+C1 B n1 1f
+C2 B n3 1f
 .ends small
 "
 foreach label {small_1 small_2} {
