@@ -2,10 +2,15 @@
 # spice.tcl              ngspice decks, runs and results of the characteriser
 # ======================================================================
 
+# Without a shunt of 1e15 ohm on every node, the operating point of the
+# typeb rows failed at the P+ island diode (dpantenna) in half of their
+# runs, for some orders of the same netlist. On a point of the x2 row
+# the shunt moved no delay in its seventh digit and the VDD leakage by
+# 0.02 percent.
 namespace eval char {
     variable kit_root    [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable osdi_files  {mosvar.osdi psp103.osdi psp103_nqs.osdi r3_cmc.osdi}
-    variable options     "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    variable options     "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e15"
     variable tstep       20e-12
     variable tmax        50e-12
     variable lead        100e-12
@@ -253,8 +258,7 @@ proc char::refine {colours incident elements} {
 # cannot tell apart are set apart one at a time in the order of their
 # old names, which gives the same text wherever they are symmetric.
 # Devices come first, then resistors and capacitors, as Magic writes
-# them. With the capacitors first the operating point of the typeb rows
-# failed at the P+ island diode (dpantenna) in half of their runs.
+# them.
 proc char::canonical {text source} {
     lassign [parse_netlist $text $source] name ports elements
 
