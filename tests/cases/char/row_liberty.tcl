@@ -52,7 +52,7 @@ if {[string first "pin (VBIAS)" $text] >= 0} {
 
 # Arcs: PADP follows D and PADN its complement, every table positive
 foreach {pad function sense} {PADP D positive_unate PADN !D negative_unate} {
-    if {![regexp "pin \\($pad\\) \\{(.*?)internal_power" $text -> pin_text]} {
+    if {![regexp [format {pin \(%s\) \{(.*?)internal_power} $pad] $text -> pin_text]} {
         fail "$cell has no pin $pad with an arc"
     }
     foreach pattern [list "function : \"$function\";" "related_pin : \"D\";" "timing_sense : $sense;"] {
@@ -61,7 +61,7 @@ foreach {pad function sense} {PADP D positive_unate PADN !D negative_unate} {
         }
     }
     foreach table {cell_rise rise_transition cell_fall fall_transition} {
-        if {![regexp "$table \\(delay_template\\) \\{.*?values \\( \\\\\\s*\"(\[^\"\]+)\"" $pin_text -> value]} {
+        if {![regexp [format {%s \(delay_template\) \{.*?values \( \\\s*"([-+0-9.eE]+)[",]} $table] $pin_text -> value]} {
             fail "$pad has no $table"
         }
         if {![string is double -strict $value] || $value <= 0 || $value > 5} {
