@@ -21,8 +21,8 @@ module bdrv_slice_island (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.0828, 0.848899);
-        (D => PADN) = (1.08119, 0.841771);
+        (D => PADP) = (1.0828, 0.848893);
+        (D => PADN) = (1.08119, 0.841757);
     endspecify
 
 endmodule
