@@ -103,7 +103,9 @@ schematics: views
 
 TCLSH     ?= tclsh
 LIB_TT    := bdrv_tt_1p2V_3p3V_27C.lib
-LIB_CELLS := $(CELLS) bdrv_tx_typeb_x1 bdrv_tx_typeb_x2
+# bdrv_tx_typeb_x1 has no Liberty, to keep CI within its budget; it is a
+# drc, lvs, pex and lef cell of bdrv_row.toml.
+LIB_CELLS := $(CELLS) bdrv_tx_typeb_x2
 
 # Characterised on the netlists that signoff simulates, extracted into a
 # folder of our own so that a sign-off run's folder is never emptied

@@ -28,7 +28,7 @@ set window_slow     1.6
 
 set drivers {
     bdrv_slice_plain bdrv_slice_island bdrv_slice_typea bdrv_slice_typeb
-    bdrv_tx_typeb_x1 bdrv_tx_typeb_x2
+    bdrv_tx_typeb_x2
 }
 set blocks {bdrv_bias bdrv_term}
 
@@ -110,6 +110,16 @@ proc write_deck {folder text} {
     close $handle
 }
 
+# A drive row is characterised on the sharpest and the slowest slew of
+# the grid only, to keep CI within its budget. A slice takes them all.
+proc cell_slews {biased} {
+    global slews
+    if {$biased || [llength $slews] < 3} {
+        return $slews
+    }
+    return [list [lindex $slews 0] [lindex $slews end]]
+}
+
 proc main {} {
     global option slews loads drivers blocks window_base window_per_pf window_slow
 
@@ -156,7 +166,8 @@ proc main {} {
         set factor [expr {[dict get $corner process] eq "ss" ? $window_slow : 1.0}]
         foreach cell $drivers {
             set fixture [expr {$biased($cell) ? $bias_netlist : ""}]
-            foreach slew $slews slew_at [lsearch -all $slews *] {
+            set grid [cell_slews $biased($cell)]
+            foreach slew $grid slew_at [lsearch -all $grid *] {
                 foreach load $loads load_at [lsearch -all $loads *] {
                     set window [expr {$factor * ($window_base + $window_per_pf * $load / 1e-12)}]
                     set point [dict create cell $cell corner $corner slew $slew load $load \
@@ -211,12 +222,13 @@ proc main {} {
     foreach corner $corners {
         set cells_text {}
         foreach cell $drivers {
+            set grid [cell_slews $biased($cell)]
             set rows [dict create]
             foreach edge {rise fall} {
                 foreach pad {padp padn} {
                     foreach kind {delay slew} {
                         set table {}
-                        foreach slew_at [lsearch -all $slews *] {
+                        foreach slew_at [lsearch -all $grid *] {
                             set row {}
                             foreach load_at [lsearch -all $loads *] {
                                 set folder [folder_of $work $cell $corner slew${slew_at}_load$load_at]
@@ -228,7 +240,7 @@ proc main {} {
                     }
                 }
                 set table {}
-                foreach slew_at [lsearch -all $slews *] {
+                foreach slew_at [lsearch -all $grid *] {
                     set row {}
                     foreach load_at [lsearch -all $loads *] {
                         set folder [folder_of $work $cell $corner slew${slew_at}_load$load_at]
@@ -251,7 +263,7 @@ proc main {} {
                 set bias_capacitance $figures([folder_of $work $cell $corner vbias])
             }
             set view [lef_view $option(-lef)/$cell.lef]
-            lappend cells_text [char::driver_cell $cell [dict get $view area] $corner $slews $loads \
+            lappend cells_text [char::driver_cell $cell [dict get $view area] $corner $grid $loads \
                 $rows $input $leakage $bias_capacitance]
         }
         foreach cell $blocks {

@@ -4,7 +4,7 @@
 
 source [file dirname [info script]]/../../char_case.tcl
 
-set cell bdrv_tx_typeb_x1
+set cell bdrv_tx_typeb_x2
 foreach path [list $repo/build/extracted/$cell.spice $repo/build/extracted/bdrv_bias.spice \
         $repo/build/lef/$cell.lef] {
     if {![file readable $path]} {

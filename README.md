@@ -17,11 +17,11 @@ The library holds the cells below.
 | bdrv_bias         | VBIAS rail supply, filtered from IOVDD                         | in the build  |
 | bdrv_term         | 100 ohm differential termination with centre tap CT            | in the build  |
 | bdrv_row_pairs    | test row in which every ordered pair of styles abuts once      | in the build  |
-| bdrv_tx_typeb_x1  | drive row: bdrv_bias and one typeb slice, about 100 ohm per pad | committed    |
+| bdrv_tx_typeb_x1  | drive row: bdrv_bias and one typeb slice, about 100 ohm per pad | committed, no Liberty |
 | bdrv_tx_typeb_x2  | drive row: bdrv_bias and two typeb slices, about 50 ohm per pad, the default drive | committed |
 | bdrv_tx_plain_x1, bdrv_tx_island_x1, bdrv_tx_typea_x1 | drive rows of one slice of the other styles | in the build, no Liberty |
 
-Every committed cell has a LEF abstract in lef/. The slices, bdrv_bias and bdrv_row_pairs are LEF class BLOCK, and the drive rows and bdrv_term are class PAD AREAIO, because a block places them as area I/O cells whose pad and centre-tap nets end at pad pins. The four slices and the two typeb rows have Liberty at tt, ss and ff in lib/ and a Verilog model in cells/, both written by the characteriser (section 7.2); the rows are marked dont_use, so that synthesis never maps logic onto them. doc/datasheet.rst is the datasheet.
+Every committed cell has a LEF abstract in lef/. The slices, bdrv_bias and bdrv_row_pairs are LEF class BLOCK, and the drive rows and bdrv_term are class PAD AREAIO, because a block places them as area I/O cells whose pad and centre-tap nets end at pad pins. The four slices and bdrv_tx_typeb_x2 have Liberty at tt, ss and ff in lib/ and a Verilog model in cells/, both written by the characteriser (section 7.2); the row is marked dont_use, so that synthesis never maps logic onto it. bdrv_tx_typeb_x1 has its LEF and schematic but no Liberty yet, to keep CI within its budget (section 8); it is signed off for drc, lvs, pex and lef in signoff/bdrv_row.toml beside the x1 rows of the other styles. doc/datasheet.rst is the datasheet.
 
 ## 3. Slice layout
 
