@@ -13,7 +13,7 @@ findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
 random parameter sets accepted by the generator showed in drc and lvs.
 C1, C3, C5 and D1 to D3 come from the same review and its addendum on
-supply and pad pins for use in a routed block. E2 and E3 come from the
+supply and pad pins for use in a routed block. E1 to E5 come from the
 review of the drive rows and the routed block, F1 and F2 from an
 independent bench of the first build, and C6 from a probe of the current
 check. The
@@ -279,9 +279,10 @@ is not built yet is named as the one that will carry the check.
        pins, so VBIAS of loose slices beside a bias cell overflows the
        router.
      - medium
-     - A block places one row cell with VBIAS inside it.
-     - The later routed block and the rows of more drives. Not built
-       yet.
+     - A block places one drive row with VBIAS inside it and no VBIAS
+       pin.
+     - The drive rows bdrv_tx_STYLE_xN (``make row``), whose lvs joins
+       VBIAS inside; the later routed block, not built yet.
    * - G1
      - An MP or MNC whose span was too short for a 1.5 um drop on the
        2.5 um drop grid got no drop, so its drain never reached the pad
@@ -402,6 +403,16 @@ is not built yet is named as the one that will carry the check.
        1.077.
      - tests/run group current: metal2_neck_past, metal2_neck_inside and
        metal2_neck_long.
+   * - E1
+     - The drive rows were CLASS BLOCK in one part of the plan and PAD
+       AREAIO in another, and at CLASS BLOCK a trial block failed
+       parasitics and port buffers on every pad port.
+     - high
+     - The drive rows and bdrv_term are LEF class PAD AREAIO everywhere;
+       the slices, bdrv_bias and bdrv_row_pairs stay BLOCK.
+     - lef and rebuilt of bdrv.toml and bdrv_row.toml on every CI run (the
+       LEF written by Magic with the class of gen/output.tcl). The block's
+       parasitics, electrical and macros checks when it is built.
    * - E2
      - A block lays a TopMetal2 strap exactly over every TopMetal1 strap,
        and TopMetal2 needs 2.0 um of width and of space (a TopVia2 needs
@@ -423,10 +434,29 @@ is not built yet is named as the one that will carry the check.
        of tx_typeb at tt it took 14,659 timepoints and 768 s, against 120
        timepoints and 1.2 s with the default solver, after a singular
        matrix at the noise node of a thick-oxide MOS capacitor of the bias
-       cell and dynamic gmin stepping. The kit bench moved to KLU with no
-       change of cost or figure.
-     - The README budget table, with the run that measured each stage, and
-       the CI time of every landing.
+       cell and dynamic gmin stepping. The kit bench and the DC benches of
+       the rows run on KLU. With the drive rows the whole CI run measured
+       114.0 core-minutes at commit d48a2b8, so bdrv_tx_typeb_x1 lost its
+       Liberty and the x2 row is characterised on two input slews.
+     - The README budget table, with the run that measured each stage, the
+       whole CI run pinned to 2 cores at commit 8b315a1, and the CI time of
+       every landing.
+   * - E4
+     - The rail check expected a VBIAS pin on every cell, and the rows have
+       none.
+     - low
+     - The check holds the VBIAS pin on the slices, bdrv_bias and
+       bdrv_term, and heights, widths and straps on the rows, whose VBIAS
+       continuity is their lvs.
+     - ``make rail`` on every cell and row, and the tests/run group rail
+       (row_drive_built, row_drive_height and the row cases).
+   * - E5
+     - The block sends 500 Mb/s on every lane, while the rate rows held
+       only 400 Mb/s at ss.
+     - low
+     - Rows rate_block_typeb and rate_block_typeb_x2 hold the slice with
+       its bias cell and the x2 row to 500 Mb/s at every corner.
+     - The spec check of bdrv.toml (tx_typeb and tx_typeb_x2 benches).
    * - F1
      - An independent bench found the PADP half of the typeb slice stronger
        in both directions (107 ohm up and 79 ohm down, against 121 and
