@@ -42,7 +42,7 @@ foreach {-> ohms} [regexp -all -line -inline {^R\S*\s+\S+\s+\S+\s+(\S+)} $copy(e
     }
 }
 
-# A small circuit by hand, in two labellings: a resistor under the
+# A small written circuit, in two labellings: a resistor under the
 # floor, and two nodes that only the tie-break sets apart (x and y)
 write_file $work/small_1.spice "* small
 .subckt small A B

@@ -31,7 +31,7 @@ if {[catch {char::bias_capacitance $work/run/run.log} capacitance]} {
 }
 set error [expr {$capacitance / $hand - 1}]
 if {abs($error) > $tolerance} {
-    fail [format "VBIAS %.3f pF against %.3f pF by hand (%+.1f percent)" \
+    fail [format "VBIAS %.3f pF against %.3f pF from the hand calculation (%+.1f percent)" \
         [expr {$capacitance * 1e12}] [expr {$hand * 1e12}] [expr {100 * $error}]]
 }
 pass
