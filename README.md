@@ -269,10 +269,10 @@ CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since
 | whole CI, commit 8ab60a3, pinned to 2 cores | `taskset -c 0,1 bash .ci/run`                    | 2206 s     | 66.1         |
 | whole CI, commit a7165e7 (slice repairs, machine shared) | `bash .ci/run`                      | 1225 s     | 75.6         |
 | whole CI, commit d48a2b8 (drive rows, x1 with Liberty) | `bash .ci/run`                        | 1605 s     | 114.0        |
-| whole CI, commit 8b315a1, pinned to 2 cores | `taskset -c 0,1 bash .ci/run`                    | CI2_WALL   | CI2_CORE     |
+| whole CI, commit 8b315a1, pinned to 2 cores | `taskset -c 0,1 bash .ci/run`                    | 3365 s     | 101.7        |
 | whole CI, commit 8b315a1, pinned to 6 cores, beside the 2-core run | `taskset -c 2-7 bash .ci/run` | 1832 s | 106.4 |
 
-The power-up transient of the core-supply-off rows adds about 6 s to each tx run. The tx benches stay on the default solver: on the extracted slice with bdrv_bias and bdrv_term, KLU hit a singular matrix at the noise node of a thick-oxide MOS capacitor of the bias cell, went into dynamic gmin stepping and took 14,659 timepoints for the first 5 ns against 120, so the saving that the plan counted on does not exist there. The kit bench moved to KLU with no change of cost or figure, and the rows and pairs DC benches run on KLU, which took the pairs bench from about 12 minutes to 17 s. The drive rows took the whole CI run from 75.6 to 114.0 core-minutes, over the 105 of a 2-core machine. Two of the plan's savings were then taken: bdrv_tx_typeb_x1 lost its Liberty and stays a drc, lvs, pex and lef cell (the routed block must then use bdrv_tx_typeb_x2 on both lanes, or give x1 its Liberty back), and the x2 row is characterised on the sharpest and slowest input slews only (0.05 and 1.2 ns).
+The power-up transient of the core-supply-off rows adds about 6 s to each tx run. The tx benches stay on the default solver: on the extracted slice with bdrv_bias and bdrv_term, KLU hit a singular matrix at the noise node of a thick-oxide MOS capacitor of the bias cell, went into dynamic gmin stepping and took 14,659 timepoints for the first 5 ns against 120, so the saving that the plan counted on does not exist there. The kit bench moved to KLU with no change of cost or figure, and the rows and pairs DC benches run on KLU, which took the pairs bench from about 12 minutes to 17 s. The drive rows took the whole CI run from 75.6 to 114.0 core-minutes, over the 105 of a 2-core machine. Two of the plan's savings were then taken: bdrv_tx_typeb_x1 lost its Liberty and stays a drc, lvs, pex and lef cell (the routed block must then use bdrv_tx_typeb_x2 on both lanes, or give x1 its Liberty back), and the x2 row is characterised on the sharpest and slowest input slews only (0.05 and 1.2 ns). With both taken, a clean clone pinned to 2 cores ended in 56 minutes (101.7 core-minutes), its first 30 minutes beside the 6-core run of the same commit, and every configuration signed off. That leaves about 3 core-minutes of the 105, so the routed block of the next stage needs savings of its own: the x2 row's bench alone costs about 5.7 core-minutes a corner.
 
 ## 9. Repository
 
