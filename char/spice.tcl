@@ -25,16 +25,22 @@ namespace eval char {
 # Corners
 # ----------------------------------------------------------------------
 
+# Whole text of a file, or the error missing where it cannot be read
+proc char::read_file {path missing} {
+    if {![file readable $path]} {
+        error $missing
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Every [[corner]] of a limits file as a dict of its keys. Only the flat
 # keys and the inline params table are read, which is all that the
 # corner entries hold.
 proc char::read_corners {path} {
-    if {![file readable $path]} {
-        error "limits file $path is missing"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split [read_file $path "limits file $path is missing"] "\n"]
 
     set corners {}
     set current {}
@@ -123,12 +129,7 @@ proc char::header {corner} {
 # delay, far more in the smallest leakage), so the copy renames every
 # inner node and sorts the elements by the circuit alone.
 proc char::solvable {source target} {
-    if {![file readable $source]} {
-        error "netlist $source is missing"
-    }
-    set handle [open $source]
-    set text [read $handle]
-    close $handle
+    set text [read_file $source "netlist $source is missing"]
 
     set handle [open $target w]
     puts -nonewline $handle [canonical $text $source]
@@ -344,12 +345,7 @@ proc char::ramp {time slew from to} {
 
 # Ports of the subcircuit that a netlist defines
 proc char::ports {path} {
-    if {![file readable $path]} {
-        error "netlist $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path "netlist $path is missing"]
     if {![regexp -nocase -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
         error "$path defines no subcircuit"
     }
@@ -576,12 +572,7 @@ proc char::finished {pipe folder} {
 # or failed measure is an error that names the run, because a missing
 # figure would otherwise leave a hole in a table.
 proc char::read_log {path} {
-    if {![file readable $path]} {
-        error "$path: ngspice wrote no log"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path "$path: ngspice wrote no log"]
 
     set values [dict create]
     foreach line [split $text "\n"] {
