@@ -29,6 +29,17 @@ proc read_text {path} {
     return $text
 }
 
+# Fails unless make characterise has extracted the row and the bias cell
+# and built the row's LEF
+proc require_row {cell} {
+    foreach path [list $::repo/build/extracted/$cell.spice $::repo/build/extracted/bdrv_bias.spice \
+            $::repo/build/lef/$cell.lef] {
+        if {![file readable $path]} {
+            fail "$path is missing (make characterise builds and extracts it)"
+        }
+    }
+}
+
 # The error that script raises, or fail when it raises none
 proc error_of {script} {
     if {![catch {uplevel 1 $script} message]} {

@@ -5,12 +5,7 @@
 source [file dirname [info script]]/../../char_case.tcl
 
 set cell bdrv_tx_typeb_x2
-foreach path [list $repo/build/extracted/$cell.spice $repo/build/extracted/bdrv_bias.spice \
-        $repo/build/lef/$cell.lef] {
-    if {![file readable $path]} {
-        fail "$path is missing (make characterise builds and extracts it)"
-    }
-}
+require_row $cell
 
 # Three slews at one load: the row runs two of them
 set status [catch {
