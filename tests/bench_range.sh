@@ -303,45 +303,6 @@ simulate() {
     run_standin_deck "$run" "$deck" 1.2 3.3 "$run/standins.sp"
 }
 
-# One figure of a run: its single value against the stand-in's, scaled,
-# or no value at all where none is expected. What is wrong goes to
-# figure_problem, which stays empty for a good figure.
-judge_figure() {
-    local figure=$1 source=$2 tolerance=$3 scale=$4 run=$5
-    local value expected values=()
-    figure_problem=""
-
-    mapfile -t values < <(printed_values "$run/stdout" "$figure")
-
-    if [ "$source" = none ]; then
-        if ! value=$(garbled_figure "${values[@]}"); then
-            figure_problem="garbled input still gave $figure = $value"
-        fi
-        return
-    fi
-
-    if [ "$run_status" -ne 0 ]; then
-        figure_problem="ngspice exited $run_status ($run_error)"
-        return
-    fi
-    if [ "${#values[@]}" -ne 1 ]; then
-        figure_problem="${#values[@]} $figure lines, exactly one expected"
-        return
-    fi
-    value=${values[0]}
-    if ! [[ $value =~ $number ]]; then
-        figure_problem="$figure = $value is no number"
-        return
-    fi
-
-    expected=$(awk -v source="$source" -v scale="$scale" \
-        'BEGIN { split(scale, part, "/"); factor = part[1] / (part[2] == "" ? 1 : part[2]); printf "%.6f", source * factor }')
-    if ! awk -v got="$value" -v want="$expected" -v tolerance="$tolerance" \
-        'BEGIN { difference = got - want; exit !(difference <= tolerance && -difference <= tolerance) }'; then
-        figure_problem="$figure = $value, expected $expected within $tolerance"
-    fi
-}
-
 # ----------------------------------------------------------------------
 # One case
 # ----------------------------------------------------------------------
