@@ -1,4 +1,4 @@
-bias: drop, current, start-up and ripple of bdrv_bias under 8 typeb slices
+bias: drop, current, start-up and ripple of bdrv_bias under a row of 8 typeb slices on one termination
 * ======================================================================
 * bias.sp                Bench of the bias cell under a row of slices
 * ======================================================================
@@ -9,7 +9,8 @@ bias: drop, current, start-up and ripple of bdrv_bias under 8 typeb slices
 
 VVDD    VDD    0      {vdd}
 VVSS    VSS    0      0
-VIOVDD  IOVDD  0      pwl(0 0 1u {iovdd})
+* The operating point takes the DC level, the transient the ramp.
+VIOVDD  IOVDD  0      dc {iovdd} pwl(0 0 1u {iovdd})
 VIOVSS  IOVSS  0      0
 
 * D stays low for 10 us, twice the start-up limit, so that VBIAS has
@@ -20,78 +21,32 @@ VD      D      0      pulse(0 {vdd} 10u 0.1n 0.1n 2.4n 5n)
 * Device under test, with its own IOVDD meter
 * ======================================================================
 
-* The pad straps of the bias cell only pass through. They join those of
-* slice 1, which it abuts in a row.
+* The pad straps of the bias cell only pass through, and join the
+* row's pads.
 VIBIAS  IOVDD  IOVDD_BIAS  0
-XDUT    VBIAS IOVDD_BIAS IOVSS VDD VSS PADP1 PADN1 bdrv_bias
+XDUT    VBIAS IOVDD_BIAS IOVSS VDD VSS PADP PADN bdrv_bias
 
 * ======================================================================
-* Slices, each with the standard load
+* Row of 8 slices on the standard load
 * ======================================================================
 
-* Slice 1
-X1      D PADP1 PADN1 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP1     PADP1  CT1    50
-RN1     PADN1  CT1    50
-CCT1    CT1    IOVSS  10p
-CP1     PADP1  IOVSS  2p
-CN1     PADN1  IOVSS  2p
+* Abutment joins the pad straps of every slice, so the 8 slices drive
+* one termination in parallel.
+X1      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X2      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X3      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X4      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X5      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X6      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X7      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
+X8      D PADP PADN VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
 
-* Slice 2
-X2      D PADP2 PADN2 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP2     PADP2  CT2    50
-RN2     PADN2  CT2    50
-CCT2    CT2    IOVSS  10p
-CP2     PADP2  IOVSS  2p
-CN2     PADN2  IOVSS  2p
-
-* Slice 3
-X3      D PADP3 PADN3 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP3     PADP3  CT3    50
-RN3     PADN3  CT3    50
-CCT3    CT3    IOVSS  10p
-CP3     PADP3  IOVSS  2p
-CN3     PADN3  IOVSS  2p
-
-* Slice 4
-X4      D PADP4 PADN4 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP4     PADP4  CT4    50
-RN4     PADN4  CT4    50
-CCT4    CT4    IOVSS  10p
-CP4     PADP4  IOVSS  2p
-CN4     PADN4  IOVSS  2p
-
-* Slice 5
-X5      D PADP5 PADN5 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP5     PADP5  CT5    50
-RN5     PADN5  CT5    50
-CCT5    CT5    IOVSS  10p
-CP5     PADP5  IOVSS  2p
-CN5     PADN5  IOVSS  2p
-
-* Slice 6
-X6      D PADP6 PADN6 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP6     PADP6  CT6    50
-RN6     PADN6  CT6    50
-CCT6    CT6    IOVSS  10p
-CP6     PADP6  IOVSS  2p
-CN6     PADN6  IOVSS  2p
-
-* Slice 7
-X7      D PADP7 PADN7 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP7     PADP7  CT7    50
-RN7     PADN7  CT7    50
-CCT7    CT7    IOVSS  10p
-CP7     PADP7  IOVSS  2p
-CN7     PADN7  IOVSS  2p
-
-* Slice 8
-X8      D PADP8 PADN8 VBIAS IOVDD IOVSS VDD VSS bdrv_slice_typeb
-RP8     PADP8  CT8    50
-RN8     PADN8  CT8    50
-CCT8    CT8    IOVSS  10p
-CP8     PADP8  IOVSS  2p
-CN8     PADN8  IOVSS  2p
+* The termination stands at the far end of the line, off the row's
+* VBIAS, so its pass-through VBIAS strap is tied to IOVDD.
+XTERM   PADP   PADN   CT     IOVDD  IOVSS  IOVDD  VDD    VSS    bdrv_term
+CCT     CT     IOVSS  10p
+CPADP   PADP   IOVSS  2p
+CPADN   PADN   IOVSS  2p
 
 * ======================================================================
 * Transient and figures
@@ -108,22 +63,21 @@ CN8     PADN8  IOVSS  2p
 .control
 save v(VBIAS) v(IOVDD) i(VIBIAS)
 
+* Drop and current at the operating point, D low. The bias cell draws
+* only leakage, and the transient's residue about zero would read as a
+* negative that the sign-off refuses. Both are given to 1 uV and 1 nA.
+op
+let drop_mv = floor((v(IOVDD) - v(VBIAS))*1e6 + 0.5)/1e3
+let current_ua = floor(i(VIBIAS)*1e9 + 0.5)/1e3
+print drop_mv
+print current_ua
+
 * The 50 ns step bound paces only the quiet 10 us. Every edge of D is a
 * breakpoint, so the burst is stepped as finely as its error needs.
 tran 50n 10.03u
 
 * Settled, before the slices switch
-meas tran vbias_settled avg v(VBIAS)   from=9u to=9.9u
-meas tran iovdd_settled avg v(IOVDD)   from=9u to=9.9u
-meas tran bias_settled  avg i(VIBIAS)  from=9u to=9.9u
-
-* Both are given to 1 uV and 1 nA. The bias cell draws only leakage, and
-* the solver's residue about zero would otherwise read as a negative
-* that the sign-off refuses.
-let drop_mv = floor((iovdd_settled - vbias_settled)*1e6 + 0.5)/1e3
-let current_ua = floor(bias_settled*1e9 + 0.5)/1e3
-print drop_mv
-print current_ua
+meas tran vbias_settled avg v(VBIAS) from=9u to=9.9u
 
 * Start-up is counted from the start of the IOVDD ramp, so it includes
 * the 1 us ramp, and ends where VBIAS last enters the 1 percent band

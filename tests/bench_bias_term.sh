@@ -49,7 +49,7 @@ low_hz=1e6
 # ----------------------------------------------------------------------
 
 bias_kinds=(nominal ripple_down drop_past current_past startup_past ripple_past
-    leakage no_cell no_slice missing_port slice_missing_port)
+    leakage row_load no_cell no_slice no_term missing_port slice_missing_port)
 term_kinds=(nominal unequal r_high r_low bw_past no_cell missing_port)
 
 # Bias stand-ins: feed, load and bleed resistance (ohm, 0 where there is
@@ -64,10 +64,20 @@ declare -A bias_standin=(
     [startup_past]="50e3 10e6 100e3 19.6e-12 0.05e-12 1 0"
     [ripple_past]="50e3 10e6 100e3 10e-12 0.0675e-12 1 0"
     [leakage]="50e3 0 0 10e-12 0.05e-12 1 -0.3e-9"
+    [row_load]="50e3 10e6 100e3 10e-12 0.05e-12 0.97561 0"
     [no_cell]=none
     [no_slice]=none
+    [no_term]=none
     [missing_port]=none
     [slice_missing_port]=none
+)
+
+# The row_load kick follows the pads, whose edges the bench's step
+# control integrates about 0.4 percent high (38.39 mV against 38.22 mV,
+# and 38.22 mV with a 2 ps step bound). Its 0.5 mV still tells a row on
+# one termination (38.2 mV) from slices on loads of their own (32.7 mV).
+declare -A bias_ripple_tolerance=(
+    [row_load]=0.5
 )
 
 # Termination stand-ins: arm resistances (ohm) and the capacitance
@@ -91,8 +101,8 @@ number='^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$'
 # Drop (mV), current (uA), start-up (us) and ripple (mV) of a linear bias
 # stand-in. VBIAS is a first-order lag of the IOVDD ramp, scaled by the
 # divider, and every edge of D steps it by the coupled charge, which then
-# decays with the same time constant. Drop and current are rounded to
-# 1 uV and 1 nA, as the bench gives them.
+# decays with the same time constant. Drop and current are those of the
+# operating point, rounded to 1 uV and 1 nA, as the bench gives them.
 bias_figures() {
     awk -v feed="$1" -v load="$2" -v bleed="$3" -v decoupling="$4" -v kick="$5" \
         -v step="$6" -v leak="$7" -v iovdd="$iovdd" -v ramp="$ramp" -v start="$burst_start" \
@@ -119,8 +129,8 @@ bias_figures() {
 
             settled = final * (1 - lag * tau * (exp(-settled_from / tau) - exp(-settled_to / tau)) \
                 / (settled_to - settled_from))
-            drop = given((iovdd - settled) * 1e3)
-            current = given(((iovdd - settled) / feed + (bleed > 0 ? iovdd / bleed : 0) + leak) * 1e6)
+            drop = given((iovdd - final) * 1e3)
+            current = given(((iovdd - final) / feed + (bleed > 0 ? iovdd / bleed : 0) + leak) * 1e6)
             startup = -tau * log((1 - 0.99 * settled / final) / lag) * 1e6
 
             high = level(ripple_from)
@@ -271,7 +281,8 @@ run_bias_case() {
     local standin=$cases/bias_$kind.sp
     local run=$work_root/bias_$kind
     local figures=(drop_mv current_ua startup_us ripple_mv)
-    local tolerances=("$drop_tolerance" "$current_tolerance" "$startup_tolerance" "$ripple_tolerance")
+    local tolerances=("$drop_tolerance" "$current_tolerance" "$startup_tolerance"
+        "${bias_ripple_tolerance[$kind]:-$ripple_tolerance}")
     local problem parameters=() expected=() index
 
     [ -f "$standin" ] || { fail_all "$name" "tests/cases/bias_term/bias_$kind.sp is missing" "${figures[@]}"; return; }

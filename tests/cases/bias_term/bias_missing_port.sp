@@ -23,3 +23,8 @@ RSUPPLY IOVDD  IOVSS  1.65k
 BKICK   KICK   IOVSS  V = v(D, VSS)/v(VDD, VSS)
 CKICK   KICK   VBIAS  0.05p
 .ends
+
+.subckt bdrv_term PADP PADN CT IOVDD IOVSS VBIAS VDD VSS
+RP      PADP   CT     50
+RN      CT     PADN   50
+.ends

@@ -8,3 +8,8 @@ RLOAD   VBIAS  IOVSS  10meg
 CDEC    VBIAS  IOVSS  10p
 RBLEED  IOVDD  IOVSS  100k
 .ends
+
+.subckt bdrv_term PADP PADN CT IOVDD IOVSS VBIAS VDD VSS
+RP      PADP   CT     50
+RN      CT     PADN   50
+.ends

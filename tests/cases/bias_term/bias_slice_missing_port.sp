@@ -19,3 +19,8 @@ RN      SRCN   PADN   1
 * 2 mA from IOVDD, outside the meter of the bias cell
 RSUPPLY IOVDD  IOVSS  1.65k
 .ends
+
+.subckt bdrv_term PADP PADN CT IOVDD IOVSS VBIAS VDD VSS
+RP      PADP   CT     50
+RN      CT     PADN   50
+.ends
