@@ -21,8 +21,8 @@ module bdrv_slice_island (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.0828, 0.848893);
-        (D => PADN) = (1.08119, 0.841757);
+        (D => PADP) = (1.04306, 0.959599);
+        (D => PADN) = (1.04892, 0.991917);
     endspecify
 
 endmodule

@@ -30,10 +30,15 @@ XLH_N   LS      VDDOFF IOVSS  IOVSS  sg13_hv_nmos w=1u    l=0.45u ng=1  m=1
 
 * Buffers: LSB_BUF feeds the PADP half, LS_BUF the PADN half. Both are
 * skewed towards the edges that follow D falling (XLB_P_P, XLB_N_N),
-* because that edge reaches the latch one inverter (XLI) later.
-XLB_P_P LSB_BUF LS     IOVDD  IOVDD  sg13_hv_pmos w=3.5u  l=0.45u ng=1  m=1
+* because that edge reaches the latch one inverter (XLI) later. Their
+* PMOS are weak, so a buffer output rises late, after the fast falling
+* latch node, and falls early, on the slow rising one. The pull-down of
+* one half then starts with the pull-up of the other, the pads' common
+* mode holds through an edge, and the cascode gates return to VBIAS the
+* charge they take from it.
+XLB_P_P LSB_BUF LS     IOVDD  IOVDD  sg13_hv_pmos w=1.75u l=0.45u ng=1  m=1
 XLB_P_N LSB_BUF LS     IOVSS  IOVSS  sg13_hv_nmos w=2.15u l=0.45u ng=1  m=1
-XLB_N_P LS_BUF  LSB    IOVDD  IOVDD  sg13_hv_pmos w=2.6u  l=0.45u ng=1  m=1
+XLB_N_P LS_BUF  LSB    IOVDD  IOVDD  sg13_hv_pmos w=1.3u  l=0.45u ng=1  m=1
 XLB_N_N LS_BUF  LSB    IOVSS  IOVSS  sg13_hv_nmos w=3u    l=0.45u ng=1  m=1
 
 * ======================================================================

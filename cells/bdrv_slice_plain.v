@@ -21,8 +21,8 @@ module bdrv_slice_plain (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.06555, 0.827185);
-        (D => PADN) = (1.06345, 0.819772);
+        (D => PADP) = (1.0257, 0.938207);
+        (D => PADN) = (1.03112, 0.970284);
     endspecify
 
 endmodule

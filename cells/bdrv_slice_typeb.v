@@ -21,8 +21,8 @@ module bdrv_slice_typeb (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.09071, 0.857725);
-        (D => PADN) = (1.08854, 0.851485);
+        (D => PADP) = (1.05099, 0.97101);
+        (D => PADN) = (1.05628, 1.00496);
     endspecify
 
 endmodule

@@ -42,6 +42,13 @@ FIGURE_NAMES = {
     "bw_ghz":     "Bandwidth",
 }
 
+# Bench definitions that say more of the set-up than the specification's
+# own words do
+DEFINITIONS = {
+    "ripple_mv":  "VBIAS peak to peak, 8 typeb slices of one row on one termination, "
+                  "switching 1010 at 400 Mb/s",
+}
+
 CELL_FUNCTIONS = {
     "bdrv_slice_plain":  "slice, drains contacted and strapped to the pad",
     "bdrv_slice_island": "slice, NMOS drain reaches the pad through a ballast and island",
@@ -835,8 +842,12 @@ def block_section(doc, config, figures, statuses, run):
         doc.paragraph(f"The figures of {cell} are given below.")
         doc.table(["Figure", "Unit"] + [condition_label(item) for item in conditions]
                   + ["Limit", "Status"], rows)
-        definitions = [[FIGURE_NAMES.get(spec["figure"].split(".", 1)[1], spec["figure"]),
-                        spec["about"]] for spec in bench_specs(config, bench) if spec.get("about")]
+        definitions = []
+        for spec in bench_specs(config, bench):
+            name = spec["figure"].split(".", 1)[1]
+            if spec.get("about"):
+                definitions.append([FIGURE_NAMES.get(name, spec["figure"]),
+                                    DEFINITIONS.get(name, spec["about"])])
         if definitions:
             doc.paragraph("The figures are defined as follows.")
             doc.table(["Figure", "Definition"], definitions)

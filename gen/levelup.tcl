@@ -12,9 +12,9 @@ namespace eval bdrv {
         XLP_P   sg13_hv_pmos 1.2  0.45 1
         XLP_N   sg13_hv_pmos 1.2  0.45 1
         XLB_P_N sg13_hv_nmos 2.15 0.45 1
-        XLB_P_P sg13_hv_pmos 3.5  0.45 1
+        XLB_P_P sg13_hv_pmos 1.75 0.45 1
         XLB_N_N sg13_hv_nmos 3    0.45 1
-        XLB_N_P sg13_hv_pmos 2.6  0.45 1
+        XLB_N_P sg13_hv_pmos 1.3  0.45 1
         XLV_N   sg13_hv_nmos 1    0.45 1
         XLH_N   sg13_hv_nmos 1    0.45 1
         XLV_P   sg13_hv_pmos 0.3  7.5  1
