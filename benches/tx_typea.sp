@@ -259,7 +259,7 @@ print short_ma
 
 * IOVDD rises from 0 V in 1 us with VDD at 0 V and D low, from an
 * operating point with every supply at 0 V. VBIAS comes up through the
-* RC of bdrv_bias in about 1.35 us (5 us limit), so PADP - PADN is read
+* RC of bdrv_bias in about 3.2 us (5 us limit), so PADP - PADN is read
 * at 10 us, twice that limit, where a bias cell at its limit has settled
 * as well.
 alter EPATTERN gain = 0

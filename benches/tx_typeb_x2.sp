@@ -280,7 +280,7 @@ alter VFORCEN dc = 0
 
 * IOVDD rises from 0 V in 1 us with VDD at 0 V and D low, from an
 * operating point with every supply at 0 V. VBIAS comes up through the
-* RC of bdrv_bias in about 1.35 us (5 us limit), so PADP - PADN is read
+* RC of bdrv_bias in about 3.2 us (5 us limit), so PADP - PADN is read
 * at 10 us, twice that limit, where a bias cell at its limit has settled
 * as well.
 alter EPATTERN gain = 0
@@ -290,7 +290,11 @@ alter VVDD dc = 0
 * pwl, so both are set.
 alter VIOVDD dc = 0
 alter VIOVDD pwl = [ 0 0 1u $&iovdd_level ]
-tran 50n 10u
+* The step is bounded at 20 ns, as in the slice benches. Unbounded, the
+* pad diodes (dpantenna, whose model carries a long transit time) of the
+* two slices stalled the run with "Timestep too small" a quarter of the
+* way up the ramp.
+tran 50n 10u 0 20n
 let off_diff = v(PADP) - v(PADN)
 meas tran vddoff_v find off_diff at=10u
 quit
