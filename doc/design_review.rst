@@ -8,7 +8,8 @@ Design review
 The findings R1 to R7 are those of "Design review of the first-release
 plan", written before design work began.
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
-findings B1 to B8 were found while the cells were built. The
+findings B1 to B8 were found while the cells were built, and B9 by a
+bench of a row on one termination. The
 findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
 random parameter sets accepted by the generator showed in drc and lvs.
@@ -391,6 +392,12 @@ is not built yet is named as the one that will carry the check.
      - Rows bias_ripple and bias_ripple_temps (bias bench on the extracted
        bdrv_bias with 8 extracted typeb slices), which also stands in for
        the bias cell's logic, and the area row area_typeb.
+   * - B9
+     - A row of 8 typeb slices on one termination moved VBIAS 62.7 mV
+       at tt and 76.9 mV at ff.
+     - high
+     - Level-up buffers with weak PMOS, so both halves switch together.
+     - Rows bias_ripple, bias_ripple_temps; case bias_term/bias_row_load.
    * - C6
      - A 0.74 um Metal2 column necked to 0.52 um over 0.2 um of length
        passed the current check at 0.933, while a hand calculation gives

@@ -25,7 +25,7 @@ Every committed cell has a LEF abstract in lef/. The slices, bdrv_bias and bdrv_
 
 ## 3. Slice layout
 
-Every slice is 39.84 um wide (83 tracks of the 0.48 um Metal2 grid) and 135.54 um tall (5,400 um2), whatever its style: the pitch is set by the ballasted output row, so the four styles of the same sizes are interchangeable in a row. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap over the VBIAS decoupling row, the output row, the pre-driver NMOS beside a second decoupling device, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, a diode row, the pad strap and the IOVDD strap at the outer edge. The level-up stage, the two buffers after its latch and the VDD-present stage fill the band around the axis.
+Every slice is 39.84 um wide (83 tracks of the 0.48 um Metal2 grid) and 133.94 um tall (5,336 um2), whatever its style: the pitch is set by the ballasted output row, so the four styles of the same sizes are interchangeable in a row. The PADP half lies above the VBIAS axis and the PADN half is its mirror image below. From the axis outwards each half holds the IOVSS strap over the VBIAS decoupling row, the output row, the pre-driver NMOS beside a second decoupling device, a 3 um wiring gap, MP beside the pre-driver PMOS in one IOVDD well with its tie row, a diode row, the pad strap and the IOVDD strap at the outer edge. The level-up stage, the two buffers after its latch and the VDD-present stage fill the band around the axis.
 
 In the output row each finger of the switch MNS and its finger of the cascode MNC share one diffusion (S, MNS gate, MID, MNC gate, drain), so the MID current never leaves the silicon; the MID columns are joined only by a thin band for LVS. MNS gates are contacted at the top end of the row and MNC gates (VBIAS) at the bottom end. The styles differ as below.
 
@@ -43,17 +43,17 @@ Every horizontal strap runs the full width, so slices placed side by side share 
 | Pin   | Layer     | Shape                                            | Direction |
 |-------|-----------|--------------------------------------------------|-----------|
 | D     | Metal2    | x 0.6 to 1.6, y 0 to 0.6                         | input     |
-| VBIAS | Metal4    | full width, y 67.27 to 68.27                     | input     |
-| PADP  | TopMetal1 | full width, y 126.54 to 129.54                   | output    |
-| PADP  | Metal5    | x 0.3 to 39.54, y 125.74 to 129.04               | output    |
+| VBIAS | Metal4    | full width, y 66.47 to 67.47                     | input     |
+| PADP  | TopMetal1 | full width, y 124.94 to 127.94                   | output    |
+| PADP  | Metal5    | x 0.3 to 39.54, y 124.14 to 127.44               | output    |
 | PADN  | TopMetal1 | full width, y 6.00 to 9.00                       | output    |
 | PADN  | Metal5    | x 0.3 to 39.54, y 6.50 to 9.80                   | output    |
-| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 131.54 to 135.54      | power     |
-| IOVDD | Metal3    | x 37.54 to 39.54, y 57.77 to 75.86 (right spine) | power     |
-| IOVSS | TopMetal1 | full width, y 45.92 to 48.92 and 86.62 to 89.62  | ground    |
-| IOVSS | Metal3    | x 0.3 to 2.3, y 60.48 to 77.77 (left spine)      | ground    |
-| VDD   | TopMetal1 | full width, y 75.72 to 77.72                     | power     |
-| VDD   | Metal2    | full width, y 76.62 to 77.42                     | power     |
+| IOVDD | TopMetal1 | full width, y 0 to 4.0 and 129.94 to 133.94      | power     |
+| IOVDD | Metal3    | x 37.54 to 39.54, y 57.77 to 73.31 (right spine) | power     |
+| IOVSS | TopMetal1 | full width, y 45.92 to 48.92 and 85.02 to 88.02  | ground    |
+| IOVSS | Metal3    | x 0.3 to 2.3, y 59.68 to 76.17 (left spine)      | ground    |
+| VDD   | TopMetal1 | full width, y 74.12 to 76.12                     | power     |
+| VDD   | Metal2    | full width, y 75.02 to 75.82                     | power     |
 | VSS   | TopMetal1 | full width, y 57.82 to 59.82                     | ground    |
 | VSS   | Metal2    | full width, y 58.12 to 58.92                     | ground    |
 
@@ -66,17 +66,19 @@ A block reaches every TopMetal1 strap with a TopMetal2 strap of the same net lai
 | IOVDD | 0.00 to 4.00                          | 4.00       | 2.00                         |
 | PADN  | 6.00 to 9.00                          | 3.00       | 36.92                        |
 | IOVSS | 45.92 to 48.92                        | 3.00       | 8.90                         |
-| VSS   | 57.82 to 59.82                        | 2.00       | 15.90                        |
-| VDD   | 75.72 to 77.72                        | 2.00       | 8.90                         |
-| IOVSS | 86.62 to 89.62                        | 3.00       | 36.92                        |
-| PADP  | 126.54 to 129.54                      | 3.00       | 2.00                         |
-| IOVDD | 131.54 to 135.54                      | 4.00       |                              |
+| VSS   | 57.82 to 59.82                        | 2.00       | 14.30                        |
+| VDD   | 74.12 to 76.12                        | 2.00       | 8.90                         |
+| IOVSS | 85.02 to 88.02                        | 3.00       | 36.92                        |
+| PADP  | 124.94 to 127.94                      | 3.00       | 2.00                         |
+| IOVDD | 129.94 to 133.94                      | 4.00       |                              |
 
 IOVDD and IOVSS also have a small Metal3 pin on their spines where these cross the axis. It lies under the obstructions and is not meant to be reached by a router. signoff's RC extraction gives every net one port node, at the last port label made, and with that node on one half's outer strap the other half reached it through the whole spine (8.6 ohm more pull-up and 6.6 ohm more pull-down resistance in the first typeb build), so the output common-mode level stepped by 105 mV between the two states. From the axis both halves see the same path, and the common-mode step of the extracted slices falls to about 1 mV. In a block each half is fed at its own strap, which the bench's single port cannot show, so the benches read both halves slightly weaker than a block sees them.
 
-### 3.1 VBIAS decoupling
+### 3.1 VBIAS decoupling and edge balance
 
-Every half decouples VBIAS to IOVSS with thick-oxide MOS capacitors (sg13_hv_nmos, gate on VBIAS, source, drain and bulk on IOVSS): a row of 7 fingers of 10 um by 4.74 um under the inner IOVSS strap, whose Metal3 widens over the row and joins the band's IOVSS spine, and 3 fingers of 5.64 um by 4.05 um beside the pre-driver NMOS. That is 400 um2 of gate per half, about 3.5 pF per slice at 3.3 V. The cascode gates of a row inject charge into VBIAS at every edge of D, and a row of 8 slices on one bdrv_bias then holds about 28 pF. The kit's thick-oxide NMOS model has a gate resistance in every device instance, so the capacitance is split into many fingers. The capacitor sizes follow the pitch, and the schematic of a range variant carries the sizes drawn for it.
+Every half decouples VBIAS to IOVSS with thick-oxide MOS capacitors (sg13_hv_nmos, gate on VBIAS, source, drain and bulk on IOVSS): a row of 7 fingers of 10 um by 4.74 um under the inner IOVSS strap, whose Metal3 widens over the row and joins the band's IOVSS spine, and 3 fingers of 5.64 um by 4.05 um beside the pre-driver NMOS. That is 400 um2 of gate per half, about 3.5 pF per slice at 3.3 V, so a row of 8 slices and its bdrv_bias hold about 34 pF. The kit's thick-oxide NMOS model has a gate resistance in every device instance, so the capacitance is split into many fingers. The capacitor sizes follow the pitch, and the schematic of a range variant carries the sizes drawn for it.
+
+At every edge of D the cascode gates take charge from VBIAS through their overlap and channel capacitance, and give it back as their drains and sources settle. The two halves switch in opposite directions, so their charge cancels only while the pull-down of one half starts with the pull-up of the other. Where one half leads, the pads' common mode dips at the edge, and in a row on one termination, whose 8 slices drive the pads together, VBIAS dips with it. The level-up latch pulls its falling node down through its wide NMOS and its rising node up through a weak PMOS, so the buffer that follows the falling node would switch first, and that half always pulls down. The two buffers after the latch therefore have weak PMOS (XLB_P_P 1.75 um and XLB_N_P 1.3 um against NMOS of 2.15 um and 3 um): a buffer output rises late, after the fast falling node, and falls early, on the slow rising one, so both halves switch together. The ripple of section 7.3 is the residue of that balance and of the decoupling.
 
 ### 3.2 Core supply off
 
@@ -90,7 +92,7 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row_pairs and of the committed drive rows. `make current` runs it on the four slices, bdrv_term, bdrv_row_pairs, bdrv_tx_typeb_x1 and bdrv_tx_typeb_x2, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-20 at commit 8b315a1 the highest ratio is 0.892 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row_pairs and the drive rows, on the 3 um TopMetal1 pad straps.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row_pairs and of the committed drive rows. `make current` runs it on the four slices, bdrv_term, bdrv_row_pairs, bdrv_tx_typeb_x1 and bdrv_tx_typeb_x2, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-21 at commit 5e3312c the highest ratio is 0.892 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row_pairs and the drive rows, on the 3 um TopMetal1 pad straps.
 
 ### 3.4 Ballast
 
@@ -106,11 +108,11 @@ The bias cell and the termination are drawn on the tracks of the default slice, 
 
 | Cell      | Size (um)        | Contents                                                                                         |
 |-----------|------------------|--------------------------------------------------------------------------------------------------|
-| bdrv_bias | 39.84 by 135.54  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
-| bdrv_term | 54.24 by 135.54  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
-| bdrv_tx_typeb_x1 | 79.68 by 135.54 | bdrv_bias and one bdrv_slice_typeb abutted and flattened; VBIAS inside, with no pin |
-| bdrv_tx_typeb_x2 | 119.52 by 135.54 | bdrv_bias and two bdrv_slice_typeb; one D pin for both slices; VBIAS inside, with no pin |
-| bdrv_row_pairs | 825.60 by 135.54 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
+| bdrv_bias | 39.84 by 133.94  | rppd of 0.5 um by 30 um from IOVDD to VBIAS; thick-oxide MOS capacitors of 336 um by 4 um from VBIAS to IOVSS (about 6 pF) |
+| bdrv_term | 54.24 by 133.94  | two rppd arms of 49 um by 8.57 um (about 47 ohm each, 99 ohm with the wiring), PADP to CT and CT to PADN; 144 contacts on every head |
+| bdrv_tx_typeb_x1 | 79.68 by 133.94 | bdrv_bias and one bdrv_slice_typeb abutted and flattened; VBIAS inside, with no pin |
+| bdrv_tx_typeb_x2 | 119.52 by 133.94 | bdrv_bias and two bdrv_slice_typeb; one D pin for both slices; VBIAS inside, with no pin |
+| bdrv_row_pairs | 825.60 by 133.94 | bdrv_term, bdrv_bias, 17 slices in which every ordered pair of styles abuts once, and bdrv_term, abutted and flattened; one D pin for all slices; CT_LEFT and CT_RIGHT; VBIAS inside, with no pin |
 
 Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA within the kit's 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8) and holds at least 142 contacts at 0.3 mA per cut in the single row of cuts that the kit's rppd generator draws. Magic writes no EXTBlock for rppd, so the build adds it to the GDS (gen/extblock.py) as the resistor's poly grown by 0.18 um. The centre tap between the arms runs on Metal3 and Metal5 stripes across the middle of the cell, under the TopMetal1 straps.
 
@@ -165,12 +167,12 @@ The generator must give a clean slice for every parameter set that it accepts. A
 
     make range
 
-and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The two newest, bdrv_range_pair_typea and bdrv_range_pair_typeb, hold typea and typeb at two NMOS fingers, where the pad islands of the narrow output row and the drain trunk to MP once failed drc and lvs. The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The CI run of 2026-12-20 at commit 8b315a1 (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, on the RC-extracted netlists.
+and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The two newest, bdrv_range_pair_typea and bdrv_range_pair_typeb, hold typea and typeb at two NMOS fingers, where the pad islands of the narrow output row and the drain trunk to MP once failed drc and lvs. The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The CI run of 2026-12-21 at commit 5e3312c (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, on the RC-extracted netlists.
 
 | Row           | tt       | ss      | ff       | Limit           | Variant                |
 |---------------|----------|---------|----------|-----------------|------------------------|
 | range_swing   | 0.167 V  |         |          | at least 0.05 V | bdrv_range_floor_plain |
-| range_current | 11.44 mA | 7.20 mA | 16.08 mA | at most 18 mA   | bdrv_range_fine_plain  |
+| range_current | 11.45 mA | 7.20 mA | 16.09 mA | at most 18 mA   | bdrv_range_fine_plain  |
 
 The current check judges the library cells at the rated 18 mA. Run on the weaker range variants at that current, it fails bdrv_range_wide_island, bdrv_range_floor_island, bdrv_range_long_typeb and the two pair variants, whose output paths are narrower but whose measured currents are far lower (2.1 mA for bdrv_range_pair_typeb at tt); the check does not yet judge a variant at its own current, so the range variants are held to range_current only.
 
@@ -191,30 +193,30 @@ The build and tests need:
 
 ### 7.1 Slices
 
-The tx benches drive the slice with VBIAS from bdrv_bias and into the standard load, bdrv_term with its centre tap on 10 pF and 2 pF on each pad. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge), the average IOVDD current over 8 bits of 1010 at 100 Mb/s, the highest rate of the list 400, 500, 600, 700, 800, 1000, 1200 and 1500 Mb/s whose 8-bit 1010 burst reaches 80 percent of the settled swing, the short-circuit current (the largest of four operating points, each holding a driven pad at the opposite rail), the steps of the output common-mode level and of the swing magnitude between the two settled states, and PADP - PADN settled 10 us after IOVDD rises in 1 us with VDD and D at 0 V. The figures below come from the CI run of 2026-12-20 at commit 8b315a1, pinned to 6 cores (`signoff run signoff/bdrv.toml`, verdict SIGNOFF PASS), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+The tx benches drive the slice with VBIAS from bdrv_bias and into the standard load, bdrv_term with its centre tap on 10 pF and 2 pF on each pad. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge), the average IOVDD current over 8 bits of 1010 at 100 Mb/s, the highest rate of the list 400, 500, 600, 700, 800, 1000, 1200 and 1500 Mb/s whose 8-bit 1010 burst reaches 80 percent of the settled swing, the short-circuit current (the largest of four operating points, each holding a driven pad at the opposite rail), the steps of the output common-mode level and of the swing magnitude between the two settled states, and PADP - PADN settled 10 us after IOVDD rises in 1 us with VDD and D at 0 V. The figures below come from the CI run of 2026-12-21 at commit 5e3312c, pinned to 6 cores (`signoff run signoff/bdrv.toml`, verdict SIGNOFF PASS), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
 | Corner           | Style  | Swing   | Delay    | Current  | Rate      | Short    | CM step  | Swing step | VDD off  |
 |------------------|--------|---------|----------|----------|-----------|----------|----------|------------|----------|
-| tt, 27 C, 3.3 V  | plain  | 1.131 V | 0.838 ns | 11.19 mA | 1000 Mb/s | 16.53 mA | 0.083 mV | 0.026 mV   | -1.131 V |
-| tt, 27 C, 3.3 V  | island | 1.126 V | 0.847 ns | 11.15 mA | 1000 Mb/s | 16.53 mA | 0.094 mV | 0.030 mV   | -1.126 V |
-| tt, 27 C, 3.3 V  | typea  | 1.117 V | 0.853 ns | 11.06 mA | 1000 Mb/s | 16.50 mA | 0.164 mV | 0.056 mV   | -1.117 V |
-| tt, 27 C, 3.3 V  | typeb  | 1.117 V | 0.853 ns | 11.06 mA | 1000 Mb/s | 16.50 mA | 0.166 mV | 0.056 mV   | -1.117 V |
-| ss, 125 C, 3.0 V | plain  | 0.784 V | 1.369 ns | 6.93 mA  | 700 Mb/s  | 9.33 mA  | 0.047 mV | 0.008 mV   | -0.784 V |
-| ss, 125 C, 3.0 V | island | 0.782 V | 1.380 ns | 6.92 mA  | 700 Mb/s  | 9.33 mA  | 0.053 mV | 0.010 mV   | -0.782 V |
-| ss, 125 C, 3.0 V | typea  | 0.778 V | 1.389 ns | 6.88 mA  | 700 Mb/s  | 9.32 mA  | 0.107 mV | 0.024 mV   | -0.778 V |
-| ss, 125 C, 3.0 V | typeb  | 0.778 V | 1.389 ns | 6.88 mA  | 700 Mb/s  | 9.32 mA  | 0.109 mV | 0.024 mV   | -0.778 V |
-| ff, -40 C, 3.6 V | plain  | 1.486 V | 0.598 ns | 16.38 mA | 1500 Mb/s | 26.29 mA | 0.115 mV | 0.050 mV   | -1.486 V |
-| ff, -40 C, 3.6 V | island | 1.476 V | 0.603 ns | 16.28 mA | 1500 Mb/s | 26.28 mA | 0.129 mV | 0.058 mV   | -1.476 V |
-| ff, -40 C, 3.6 V | typea  | 1.457 V | 0.608 ns | 16.08 mA | 1500 Mb/s | 26.22 mA | 0.215 mV | 0.103 mV   | -1.457 V |
-| ff, -40 C, 3.6 V | typeb  | 1.457 V | 0.608 ns | 16.08 mA | 1500 Mb/s | 26.22 mA | 0.217 mV | 0.103 mV   | -1.457 V |
+| tt, 27 C, 3.3 V  | plain  | 1.132 V | 0.895 ns | 11.24 mA | 1500 Mb/s | 16.54 mA | 0.070 mV | 0.021 mV   | -1.132 V |
+| tt, 27 C, 3.3 V  | island | 1.127 V | 0.900 ns | 11.20 mA | 1500 Mb/s | 16.53 mA | 0.076 mV | 0.024 mV   | -1.127 V |
+| tt, 27 C, 3.3 V  | typea  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.146 mV | 0.049 mV   | -1.117 V |
+| tt, 27 C, 3.3 V  | typeb  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.148 mV | 0.049 mV   | -1.117 V |
+| ss, 125 C, 3.0 V | plain  | 0.784 V | 1.442 ns | 6.98 mA  | 1000 Mb/s | 9.34 mA  | 0.022 mV | 0.013 mV   | -0.785 V |
+| ss, 125 C, 3.0 V | island | 0.782 V | 1.449 ns | 6.97 mA  | 1000 Mb/s | 9.33 mA  | 0.021 mV | 0.015 mV   | -0.782 V |
+| ss, 125 C, 3.0 V | typea  | 0.778 V | 1.461 ns | 6.93 mA  | 1000 Mb/s | 9.32 mA  | 0.077 mV | 0.028 mV   | -0.778 V |
+| ss, 125 C, 3.0 V | typeb  | 0.778 V | 1.462 ns | 6.93 mA  | 1000 Mb/s | 9.32 mA  | 0.079 mV | 0.028 mV   | -0.778 V |
+| ff, -40 C, 3.6 V | plain  | 1.486 V | 0.633 ns | 16.43 mA | 1500 Mb/s | 26.30 mA | 0.090 mV | 0.039 mV   | -1.486 V |
+| ff, -40 C, 3.6 V | island | 1.477 V | 0.638 ns | 16.33 mA | 1500 Mb/s | 26.29 mA | 0.100 mV | 0.045 mV   | -1.477 V |
+| ff, -40 C, 3.6 V | typea  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.187 mV | 0.089 mV   | -1.458 V |
+| ff, -40 C, 3.6 V | typeb  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.188 mV | 0.088 mV   | -1.458 V |
 
-The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt, and 500 Mb/s at every corner for typeb, the block's bit rate), a short-circuit current of at most 40 mA, steps of at most 50 mV, and a VDD-off level of -0.5 V or below. At tt over the datasheet temperatures typeb gives 1.260, 1.117 and 0.940 V of swing, 0.754, 0.853 and 1.014 ns of delay, 1200, 1000 and 800 Mb/s and common-mode steps of 0.184, 0.166 and 0.136 mV at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms would give. doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
+The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt, and 500 Mb/s at every corner for typeb, the block's bit rate), a short-circuit current of at most 40 mA, steps of at most 50 mV, and a VDD-off level of -0.5 V or below. At tt over the datasheet temperatures typeb gives 1.260, 1.117 and 0.940 V of swing, 0.798, 0.909 and 1.082 ns of delay, 1500, 1500 and 1200 Mb/s and common-mode steps of 0.161, 0.148 and 0.127 mV at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms would give. doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
 
 The swing is compared once with a hand calculation (tests/swing_hand.py, tests/run group swing_hand): a DC sweep of the extracted typeb slice gives the chord on-resistances up and down at each level, and the divider of IOVDD over them and the 100 ohm load must meet the bench's swing within 10 percent. The common-mode and swing steps are compared with a hand calculation from four pad voltages in the tests/run group bench (cases balance_inside and balance_past of every style).
 
 ### 7.2 Liberty
 
-char/characterise.tcl characterises each slice and the x2 row on the netlists that `signoff extract` writes, as the kit's pad Liberty describes a pad: D to PADP (positive unate) and PADN (negative unate) into 0.5 pF and 10 pF with no termination, delay at 50 percent and slew at 10 and 90 percent of each pin's own supply. The slices take D slews of 0.05, 0.4 and 1.2 ns with VBIAS fed by bdrv_bias, and the row, which holds its own bias cell, takes 0.05 and 1.2 ns with no fixture of its own. A VBIAS step on each slice gives its VBIAS pin capacitance (3.96 pF for typeb at tt, against 3.84 pF from 872 um2 of thick-oxide gate at 227 um2 per pF). Each point is one ngspice run of one thread in its own folder, 96 runs in all, in parallel up to the core count. It writes lib/bdrv_tt_1p2V_3p3V_27C.lib, lib/bdrv_ss_1p08V_3p0V_125C.lib and lib/bdrv_ff_1p32V_3p6V_m40C.lib, with the row marked dont_use, and char/verilog.tcl writes the Verilog models with `specify` delays from the typical Liberty. In the CI run at commit 8b315a1 signoff's liberty check passed 116 of 116 items, arcs 210 of 210 and logic 63 of 63. One delay point is compared with an independent deck in the tests (tests/run case char/independent_delay).
+char/characterise.tcl characterises each slice and the x2 row on the netlists that `signoff extract` writes, as the kit's pad Liberty describes a pad: D to PADP (positive unate) and PADN (negative unate) into 0.5 pF and 10 pF with no termination, delay at 50 percent and slew at 10 and 90 percent of each pin's own supply. The slices take D slews of 0.05, 0.4 and 1.2 ns with VBIAS fed by bdrv_bias, and the row, which holds its own bias cell, takes 0.05 and 1.2 ns with no fixture of its own. A VBIAS step on each slice gives its VBIAS pin capacitance (3.96 pF for typeb at tt, against 3.84 pF from 872 um2 of thick-oxide gate at 227 um2 per pF). Each point is one ngspice run of one thread in its own folder, 96 runs in all, in parallel up to the core count. It writes lib/bdrv_tt_1p2V_3p3V_27C.lib, lib/bdrv_ss_1p08V_3p0V_125C.lib and lib/bdrv_ff_1p32V_3p6V_m40C.lib, with the row marked dont_use, and char/verilog.tcl writes the Verilog models with `specify` delays from the typical Liberty. In the CI run at commit 5e3312c signoff's liberty check passed 116 of 116 items, arcs 210 of 210 and logic 63 of 63. One delay point is compared with an independent deck in the tests (tests/run case char/independent_delay).
 
 Magic's RC extraction names its tap nodes and orders its elements differently from run to run, and ngspice's answers move with that order within its tolerances (delays by up to 0.18 percent, the VDD leakage by 16 percent), so a clean clone rewrote the committed Liberty with figures up to 0.21 percent apart. The characteriser therefore simulates a canonical copy of each netlist, its nodes named from the circuit alone and its elements sorted, and six extractions of each cell gave byte-identical copies. The determinism group of tests/run holds it with a relabelled netlist that must give the same Liberty text.
 
@@ -224,14 +226,14 @@ The bias cell and termination benches give, in the same run:
 
 | Row              | tt        | ss        | ff        | tt, -40 to 125 C     | Limit             |
 |------------------|-----------|-----------|-----------|----------------------|-------------------|
-| bias_drop        | 1 mV      | 3 mV      | 0 mV      | 1 mV                 | at most 50 mV     |
+| bias_drop        | 0 mV      | 0 mV      | 0 mV      | 0 mV                 | at most 50 mV     |
 | bias_current     | 0 uA      | 0 uA      | 0 uA      | 0 uA                 | at most 100 uA    |
-| bias_startup     | 3.22 us   | 3.41 us   | 3.04 us   | 3.20 to 3.26 us      | at most 5 us      |
-| bias_ripple      | 29.4 mV   | 20.6 mV   | 38.2 mV   | 25.4 to 32.8 mV      | at most 50 mV     |
+| bias_startup     | 3.19 us   | 3.37 us   | 3.03 us   | 3.18 to 3.23 us      | at most 5 us      |
+| bias_ripple      | 26.5 mV   | 19.0 mV   | 24.4 mV   | 24.4 to 27.7 mV      | at most 50 mV     |
 | term_r           | 100.3 ohm | 111.2 ohm | 90.6 ohm  | 99.6 to 101.9 ohm    | 85 to 115 ohm     |
 | term_bw          | 1.55 GHz  | 1.40 GHz  | 1.72 GHz  | 1.53 to 1.56 GHz     | at least 1 GHz    |
 
-VBIAS draws only gate leakage, so its drop and current round to zero. The ripple was 146 mV at tt with the bias cell's 6 pF alone; the decoupling in every slice (section 3.1) brings the 8 slices and the bias cell to about 34 pF, and the start-up of VBIAS through the rppd of bdrv_bias grows with it, from 1.35 us to 3.2 us, within its 5 us row.
+The bias bench loads bdrv_bias as a block does: 8 extracted typeb slices of one row, whose pad straps abut, drive one bdrv_term with the standard load, and D switches 1010 at 400 Mb/s from 10 us after IOVDD starts its 1 us ramp. VBIAS draws only gate leakage, so its drop and current, taken at the operating point, round to zero. The ripple is the charge that the cascode gates take at each edge and that the balance of the halves (section 3.1) leaves uncancelled, on about 34 pF of decoupling, and the start-up of VBIAS through the rppd of bdrv_bias is set by the same capacitance.
 
 ### 7.4 Drive rows
 
@@ -239,17 +241,17 @@ The bench tx_typeb_x2 measures bdrv_tx_typeb_x2 as the slice benches measure a s
 
 | Corner           | Swing   | Delay    | Current  | Rate      | CM step  | Swing step | VDD off  |
 |------------------|---------|----------|----------|-----------|----------|------------|----------|
-| tt, 27 C, 3.3 V  | 1.747 V | 0.866 ns | 17.56 mA | 1200 Mb/s | 3.33 mV  | 3.63 mV    | -1.747 V |
-| ss, 125 C, 3.0 V | 1.310 V | 1.411 ns | 11.75 mA | 800 Mb/s  | 2.24 mV  | 1.83 mV    | -1.310 V |
-| ff, -40 C, 3.6 V | 2.139 V | 0.615 ns | 23.96 mA | 1500 Mb/s | 4.60 mV  | 5.84 mV    | -2.139 V |
+| tt, 27 C, 3.3 V  | 1.748 V | 0.926 ns | 17.61 mA | 1500 Mb/s | 3.35 mV  | 3.62 mV    | -1.748 V |
+| ss, 125 C, 3.0 V | 1.310 V | 1.489 ns | 11.81 mA | 1000 Mb/s | 2.24 mV  | 1.83 mV    | -1.310 V |
+| ff, -40 C, 3.6 V | 2.140 V | 0.653 ns | 24.00 mA | 1500 Mb/s | 4.62 mV  | 5.83 mV    | -2.140 V |
 
-The limits are those of a slice, with a swing of at least 1.0 V and a current of at most 36 mA. At tt each pad pulls up through 67.3 ohm and down through 54.1 to 54.5 ohm, a slope about the settled level, so about 61 ohm per pad on average against the 50 ohm of a matched source. The x2 row's common-mode step (2 to 5 mV) is larger than a slice's (0.1 to 0.2 mV). Its cause was not looked into; it lies well within its 50 mV row.
+The limits are those of a slice, with a swing of at least 1.0 V and a current of at most 36 mA. At tt each pad pulls up through 67.2 ohm and down through 54.1 to 54.5 ohm, a slope about the settled level, so about 61 ohm per pad on average against the 50 ohm of a matched source. The x2 row's common-mode step (2 to 5 mV) is larger than a slice's (0.1 to 0.2 mV). Its cause was not looked into; it lies well within its 50 mV row.
 
-The DC benches of signoff/bdrv_row.toml read the x1 rows of plain, island and typea with bdrv_term and the standard load (row_swing, row_current) and bdrv_row_pairs between its two terminations (pairs_swing). In the same run the least swing of the x1 rows was 1.120, 0.779 and 1.464 V and the largest static current 11.33, 7.07 and 16.50 mA at tt, ss and ff, and bdrv_row_pairs, whose 17 slices drive its two terminations in parallel, gave 2.673 V at tt (verdict SIGNOFF PASS for signoff/bdrv_row.toml).
+The DC benches of signoff/bdrv_row.toml read the x1 rows of plain, island and typea with bdrv_term and the standard load (row_swing, row_current) and bdrv_row_pairs between its two terminations (pairs_swing). In the same run the least swing of the x1 rows was 1.121, 0.779 and 1.465 V and the largest static current 11.32, 7.07 and 16.50 mA at tt, ss and ff, and bdrv_row_pairs, whose 17 slices drive its two terminations in parallel, gave 2.675 V at tt (verdict SIGNOFF PASS for signoff/bdrv_row.toml).
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
+CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20 and the last five on 2026-12-21, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
@@ -271,8 +273,14 @@ CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since
 | whole CI, commit d48a2b8 (drive rows, x1 with Liberty) | `bash .ci/run`                        | 1605 s     | 114.0        |
 | whole CI, commit 8b315a1, pinned to 2 cores | `taskset -c 0,1 bash .ci/run`                    | 3365 s     | 101.7        |
 | whole CI, commit 8b315a1, pinned to 6 cores, beside the 2-core run | `taskset -c 2-7 bash .ci/run` | 1832 s | 106.4 |
+| characterisation of commit 8560508 and of commit 56e86f4, on the machine of 2026-12-21 | `make lib` | 4:00 and 4:06 | 27.3 and 28.3 (with the build and extraction) |
+| tx bench of the x2 row at tt, commit 8560508 beside commit 5e3312c | `signoff sim signoff/bdrv.toml tx_typeb_x2 --corner tt` | 517 s and 584 s | 8.6 and 9.7 |
+| whole CI, commit 56e86f4 (the x2 deck stalled at tt) | `bash .ci/run` | 2186 s | 145.6 |
+| whole CI, commit 5e3312c, pinned to 6 cores, beside a 2-core run | `taskset -c 2-7 bash .ci/run` | 2597 s | 156.5 |
 
 The power-up transient of the core-supply-off rows adds about 6 s to each tx run. The tx benches stay on the default solver: on the extracted slice with bdrv_bias and bdrv_term, KLU hit a singular matrix at the noise node of a thick-oxide MOS capacitor of the bias cell, went into dynamic gmin stepping and took 14,659 timepoints for the first 5 ns against 120, so the saving that the plan counted on does not exist there. The kit bench moved to KLU with no change of cost or figure, and the rows and pairs DC benches run on KLU, which took the pairs bench from about 12 minutes to 17 s. The drive rows took the whole CI run from 75.6 to 114.0 core-minutes, over the 105 of a 2-core machine. Two of the plan's savings were then taken: bdrv_tx_typeb_x1 lost its Liberty and stays a drc, lvs, pex and lef cell (the routed block must then use bdrv_tx_typeb_x2 on both lanes, or give x1 its Liberty back), and the x2 row is characterised on the sharpest and slowest input slews only (0.05 and 1.2 ns). With both taken, a clean clone pinned to 2 cores ended in 56 minutes (101.7 core-minutes), its first 30 minutes beside the 6-core run of the same commit, and every configuration signed off. That leaves about 3 core-minutes of the 105, so the routed block of the next stage needs savings of its own: the x2 row's bench alone costs about 5.7 core-minutes a corner.
+
+The machine of 2026-12-21 gives every stage about 1.5 times the core-minutes of the earlier rows: `make lib` of commit 8560508, which took 18.0 core-minutes in the table, took 27.3 there, and the x2 deck at tt, about 5.7 core-minutes before, took 8.6. On that machine the level-up buffers of section 3.1 cost the x2 deck 13 percent more (584 s against 517 s, side by side) and the characterisation 28.3 against 27.3 core-minutes, one run of each. The whole CI run came to 156.5 core-minutes on 6 cores beside a 2-core run, so on a machine of that speed it is over the 105 core-minutes of a 2-core machine, and savings are owed before the routed block adds its own.
 
 ## 9. Repository
 
