@@ -251,7 +251,7 @@ The DC benches of signoff/bdrv_row.toml read the x1 rows of plain, island and ty
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20 and the last five on 2026-12-21, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
+CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20 and the last seven on 2026-12-21, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
@@ -277,10 +277,12 @@ CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since
 | tx bench of the x2 row at tt, commit 8560508 beside commit 5e3312c | `signoff sim signoff/bdrv.toml tx_typeb_x2 --corner tt` | 517 s and 584 s | 8.6 and 9.7 |
 | whole CI, commit 56e86f4 (the x2 deck stalled at tt) | `bash .ci/run` | 2186 s | 145.6 |
 | whole CI, commit 5e3312c, pinned to 6 cores, beside a 2-core run | `taskset -c 2-7 bash .ci/run` | 2597 s | 156.5 |
+| whole CI, commit 5e3312c, pinned to 2 cores, beside 6-core runs of 5e3312c and d852f54 | `taskset -c 0,1 bash .ci/run` | 5023 s | 147.7 |
+| whole CI, commit d852f54, pinned to 6 cores, beside the 2-core run for its first 30 minutes | `taskset -c 2-7 bash .ci/run` | 2400 s | 148.0 |
 
 The power-up transient of the core-supply-off rows adds about 6 s to each tx run. The tx benches stay on the default solver: on the extracted slice with bdrv_bias and bdrv_term, KLU hit a singular matrix at the noise node of a thick-oxide MOS capacitor of the bias cell, went into dynamic gmin stepping and took 14,659 timepoints for the first 5 ns against 120, so the saving that the plan counted on does not exist there. The kit bench moved to KLU with no change of cost or figure, and the rows and pairs DC benches run on KLU, which took the pairs bench from about 12 minutes to 17 s. The drive rows took the whole CI run from 75.6 to 114.0 core-minutes, over the 105 of a 2-core machine. Two of the plan's savings were then taken: bdrv_tx_typeb_x1 lost its Liberty and stays a drc, lvs, pex and lef cell (the routed block must then use bdrv_tx_typeb_x2 on both lanes, or give x1 its Liberty back), and the x2 row is characterised on the sharpest and slowest input slews only (0.05 and 1.2 ns). With both taken, a clean clone pinned to 2 cores ended in 56 minutes (101.7 core-minutes), its first 30 minutes beside the 6-core run of the same commit, and every configuration signed off. That leaves about 3 core-minutes of the 105, so the routed block of the next stage needs savings of its own: the x2 row's bench alone costs about 5.7 core-minutes a corner.
 
-The machine of 2026-12-21 gives every stage about 1.5 times the core-minutes of the earlier rows: `make lib` of commit 8560508, which took 18.0 core-minutes in the table, took 27.3 there, and the x2 deck at tt, about 5.7 core-minutes before, took 8.6. On that machine the level-up buffers of section 3.1 cost the x2 deck 13 percent more (584 s against 517 s, side by side) and the characterisation 28.3 against 27.3 core-minutes, one run of each. The whole CI run came to 156.5 core-minutes on 6 cores beside a 2-core run, so on a machine of that speed it is over the 105 core-minutes of a 2-core machine, and savings are owed before the routed block adds its own.
+The machine of 2026-12-21 gives every stage about 1.5 times the core-minutes of the earlier rows: `make lib` of commit 8560508, which took 18.0 core-minutes in the table, took 27.3 there, and the x2 deck at tt, about 5.7 core-minutes before, took 8.6. On that machine the level-up buffers of section 3.1 cost the x2 deck 13 percent more (584 s against 517 s, side by side) and the characterisation 28.3 against 27.3 core-minutes, one run of each. The whole CI run came to 156.5 core-minutes on 6 cores and 147.7 on 2 cores, where it took 84 minutes against the 60 allowed, so on a machine of that speed CI is over its budget, and savings are owed before the routed block adds its own.
 
 ## 9. Repository
 
