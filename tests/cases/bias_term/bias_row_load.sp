@@ -1,5 +1,5 @@
 * ======================================================================
-* bias_row_load.sp      Slice stand-ins coupled to VBIAS from their pad
+* bias_row_load.sp      Slice stand-ins coupled to VBIAS from the pads
 * ======================================================================
 
 .subckt bdrv_bias VBIAS IOVDD IOVSS VDD VSS PADP PADN
