@@ -38,7 +38,7 @@ ROW_SIZES := BDRV_WP=100 BDRV_WN=60 BDRV_WF=10 BDRV_L=0.6 BDRV_S=1.75
 
 GEN_SOURCES := $(wildcard gen/*.tcl)
 
-.PHONY: all views slice row lef schematics lib characterise range current ballast-check ballast-report rail extract datasheet test clean
+.PHONY: all views slice row lef schematics lib characterise range current ballast-check ballast-report rail latchup extract datasheet test clean
 
 all: lef schematics lib
 
@@ -200,11 +200,19 @@ rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef)
 	$(PYTHON) checks/rail.py $(foreach cell,$(ROWS) bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
 
+# Latch-up check of every cell, block, row and range variant: every
+# part of N+ Activ in PWell within 20 um of a substrate tie (LU.b), and
+# of P+ Activ in NWell within 20 um of a tie in its own well (LU.a). It
+# stands in for the kit deck's LU.b, which passes a diffusion that
+# touches its grown ties anywhere.
+latchup: views range
+	$(PYTHON) checks/latchup.py $(foreach cell,$(CELLS) $(BLOCKS) $(ROWS) $(RANGE),$(BUILD)/gds/$(cell).gds)
+
 test: views
 	$(MAKE) -j$(JOBS) range
 	$(MAKE) --no-print-directory characterise
 	tests/run
-	$(MAKE) --no-print-directory current ballast-check ballast-report rail
+	$(MAKE) --no-print-directory current ballast-check ballast-report rail latchup
 	signoff run signoff/bdrv.toml; status=$$?; \
 	signoff run signoff/bdrv_row.toml; status_row=$$?; \
 	signoff run signoff/bdrv_range.toml; status_range=$$?; \

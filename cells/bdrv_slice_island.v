@@ -21,8 +21,8 @@ module bdrv_slice_island (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.04306, 0.959599);
-        (D => PADN) = (1.04892, 0.991917);
+        (D => PADP) = (1.04307, 0.9596);
+        (D => PADN) = (1.04893, 0.99191);
     endspecify
 
 endmodule

@@ -21,8 +21,8 @@ module bdrv_slice_plain (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.0257, 0.938207);
-        (D => PADN) = (1.03112, 0.970284);
+        (D => PADP) = (1.02555, 0.938139);
+        (D => PADN) = (1.03099, 0.970223);
     endspecify
 
 endmodule

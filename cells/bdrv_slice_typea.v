@@ -21,8 +21,8 @@ module bdrv_slice_typea (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.05023, 0.970212);
-        (D => PADN) = (1.05553, 1.0042);
+        (D => PADP) = (1.05024, 0.970212);
+        (D => PADN) = (1.05554, 1.0042);
     endspecify
 
 endmodule

@@ -21,8 +21,8 @@ module bdrv_slice_typeb (D, PADP, PADN, VBIAS, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.05099, 0.97101);
-        (D => PADN) = (1.05628, 1.00496);
+        (D => PADP) = (1.051, 0.971004);
+        (D => PADN) = (1.05629, 1.00497);
     endspecify
 
 endmodule

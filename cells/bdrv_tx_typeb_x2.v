@@ -20,8 +20,8 @@ module bdrv_tx_typeb_x2 (D, PADP, PADN, IOVDD, IOVSS, VDD, VSS);
     not (PADN, D);
 
     specify
-        (D => PADP) = (1.0191, 0.934441);
-        (D => PADN) = (1.02494, 0.969956);
+        (D => PADP) = (1.01911, 0.93444);
+        (D => PADN) = (1.02494, 0.969955);
     endspecify
 
 endmodule

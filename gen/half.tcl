@@ -190,8 +190,11 @@ proc bdrv::draw_output_row {params frame} {
     set bands [draw_bands $nets $mid $bottom $top $x0 $x1 bottom $widths $metal5]
     lassign [dict get $bands plate] left plate_bottom right plate_top
 
-    # tie row under the row, joined to the left spine
-    ptap_row [expr {[output_left] - 0.2}] [expr {$right + 0.2}] {*}$tie
+    # Tie row under the row, joined to the left spine. It runs on over
+    # the whole decoupling row, because a short output row would leave
+    # the far end of that row more than 20 um from a tie (LU.b).
+    set decap_right [expr {[dict get $decap left] + [row_width [dict get $decap l] [dict get $decap nf]]}]
+    ptap_row [expr {[output_left] - 0.2}] [expr {max($right + 0.2, $decap_right)}] {*}$tie
     tie_to_spine $frame $tie [expr {[output_left] - 0.2}]
 
     # gate bars; MNS leaves to the right, clear of the pre-driver NMOS
