@@ -201,8 +201,7 @@ rail: views
 	$(PYTHON) checks/rail.py $(foreach cell,$(ROWS) bdrv_row_pairs $(CELLS) bdrv_bias bdrv_term,$(BUILD)/lef/$(cell).lef) --row
 
 # Latch-up check of every cell, block, row and range variant: every
-# part of N+ Activ in PWell within 20 um of a substrate tie (LU.b), and
-# of P+ Activ in NWell within 20 um of a tie in its own well (LU.a). It
+# part of N+ Activ in PWell within 20 um of a substrate tie (LU.b). It
 # stands in for the kit deck's LU.b, which passes a diffusion that
 # touches its grown ties anywhere.
 latchup: views range

@@ -1,5 +1,5 @@
 # ======================================================================
-# latchup.py             Tie distances of the latch-up rules
+# latchup.py             Substrate tie distance of N+ Activ (LU.b)
 # ======================================================================
 
 import math
@@ -34,49 +34,26 @@ LAYERS = {
     "PWell block": (46, 21),
 }
 
-# name, target, tie, its article
-RULES = (
-    ("LU.b", "N+ Activ", "substrate tie", "a"),
-    ("LU.a", "P+ Activ", "NWell tie",     "an"),
-)
+RULE   = "LU.b"
+TARGET = "N+ Activ"
+TIE    = "substrate tie"
 
 # ----------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------
 
 class Rule:
-    """Targets and ties of one rule. Each zone holds ties that count only
-    inside it, or anywhere for a zone of None."""
+    """Targets and ties of LU.b, with the ties grown by each radius tried"""
 
-    def __init__(self, name, target, tie, article, targets, zones):
-        self.name = name
-        self.target = target
-        self.tie = tie
-        self.article = article
+    def __init__(self, targets, ties):
         self.targets = targets
-        self.zones = zones
+        self.ties = ties
         self.grown = {}
-
-    def has_ties(self):
-        return any(not ties.is_empty() for _, ties in self.zones)
-
-    def tieless(self):
-        region = db.Region()
-        for zone, ties in self.zones:
-            if zone is not None and ties.is_empty():
-                region += zone
-        return region
 
     def grown_by(self, steps, dbu):
         if steps not in self.grown:
             circle = circle_of(int(steps * STEP_UM / Decimal(str(dbu)) + Decimal("0.5")))
-            region = db.Region()
-            for zone, ties in self.zones:
-                if ties.is_empty():
-                    continue
-                sum_region = ties.minkowski_sum(circle)
-                region += sum_region if zone is None else sum_region & zone
-            self.grown[steps] = region.merged()
+            self.grown[steps] = self.ties.minkowski_sum(circle).merged()
         return self.grown[steps]
 
     def covers(self, region, steps, dbu):
@@ -92,7 +69,7 @@ def circle_of(radius):
     return db.Polygon(points)
 
 
-def rules_of(layout, cell):
+def rule_of(layout, cell):
     activ, psd, nsd_block, nwell, pwell_block = (
         region_of(layout, cell, LAYERS[name])
         for name in ("Activ", "pSD", "nSD block", "NWell", "PWell block"))
@@ -101,16 +78,7 @@ def rules_of(layout, cell):
     pwell = db.Region(cell.bbox()) - pwell_block - nwell
     nactiv = activ - (psd + nsd_block)
     pactiv = activ & psd
-
-    # An NWell tie serves only the well polygon that holds it
-    wells = []
-    well_ties = nactiv & nwell
-    for polygon in nwell.each():
-        well = db.Region(polygon)
-        wells.append((well, well_ties & well))
-
-    return (Rule(*RULES[0], nactiv & pwell, [(None, pactiv & pwell)]),
-            Rule(*RULES[1], pactiv & nwell, wells))
+    return Rule(nactiv & pwell, pactiv & pwell)
 
 
 # Smallest number of steps in (low, high] whose growth covers the region,
@@ -139,8 +107,7 @@ class Part:
         return (-self.steps, self.x, self.y)
 
 
-NO_TIE = math.inf
-OVER   = BOUND_STEPS + 1
+OVER = BOUND_STEPS + 1
 
 
 def centre(box, dbu):
@@ -150,30 +117,25 @@ def centre(box, dbu):
 
 
 def distance(steps):
-    if steps == NO_TIE:
-        return "no tie"
     if steps == OVER:
         return f"over {BOUND_UM:.2f} um"
     return f"{steps * STEP_UM:.2f} um"
 
 
 def judge(rule, cell, dbu):
-    """Summary and findings of one rule"""
+    """Summary and findings of one cell"""
     if rule.targets.is_empty():
-        return f"{rule.name} none", []
-    if not rule.has_ties():
-        return f"{rule.name} no tie", [f"{cell}: {rule.name}: no {rule.tie} in the cell"]
+        return f"{RULE} none", []
+    if rule.ties.is_empty():
+        return f"{RULE} no tie", [f"{cell}: {RULE}: no {TIE} in the cell"]
 
     # Parts out of reach at the limit
     missed = rule.targets - rule.grown_by(LIMIT_STEPS, dbu)
-    tieless = rule.tieless()
     parts = []
     for polygon in missed.each():
         region = db.Region(polygon)
         x, y = centre(polygon.bbox(), dbu)
-        if not (region & tieless).is_empty():
-            steps = NO_TIE
-        elif not rule.covers(region, BOUND_STEPS, dbu):
+        if not rule.covers(region, BOUND_STEPS, dbu):
             steps = OVER
         else:
             steps = bisect(rule, region, LIMIT_STEPS, BOUND_STEPS, dbu)
@@ -184,17 +146,10 @@ def judge(rule, cell, dbu):
         worst = parts[0].steps
     else:
         worst = bisect(rule, rule.targets, 0, LIMIT_STEPS, dbu)
-    summary = f"{rule.name} no tie" if worst == NO_TIE else f"{rule.name} worst {distance(worst)}"
 
-    findings = []
-    for part in parts:
-        place = f"{rule.target} at ({part.x}, {part.y})"
-        if part.steps == NO_TIE:
-            findings.append(f"{cell}: {rule.name}: {place} has no {rule.tie} in its well")
-        else:
-            findings.append(f"{cell}: {rule.name}: {place} is {distance(part.steps)} "
-                            f"from {rule.article} {rule.tie}")
-    return summary, findings
+    findings = [f"{cell}: {RULE}: {TARGET} at ({part.x}, {part.y}) is "
+                f"{distance(part.steps)} from a {TIE}" for part in parts]
+    return f"{RULE} worst {distance(worst)}", findings
 
 
 def check_file(path):
@@ -204,12 +159,8 @@ def check_file(path):
         print(error)
         return 1
 
-    summaries, findings = [], []
-    for rule in rules_of(layout, cell):
-        summary, found = judge(rule, cell.name, layout.dbu)
-        summaries.append(summary)
-        findings += found
-    print(f"{cell.name}: {', '.join(summaries)}")
+    summary, findings = judge(rule_of(layout, cell), cell.name, layout.dbu)
+    print(f"{cell.name}: {summary}")
     for finding in findings:
         print(finding)
     return len(findings)
@@ -222,9 +173,7 @@ def check_file(path):
 def arguments():
     parser = Parser(prog="checks/latchup.py", check_name="latchup",
                     description="Latch-up check of GDS cells: every part of N+ Activ "
-                                "outside NWell within 20 um of a substrate tie (LU.b), "
-                                "every part of P+ Activ in NWell within 20 um of an "
-                                "NWell tie of its own well (LU.a)")
+                                "outside NWell within 20 um of a substrate tie (LU.b)")
     parser.add_argument("gds", nargs="+", metavar="GDS", help="GDS holding one top cell")
     return parser.parse_args()
 

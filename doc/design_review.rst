@@ -8,8 +8,9 @@ Design review
 The findings R1 to R7 are those of "Design review of the first-release
 plan", written before design work began.
 The findings 8.1 and 8.2 come from a second review of the bdrv plan. The
-findings B1 to B8 were found while the cells were built, and B9 by a
-bench of a row on one termination. The
+findings B1 to B8 were found while the cells were built, B9 by a
+bench of a row on one termination, and B10 by a latch-up check of every
+part of each diffusion. The
 findings C2 and C4 are those of "Review of the current rating and the
 generator range". The findings G1 to G5 are the failure classes that
 random parameter sets accepted by the generator showed in drc and lvs.
@@ -398,6 +399,19 @@ is not built yet is named as the one that will carry the check.
      - high
      - Level-up buffers with weak PMOS, so both halves switch together.
      - Rows bias_ripple, bias_ripple_temps; case bias_term/bias_row_load.
+   * - B10
+     - The far end of the PADP half's VBIAS decoupling row lay more than
+       20 um from every substrate tie (LU.b) wherever the output row was
+       short: up to 26.47 um in bdrv_range_wide_plain, in six range
+       variants, and 20.53 um in bdrv_slice_plain and the rows that hold
+       it. The kit's main deck, which judges whole diffusion polygons,
+       passed them all.
+     - high
+     - The substrate tie row under the output row runs over the whole
+       width of the decoupling row.
+     - ``make latchup`` on every cell, row and range variant in ``make
+       test``, the tests/run group latchup, and the fault tie_row of
+       bdrv.toml.
    * - C6
      - A 0.74 um Metal2 column necked to 0.52 um over 0.2 um of length
        passed the current check at 0.933, while a hand calculation gives

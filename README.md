@@ -118,6 +118,12 @@ Each termination arm is 49 um wide, so it carries the row bound of 42.35 mA with
 
 The rail check (checks/rail.py, `make rail`) reads the built LEF of every cell: the VBIAS pin on the centre track over the full width, every TopMetal1 pin a strap of the full width, at least 2.0 um wide and at least 2.0 um from the next strap, every cell of the same height, the slices on one pitch, and every row of the same height and as wide as its cells. bdrv_row_pairs is held to drc, lvs, pex and lef in signoff/bdrv_row.toml, so every style abuts every other style and itself on both sides.
 
+### 3.6 Latch-up
+
+Every part of N+ Activ outside NWell must lie within 20 um of a substrate tie (LU.b), and every part of P+ Activ in NWell within 20 um of an NWell tie (LU.a). The substrate tie row between the VBIAS decoupling row and the output row runs over the whole width of the decoupling row, so the decoupling row is tied along its outer edge whatever the length of the output row.
+
+signoff's drc check runs the kit's two DRC decks. The maximal deck judges LU.a on every part of the P+ Activ, but the main deck judges LU.b by whole diffusion polygons: a diffusion that touches the ties grown by 20 um anywhere passes, however far its other end lies. The latch-up check, checks/latchup.py, therefore judges LU.b on every part. It reads the built GDS, derives N+ Activ outside NWell and the substrate ties as the main deck does, grows the ties by a regular polygon of 256 points inscribed in a circle of 20 um, so that no part past 20 um is passed, and reports every part left over and each cell's worst distance, rounded up to 0.01 um. `make latchup` runs it on every cell, row and range variant, and `make test` includes it. In the CI run of 2026-12-24 at commit c0dfe89 the worst distance was 11.43 um in every slice and range variant and 12.67 um in bdrv_bias and the rows.
+
 ## 4. Use
 
 The library is built with its default parameters by
@@ -128,7 +134,7 @@ which writes the GDS, .mag and LEF of every cell under build/, characterises the
 
     make test
 
-which builds the views and the Liberty under build/ only (`make views` and `make characterise`), so that signoff's rebuilt check compares the committed LEF and Liberty with a fresh build. It then builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.3 and the ballast check and report of section 3.4, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml.
+which builds the views and the Liberty under build/ only (`make views` and `make characterise`), so that signoff's rebuilt check compares the committed LEF and Liberty with a fresh build. It then builds the range variants (section 5), runs the project's own tests (tests/run), the current check of section 3.3, the ballast check and report of section 3.4 and the latch-up check of section 3.6, and then `signoff run` whole on signoff/bdrv.toml, signoff/bdrv_row.toml and signoff/bdrv_range.toml.
 
 The datasheet and its pictures are written from the sign-off run that `make test` leaves in build/signoff/bdrv by
 
