@@ -92,7 +92,7 @@ The straps along a row (PADP, PADN, IOVDD and IOVSS) are 3 um of TopMetal1, and 
 
 The rating holds only when every slice of a row is driven with the same data. A row whose slices are driven with different data (segments or pre-emphasis) carries contention current between slices on the pad straps and is outside this rating.
 
-The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row_pairs and of the committed drive rows. `make current` runs it on the four slices, bdrv_term, bdrv_row_pairs, bdrv_tx_typeb_x1 and bdrv_tx_typeb_x2, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-21 at commit 5e3312c the highest ratio is 0.892 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row_pairs and the drive rows, on the 3 um TopMetal1 pad straps.
+The project's current check, checks/current.py, reads the built GDS, finds the output fingers, solves a resistive mesh of the output path with the sheet and cut resistances of the kit's Magic extraction technology file, and compares every conductor and cut array with those limits at the rated 18 mA, both states of D and both ends of the row. With `--path PADP:PADN` it drives the row bound of 42.35 mA through the termination's arms (the rppd body held to 1.2 mA/um, SG13G2 Process Specification, section 2.8), and with `--through` along the row straps of bdrv_row_pairs and of the committed drive rows. `make current` runs it on the four slices, bdrv_term, bdrv_row_pairs, bdrv_tx_typeb_x1 and bdrv_tx_typeb_x2, and `make test` includes it. A pad strap's Metal5 joins its TopMetal1 in one place only in every cell, because Metal5 joined at two places apart would share the row current over its own limit. In the CI run of 2026-12-24 at commit c0dfe89 the highest ratio is 0.892 in the plain and island slices, on the IOVDD Metal3 strap at the outer edge, 0.931 in typea and typeb, on a pad band of the output row, 0.980 in bdrv_term, on the 144 contacts of a head, and 0.941 along bdrv_row_pairs and the drive rows, on the 3 um TopMetal1 pad straps.
 
 ### 3.4 Ballast
 
@@ -173,7 +173,7 @@ The generator must give a clean slice for every parameter set that it accepts. A
 
     make range
 
-and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The two newest, bdrv_range_pair_typea and bdrv_range_pair_typeb, hold typea and typeb at two NMOS fingers, where the pad islands of the narrow output row and the drain trunk to MP once failed drc and lvs. The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The CI run of 2026-12-21 at commit 5e3312c (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, on the RC-extracted netlists.
+and signed off whole in signoff/bdrv_range.toml (drc, lvs, pex, lef and two rows). The two newest, bdrv_range_pair_typea and bdrv_range_pair_typeb, hold typea and typeb at two NMOS fingers, where the pad islands of the narrow output row and the drain trunk to MP once failed drc and lvs. The DC bench benches/range.sp reads every variant at D low and D high into the standard load, with VBIAS held at IOVDD. It prints the least differential swing of all variants, both polarities keeping their sign (row range_swing, at least 0.05 V at tt), and the largest static IOVDD current (row range_current, at most 18 mA at every corner). The CI run of 2026-12-24 at commit c0dfe89 (verdict SIGNOFF PASS, from build/signoff/bdrv_range/spec/values.csv) gave the figures below, on the RC-extracted netlists.
 
 | Row           | tt       | ss      | ff       | Limit           | Variant                |
 |---------------|----------|---------|----------|-----------------|------------------------|
@@ -199,30 +199,30 @@ The build and tests need:
 
 ### 7.1 Slices
 
-The tx benches drive the slice with VBIAS from bdrv_bias and into the standard load, bdrv_term with its centre tap on 10 pF and 2 pF on each pad. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge), the average IOVDD current over 8 bits of 1010 at 100 Mb/s, the highest rate of the list 400, 500, 600, 700, 800, 1000, 1200 and 1500 Mb/s whose 8-bit 1010 burst reaches 80 percent of the settled swing, the short-circuit current (the largest of four operating points, each holding a driven pad at the opposite rail), the steps of the output common-mode level and of the swing magnitude between the two settled states, and PADP - PADN settled 10 us after IOVDD rises in 1 us with VDD and D at 0 V. The figures below come from the CI run of 2026-12-21 at commit 5e3312c, pinned to 6 cores (`signoff run signoff/bdrv.toml`, verdict SIGNOFF PASS), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
+The tx benches drive the slice with VBIAS from bdrv_bias and into the standard load, bdrv_term with its centre tap on 10 pF and 2 pF on each pad. They print the settled differential swing (the smaller polarity), the delay (D at half VDD to the zero crossing of PADP - PADN, the larger edge), the average IOVDD current over 8 bits of 1010 at 100 Mb/s, the highest rate of the list 400, 500, 600, 700, 800, 1000, 1200 and 1500 Mb/s whose 8-bit 1010 burst reaches 80 percent of the settled swing, the short-circuit current (the largest of four operating points, each holding a driven pad at the opposite rail), the steps of the output common-mode level and of the swing magnitude between the two settled states, and PADP - PADN settled 10 us after IOVDD rises in 1 us with VDD and D at 0 V. The figures below come from the CI run of 2026-12-24 at commit c0dfe89 on 8 cores (`signoff run signoff/bdrv.toml`, verdict SIGNOFF PASS), on the RC-extracted netlists, read from build/signoff/bdrv/spec/values.csv.
 
 | Corner           | Style  | Swing   | Delay    | Current  | Rate      | Short    | CM step  | Swing step | VDD off  |
 |------------------|--------|---------|----------|----------|-----------|----------|----------|------------|----------|
-| tt, 27 C, 3.3 V  | plain  | 1.132 V | 0.895 ns | 11.24 mA | 1500 Mb/s | 16.54 mA | 0.070 mV | 0.021 mV   | -1.132 V |
-| tt, 27 C, 3.3 V  | island | 1.127 V | 0.900 ns | 11.20 mA | 1500 Mb/s | 16.53 mA | 0.076 mV | 0.024 mV   | -1.127 V |
-| tt, 27 C, 3.3 V  | typea  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.146 mV | 0.049 mV   | -1.117 V |
-| tt, 27 C, 3.3 V  | typeb  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.148 mV | 0.049 mV   | -1.117 V |
-| ss, 125 C, 3.0 V | plain  | 0.784 V | 1.442 ns | 6.98 mA  | 1000 Mb/s | 9.34 mA  | 0.022 mV | 0.013 mV   | -0.785 V |
-| ss, 125 C, 3.0 V | island | 0.782 V | 1.449 ns | 6.97 mA  | 1000 Mb/s | 9.33 mA  | 0.021 mV | 0.015 mV   | -0.782 V |
+| tt, 27 C, 3.3 V  | plain  | 1.132 V | 0.894 ns | 11.24 mA | 1500 Mb/s | 16.54 mA | 0.070 mV | 0.021 mV   | -1.132 V |
+| tt, 27 C, 3.3 V  | island | 1.127 V | 0.900 ns | 11.20 mA | 1500 Mb/s | 16.53 mA | 0.077 mV | 0.023 mV   | -1.127 V |
+| tt, 27 C, 3.3 V  | typea  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.148 mV | 0.050 mV   | -1.117 V |
+| tt, 27 C, 3.3 V  | typeb  | 1.117 V | 0.909 ns | 11.11 mA | 1500 Mb/s | 16.50 mA | 0.150 mV | 0.050 mV   | -1.117 V |
+| ss, 125 C, 3.0 V | plain  | 0.785 V | 1.442 ns | 6.98 mA  | 1000 Mb/s | 9.34 mA  | 0.022 mV | 0.013 mV   | -0.785 V |
+| ss, 125 C, 3.0 V | island | 0.782 V | 1.449 ns | 6.97 mA  | 1000 Mb/s | 9.33 mA  | 0.022 mV | 0.015 mV   | -0.782 V |
 | ss, 125 C, 3.0 V | typea  | 0.778 V | 1.461 ns | 6.93 mA  | 1000 Mb/s | 9.32 mA  | 0.077 mV | 0.028 mV   | -0.778 V |
 | ss, 125 C, 3.0 V | typeb  | 0.778 V | 1.462 ns | 6.93 mA  | 1000 Mb/s | 9.32 mA  | 0.079 mV | 0.028 mV   | -0.778 V |
-| ff, -40 C, 3.6 V | plain  | 1.486 V | 0.633 ns | 16.43 mA | 1500 Mb/s | 26.30 mA | 0.090 mV | 0.039 mV   | -1.486 V |
-| ff, -40 C, 3.6 V | island | 1.477 V | 0.638 ns | 16.33 mA | 1500 Mb/s | 26.29 mA | 0.100 mV | 0.045 mV   | -1.477 V |
-| ff, -40 C, 3.6 V | typea  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.187 mV | 0.089 mV   | -1.458 V |
-| ff, -40 C, 3.6 V | typeb  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.188 mV | 0.088 mV   | -1.458 V |
+| ff, -40 C, 3.6 V | plain  | 1.486 V | 0.633 ns | 16.43 mA | 1500 Mb/s | 26.30 mA | 0.090 mV | 0.038 mV   | -1.486 V |
+| ff, -40 C, 3.6 V | island | 1.477 V | 0.638 ns | 16.33 mA | 1500 Mb/s | 26.29 mA | 0.101 mV | 0.044 mV   | -1.477 V |
+| ff, -40 C, 3.6 V | typea  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.188 mV | 0.088 mV   | -1.458 V |
+| ff, -40 C, 3.6 V | typeb  | 1.458 V | 0.643 ns | 16.13 mA | 1500 Mb/s | 26.23 mA | 0.190 mV | 0.088 mV   | -1.458 V |
 
-The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt, and 500 Mb/s at every corner for typeb, the block's bit rate), a short-circuit current of at most 40 mA, steps of at most 50 mV, and a VDD-off level of -0.5 V or below. At tt over the datasheet temperatures typeb gives 1.260, 1.117 and 0.940 V of swing, 0.798, 0.909 and 1.082 ns of delay, 1500, 1500 and 1200 Mb/s and common-mode steps of 0.161, 0.148 and 0.127 mV at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms would give. doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
+The limits are a swing of at least 0.6 V, a delay of at most 2.5 ns (1.2 ns at tt), a current of at most 18 mA, a rate of at least 400 Mb/s (600 Mb/s at tt, and 500 Mb/s at every corner for typeb, the block's bit rate), a short-circuit current of at most 40 mA, steps of at most 50 mV, and a VDD-off level of -0.5 V or below. At tt over the datasheet temperatures typeb gives 1.260, 1.117 and 0.940 V of swing, 0.798, 0.909 and 1.082 ns of delay, 1500, 1500 and 1200 Mb/s and common-mode steps of 0.162, 0.150 and 0.128 mV at -40, 27 and 125 C. The termination measures 111 ohm at ss and 91 ohm at ff, so the swing at ss is above and at ff below what ideal 50 ohm arms would give. doc/datasheet.rst sets every figure beside the kit's nearest output cell, a pair of sg13g2_IOPadOut16mA chosen by measured swing (1.207 V, 1.019 ns, 11.98 mA, 800 Mb/s and 15.93 mA at tt, 27 C in the same run).
 
 The swing is compared once with a hand calculation (tests/swing_hand.py, tests/run group swing_hand): a DC sweep of the extracted typeb slice gives the chord on-resistances up and down at each level, and the divider of IOVDD over them and the 100 ohm load must meet the bench's swing within 10 percent. The common-mode and swing steps are compared with a hand calculation from four pad voltages in the tests/run group bench (cases balance_inside and balance_past of every style).
 
 ### 7.2 Liberty
 
-char/characterise.tcl characterises each slice and the x2 row on the netlists that `signoff extract` writes, as the kit's pad Liberty describes a pad: D to PADP (positive unate) and PADN (negative unate) into 0.5 pF and 10 pF with no termination, delay at 50 percent and slew at 10 and 90 percent of each pin's own supply. The slices take D slews of 0.05, 0.4 and 1.2 ns with VBIAS fed by bdrv_bias, and the row, which holds its own bias cell, takes 0.05 and 1.2 ns with no fixture of its own. A VBIAS step on each slice gives its VBIAS pin capacitance (3.96 pF for typeb at tt, against 3.84 pF from 872 um2 of thick-oxide gate at 227 um2 per pF). Each point is one ngspice run of one thread in its own folder, 96 runs in all, in parallel up to the core count. It writes lib/bdrv_tt_1p2V_3p3V_27C.lib, lib/bdrv_ss_1p08V_3p0V_125C.lib and lib/bdrv_ff_1p32V_3p6V_m40C.lib, with the row marked dont_use, and char/verilog.tcl writes the Verilog models with `specify` delays from the typical Liberty. In the CI run at commit 5e3312c signoff's liberty check passed 116 of 116 items, arcs 210 of 210 and logic 63 of 63. One delay point is compared with an independent deck in the tests (tests/run case char/independent_delay).
+char/characterise.tcl characterises each slice and the x2 row on the netlists that `signoff extract` writes, as the kit's pad Liberty describes a pad: D to PADP (positive unate) and PADN (negative unate) into 0.5 pF and 10 pF with no termination, delay at 50 percent and slew at 10 and 90 percent of each pin's own supply. The slices take D slews of 0.05, 0.4 and 1.2 ns with VBIAS fed by bdrv_bias, and the row, which holds its own bias cell, takes 0.05 and 1.2 ns with no fixture of its own. A VBIAS step on each slice gives its VBIAS pin capacitance (3.96 pF for typeb at tt, against 3.84 pF from 872 um2 of thick-oxide gate at 227 um2 per pF). Each point is one ngspice run of one thread in its own folder, 96 runs in all, in parallel up to the core count. It writes lib/bdrv_tt_1p2V_3p3V_27C.lib, lib/bdrv_ss_1p08V_3p0V_125C.lib and lib/bdrv_ff_1p32V_3p6V_m40C.lib, with the row marked dont_use, and char/verilog.tcl writes the Verilog models with `specify` delays from the typical Liberty. In the CI run at commit c0dfe89 signoff's liberty check passed 116 of 116 items, arcs 210 of 210 and logic 63 of 63. One delay point is compared with an independent deck in the tests (tests/run case char/independent_delay).
 
 Magic's RC extraction names its tap nodes and orders its elements differently from run to run, and ngspice's answers move with that order within its tolerances (delays by up to 0.18 percent, the VDD leakage by 16 percent), so a clean clone rewrote the committed Liberty with figures up to 0.21 percent apart. The characteriser therefore simulates a canonical copy of each netlist, its nodes named from the circuit alone and its elements sorted, and six extractions of each cell gave byte-identical copies. The determinism group of tests/run holds it with a relabelled netlist that must give the same Liberty text.
 
@@ -247,17 +247,17 @@ The bench tx_typeb_x2 measures bdrv_tx_typeb_x2 as the slice benches measure a s
 
 | Corner           | Swing   | Delay    | Current  | Rate      | CM step  | Swing step | VDD off  |
 |------------------|---------|----------|----------|-----------|----------|------------|----------|
-| tt, 27 C, 3.3 V  | 1.748 V | 0.926 ns | 17.61 mA | 1500 Mb/s | 3.35 mV  | 3.62 mV    | -1.748 V |
+| tt, 27 C, 3.3 V  | 1.748 V | 0.926 ns | 17.61 mA | 1500 Mb/s | 3.34 mV  | 3.62 mV    | -1.748 V |
 | ss, 125 C, 3.0 V | 1.310 V | 1.489 ns | 11.81 mA | 1000 Mb/s | 2.24 mV  | 1.83 mV    | -1.310 V |
 | ff, -40 C, 3.6 V | 2.140 V | 0.653 ns | 24.00 mA | 1500 Mb/s | 4.62 mV  | 5.83 mV    | -2.140 V |
 
 The limits are those of a slice, with a swing of at least 1.0 V and a current of at most 36 mA. At tt each pad pulls up through 67.2 ohm and down through 54.1 to 54.5 ohm, a slope about the settled level, so about 61 ohm per pad on average against the 50 ohm of a matched source. The x2 row's common-mode step (2 to 5 mV) is larger than a slice's (0.1 to 0.2 mV). Its cause was not looked into; it lies well within its 50 mV row.
 
-The DC benches of signoff/bdrv_row.toml read the x1 rows of plain, island and typea with bdrv_term and the standard load (row_swing, row_current) and bdrv_row_pairs between its two terminations (pairs_swing). In the same run the least swing of the x1 rows was 1.121, 0.779 and 1.465 V and the largest static current 11.32, 7.07 and 16.50 mA at tt, ss and ff, and bdrv_row_pairs, whose 17 slices drive its two terminations in parallel, gave 2.675 V at tt (verdict SIGNOFF PASS for signoff/bdrv_row.toml).
+The DC benches of signoff/bdrv_row.toml read the x1 rows of plain, island and typea with bdrv_term and the standard load (row_swing, row_current) and bdrv_row_pairs between its two terminations (pairs_swing). In the same run the least swing of the x1 rows was 1.121, 0.779 and 1.465 V and the largest static current 11.33, 7.07 and 16.50 mA at tt, ss and ff, and bdrv_row_pairs, whose 17 slices drive its two terminations in parallel, gave 2.675 V at tt (verdict SIGNOFF PASS for signoff/bdrv_row.toml).
 
 ## 8. Budget
 
-CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20 and the last seven on 2026-12-21, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
+CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since 2 cores deliver about 1.8 core-minutes a minute, the whole CI run must stay under 105 core-minutes. The figures below were measured with /usr/bin/time; the first rows on 2026-12-19 for the first slices, the others on 2026-12-20, the next seven on 2026-12-21 and the last two on 2026-12-24, the whole-CI rows at the commits named. Core-minutes are user plus system time. The machine was shared with other runs during most stage rows, so those are upper bounds.
 
 | Stage                                   | Command                                              | Wall time  | Core-minutes |
 |-----------------------------------------|------------------------------------------------------|------------|--------------|
@@ -285,10 +285,14 @@ CI must end within 60 minutes on a machine of 2 cores as well as on 8, and since
 | whole CI, commit 5e3312c, pinned to 6 cores, beside a 2-core run | `taskset -c 2-7 bash .ci/run` | 2597 s | 156.5 |
 | whole CI, commit 5e3312c, pinned to 2 cores, beside 6-core runs of 5e3312c and d852f54 | `taskset -c 0,1 bash .ci/run` | 5023 s | 147.7 |
 | whole CI, commit d852f54, pinned to 6 cores, beside the 2-core run for its first 30 minutes | `taskset -c 2-7 bash .ci/run` | 2400 s | 148.0 |
+| characterisation of the tree of commit c0dfe89, on the machine of 2026-12-24 | `make lib` | 1:51 | 12.4 (with the build and extraction) |
+| whole CI, commit c0dfe89, 8 cores, alone | `bash .ci/run` | 1390 s | 83.4 |
 
 The power-up transient of the core-supply-off rows adds about 6 s to each tx run. The tx benches stay on the default solver: on the extracted slice with bdrv_bias and bdrv_term, KLU hit a singular matrix at the noise node of a thick-oxide MOS capacitor of the bias cell, went into dynamic gmin stepping and took 14,659 timepoints for the first 5 ns against 120, so the saving that the plan counted on does not exist there. The kit bench moved to KLU with no change of cost or figure, and the rows and pairs DC benches run on KLU, which took the pairs bench from about 12 minutes to 17 s. The drive rows took the whole CI run from 75.6 to 114.0 core-minutes, over the 105 of a 2-core machine. Two of the plan's savings were then taken: bdrv_tx_typeb_x1 lost its Liberty and stays a drc, lvs, pex and lef cell (the routed block must then use bdrv_tx_typeb_x2 on both lanes, or give x1 its Liberty back), and the x2 row is characterised on the sharpest and slowest input slews only (0.05 and 1.2 ns). With both taken, a clean clone pinned to 2 cores ended in 56 minutes (101.7 core-minutes), its first 30 minutes beside the 6-core run of the same commit, and every configuration signed off. That leaves about 3 core-minutes of the 105, so the routed block of the next stage needs savings of its own: the x2 row's bench alone costs about 5.7 core-minutes a corner.
 
 The machine of 2026-12-21 gives every stage about 1.5 times the core-minutes of the earlier rows: `make lib` of commit 8560508, which took 18.0 core-minutes in the table, took 27.3 there, and the x2 deck at tt, about 5.7 core-minutes before, took 8.6. On that machine the level-up buffers of section 3.1 cost the x2 deck 13 percent more (584 s against 517 s, side by side) and the characterisation 28.3 against 27.3 core-minutes, one run of each. The whole CI run came to 156.5 core-minutes on 6 cores and 147.7 on 2 cores, where it took 84 minutes against the 60 allowed, so on a machine of that speed CI is over its budget, and savings are owed before the routed block adds its own.
+
+The machine of 2026-12-24 took less than half of those core-minutes: `make lib` took 12.4 against 28.3, and the whole CI run of commit c0dfe89 83.4 core-minutes in 23 minutes on 8 cores. No 2-core run was made there. The budget therefore depends on the machine, and the savings stay owed for a machine of the speed of 2026-12-21.
 
 ## 9. Repository
 
