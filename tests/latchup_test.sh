@@ -111,17 +111,17 @@ judge_output() {
     done
 }
 
-# One "CELL RULE VALUE" against the rule's worst figure in the cell's
-# summary line
+# One "CELL RULE VALUE" against the worst figure in the cell's summary
+# line
 judge_worst() {
     local out=$1 cell rule value summary printed
     read -r cell rule value <<< "$2"
     summary=$(grep -m 1 -F "$cell: " "$out")
-    if ! [[ $summary =~ (: |, )"$rule worst "([0-9]+\.[0-9]+)" um" ]]; then
+    if ! [[ $summary =~ ": $rule worst "([0-9]+\.[0-9]+)" um" ]]; then
         echo "no $rule worst figure of $cell in '$summary'"
         return
     fi
-    printed=${BASH_REMATCH[2]}
+    printed=${BASH_REMATCH[1]}
     awk -v got="$printed" -v want="$value" -v tolerance="$worst_tolerance" \
         'BEGIN { difference = got - want; tolerance += 1e-9; exit !(difference <= tolerance && -difference <= tolerance) }' \
         || echo "$cell $rule worst $printed um, expected $value within $worst_tolerance um"
